@@ -1,0 +1,47 @@
+# Inuvar build
+
+PYTHON ?= python3
+SPEC ?= specs/sar10.yaml
+NAME := $(basename $(notdir $(SPEC)))
+SIZED := build/$(NAME)
+GDS := build/gds
+VENV := build/venv
+RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all install size layout test signoff clean
+
+all: install size layout
+
+# Install through setuptools' develop command, so no build backend is fetched from a registry
+install: $(VENV)/bin/inuvar
+
+$(VENV)/bin/inuvar: pyproject.toml
+	@test -n "$(PDK_ROOT)" || { echo "make: set PDK_ROOT to the folder that holds sky130A"; exit 1; }
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -c "import setuptools; setuptools.setup()" --quiet develop --no-deps
+
+size: $(SIZED)/cdac_plan.json
+
+$(SIZED)/cdac_plan.json: $(SPEC) $(wildcard inuvar/*.py)
+	$(RUN) -m inuvar size $(SPEC)
+
+layout: $(GDS)/cdac.gds
+
+$(GDS)/cdac_unit.gds: layout/unit.tcl $(SIZED)/cdac_plan.json
+	mkdir -p $(GDS)
+	UNIT_UM=$$($(PYTHON) -c "import json; print(json.load(open('$(SIZED)/cdac_plan.json'))['unit']['w_um'])") \
+		$(MAGIC) layout/unit.tcl
+
+$(GDS)/cdac.gds: layout/cdac.py $(GDS)/cdac_unit.gds $(SIZED)/cdac_plan.json
+	$(RUN) layout/cdac.py $(SIZED)/cdac_plan.json $(GDS)/cdac_unit.gds $@
+
+test:
+	$(RUN) -m unittest discover --start-directory tests --top-level-directory . --verbose
+
+signoff:
+	signoff run signoff/adc_core.toml
+	signoff run signoff/osc.toml
+
+clean:
+	rm -rf build inuvar.egg-info

@@ -1,0 +1,89 @@
+Design of the ADC core
+======================
+
+The core is a 10-bit differential charge-redistribution SAR ADC with bottom-plate sampling and conventional
+switching. The P array takes the code and the N array its complement, so the differential DAC output is
+VREF·(2D − 1023)/1024. VREF follows VDD at every corner, and an LSB is 2·VDD/1024 of its own corner.
+
+Capacitor DAC
+-------------
+
+Each side holds 1024 units of cap_mim_m3_1: bits 9 to 0 hold 512 to 1 units and one terminating unit (T)
+makes up the total. ``inuvar size`` picks the smallest square unit that meets the linearity yield of the
+specification and 0.05 LSB rms of kT/C noise at 125 °C with the low cap corner. It fits the pair mismatch law
+from its own Monte Carlo of the kit's model first, so the unit follows the kit. For ``specs/sar10.yaml`` the
+unit is the kit's smallest, 2 µm square. The sizing report in ``build/sar10/report.md`` gives the fit, each
+candidate and the predicted sigma of DNL and INL.
+
+No bottom-plate net holds more than 64 units. Each group of 64 units fills two whole rows of the 32 × 32 grid
+that lie symmetric about the centre, so every group and every bit has its centroid at the centre. The row
+pairs are dealt out from the centre in a ruler sequence (9, 8, 9, 7, 9, 8, 9, 6, …), which spreads each bit over
+the height of the array. The two central rows hold bits 5 to 0 and T, point-symmetric about the centre, with
+bit 0 and T on one diagonal of the four central cells and bit 1 on the other. A side therefore has 22
+bottom-plate nets.
+
+.. list-table:: Ports of the cell ``cdac``
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - TOPP, TOPN
+     - top plates of the P and N arrays
+   * - BP9_0 … BP9_7, BP8_0 … BP8_3, BP7_0, BP7_1, BP6_0
+     - P-side groups of 64 units of bits 9 to 6
+   * - BP5 … BP0, BPT
+     - P-side bits 5 to 0 and the terminating unit
+   * - BN…
+     - the same nets of the N side
+   * - VSS
+     - both plates of every dummy
+
+The ``cdac`` bench lists every capacitor of the extracted cell at one ngspice operating point, mismatch
+included, and sums the capacitance between each bottom-plate net and each top plate. Charge conservation on
+both top plates then gives each transition level, and INL and DNL use an end-point fit. The DNL of code k is
+the width of code k less one LSB, so a missing code shows as −1 LSB at that code. An MSB one unit short makes
+the transitions into codes 511 and 512 coincide, and code 511 goes missing.
+
+Conversion timing
+-----------------
+
+One conversion takes 12 clock periods at a clock between 12.05 MHz and 12.95 MHz. SAMPLE falls at the middle
+of period 1, the clock's falling edge, with code 512 already set on the bottom plates, and TOPS opens 2 ns
+before it. The MSB decision at the rising edge of period 2 therefore sees a settled DAC, as every later bit
+does, with half a period (38.6 ns at the fastest clock) to settle. The input is sampled for about 113 ns, so
+the input path must settle to 1/4 LSB with a time constant of at most 13.7 ns at ss_cold with the high cap
+corner.
+
+The ``adc`` bench prints ``msb_settling_lsb``, the difference between the top plates' differential voltage at
+the MSB decision and its settled value. The ``power`` bench also converts inputs just below codes 256, 512 and
+768, which it leaves out of its power average, and prints ``code_error_lsb``, the largest difference between a
+transistor-level code and the behavioural loop's code for the same weights.
+
+Switches
+--------
+
+The boosted gates of the input switches and the top-plate switches rise no faster than the bottom plates that
+they drive, so a gate never leads its plate by more than VDD, even when the previous conversion left a plate at
+the far rail. The switches are sized to settle with that ramp. The ``adc`` bench prints
+``oxide_stress_ratio``, the peak voltage across any switch's gate oxide over the corner's VDD, from the start
+of sampling to the end of conversion.
+
+Comparator trim
+---------------
+
+The coarse search can reach its last code without a toggle, and the fine counter then counts away from the
+offset. Only the coarse range therefore counts toward the trim range: the sizer makes the coarse range alone at
+least 1.3 times the predicted 3 sigma offset at each corner, and the ``comparator_trim`` bench prints the
+untrimmed offset over the coarse half-range.
+
+Relaxation oscillator
+---------------------
+
+A user trims the clock once and keeps the code. The oscillator must hold the frequency of the code trimmed at
+27 °C within −4.0 % and +3.6 % of its target from −40 °C to 125 °C, either by its own temperature
+compensation or by trim logic that keeps counting the clock against a reference between conversions. The
+``osc`` bench prints ``held_error_pct`` for that case at each corner.
+
+ngspice drops the temperature coefficient of the body of res_xhigh_po, because the kit's model writes it as an
+expression in its own voltage. The oscillator's benches must restore the card's tc1 and tc2, and show the
+resistor alone at −40 °C, 27 °C and 125 °C, before their figures count.

@@ -1,0 +1,1 @@
+"""Inuvar: sizing of a SAR ADC core and its clock on SKY130"""

@@ -1,0 +1,5 @@
+"""Module entry point"""
+
+from .cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,92 @@
+"""Process kit lookup"""
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SUPPLY_NOMINAL = 1.8
+
+DEVICES = {
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+    "res": "sky130_fd_pr__res_xhigh_po",
+}
+
+# Smallest plate that the kit's Magic generator draws for cap_mim_m3_1
+MIM_MIN_UM = 2.0
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass
+class Kit:
+    root: Path
+    name: str
+    models: Path
+    magicrc: Path
+    devices: dict = field(default_factory=lambda: dict(DEVICES))
+    mim: dict = field(default_factory=dict)
+
+    def section(self, process, mismatch=False):
+        return f"{process}_mm" if mismatch else process
+
+    def lib_line(self, process="tt", mismatch=False):
+        return f'.lib "{self.models}" {self.section(process, mismatch)}'
+
+
+def find(root=None, name="sky130A"):
+    """Return the kit at root/name, root coming from the caller or $PDK_ROOT."""
+    given = root or os.environ.get("PDK_ROOT")
+    if not given:
+        raise KitError("no PDK root: give --pdk-root or set PDK_ROOT")
+    place = Path(given) / name
+    models = place / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not models.is_file():
+        raise KitError(f"kit '{name}' not found: {models} does not exist (PDK root {given})")
+    magicrc = place / "libs.tech" / "magic" / f"{name}.magicrc"
+    kit = Kit(Path(given), name, models, magicrc)
+    kit.mim = mim_card(models.parent)
+    return kit
+
+
+def _param(text, name, where):
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+    match = re.search(rf"\b{name}\s*=\s*\{{?\s*({number})(?:\s*\+\s*corner_factor\s*\*\s*({number}))?", text)
+    if not match:
+        raise KitError(f"{name} not found in {where}")
+    return float(match[1]) + float(match[2] or 0)
+
+
+def mim_card(folder):
+    """cap_mim_m3_1 area capacitance, edge growth and mismatch coefficient at each cap corner."""
+    card = {}
+    for corner in ("nom", "low", "high"):
+        path = folder / "continuous" / f"parameters_cap_{corner}.spice"
+        if not path.is_file():
+            raise KitError(f"missing {path}")
+        text = path.read_text()
+        card[corner] = {
+            "ca_f_um2": _param(text, "sw_cap_mim_ca", path),
+            "dw_um": _param(text, "sw_cap_mim_dw", path) * 1e6,
+        }
+    path = folder / "continuous" / "models_global.spice"
+    if not path.is_file():
+        raise KitError(f"missing {path}")
+    card["mismatch_um"] = _param(path.read_text(), "sw_mm_cmim", path)
+    return card
+
+
+def mim_capacitance(kit, w_um, l_um, corner="nom"):
+    """Capacitance of one plate in farads, as the model card evaluates it without mismatch."""
+    values = kit.mim[corner]
+    return values["ca_f_um2"] * (w_um + values["dw_um"]) * (l_um + values["dw_um"])
+
+
+def mim_sigma(kit, w_um, l_um, corner="nom"):
+    """Relative sigma of one plate from the card's mismatch coefficient on effective area."""
+    values = kit.mim[corner]
+    return kit.mim["mismatch_um"] / ((w_um + values["dw_um"]) * (l_um + values["dw_um"])) ** 0.5

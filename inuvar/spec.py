@@ -1,0 +1,106 @@
+"""Specification reader"""
+
+import difflib
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from . import kit as kits
+
+RESOLUTIONS = (8, 10, 12)
+FIELDS = {
+    "kit": "name of the process kit under the PDK root",
+    "resolution": "bits",
+    "vref": "reference voltage in volts",
+    "sample_rate": "conversions per second",
+    "linearity_yield": "share of arrays that must meet the DNL and INL limits",
+    "comparator_noise_lsb": "comparator noise allowance in LSB rms",
+}
+
+
+class SpecError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Spec:
+    path: Path
+    kit: str
+    resolution: int
+    vref: float
+    sample_rate: float
+    linearity_yield: float
+    comparator_noise_lsb: float
+
+    @property
+    def name(self):
+        return self.path.stem
+
+    @property
+    def lsb(self):
+        return 2 * self.vref / 2 ** self.resolution
+
+    @property
+    def clock_target(self):
+        """Conversion clock before the trim's step error is added: one period each for sampling, reset and bits."""
+        return self.sample_rate * (self.resolution + 2)
+
+
+def _number(data, name, low, high, low_open=False, integer=False):
+    value = data[name]
+    # YAML 1.1 reads 1.0e6 as a string
+    if isinstance(value, str) and not integer:
+        try:
+            value = float(value)
+        except ValueError:
+            pass
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or (integer and not isinstance(value, int)):
+        raise SpecError(f"field '{name}' must be a {'whole ' if integer else ''}number, not {value!r}")
+    inside = (low < value if low_open else low <= value) and value <= high
+    if not inside:
+        bracket = "(" if low_open else "["
+        raise SpecError(f"field '{name}' = {value} is out of range {bracket}{low}, {high}]")
+    return value
+
+
+def load(path):
+    """Read and check a YAML specification. Any fault raises SpecError naming the field or file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"cannot read specification {path}: {error.strerror}") from None
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as error:
+        raise SpecError(f"{path}: not valid YAML: {str(error).splitlines()[0]}") from None
+    if not isinstance(data, dict):
+        raise SpecError(f"{path}: expected a mapping of fields, got {type(data).__name__}")
+
+    for name in data:
+        if name not in FIELDS:
+            close = difflib.get_close_matches(str(name), FIELDS, n=1)
+            hint = f" (did you mean '{close[0]}'?)" if close else ""
+            raise SpecError(f"{path}: unknown field '{name}'{hint}")
+    for name in FIELDS:
+        if name not in data:
+            raise SpecError(f"{path}: missing field '{name}' ({FIELDS[name]})")
+
+    if not isinstance(data["kit"], str) or not data["kit"]:
+        raise SpecError(f"field 'kit' must be a kit name, not {data['kit']!r}")
+    resolution = _number(data, "resolution", RESOLUTIONS[0], RESOLUTIONS[-1], integer=True)
+    if resolution not in RESOLUTIONS:
+        raise SpecError(f"field 'resolution' = {resolution} is not one of {', '.join(map(str, RESOLUTIONS))}")
+    vref = _number(data, "vref", 0.0, 1e9, low_open=True)
+    if vref > kits.SUPPLY_NOMINAL:
+        raise SpecError(f"field 'vref' = {vref} V is above the nominal supply of {kits.SUPPLY_NOMINAL} V")
+    return Spec(
+        path=path,
+        kit=data["kit"],
+        resolution=resolution,
+        vref=float(vref),
+        sample_rate=float(_number(data, "sample_rate", 1e3, 10e6)),
+        linearity_yield=float(_number(data, "linearity_yield", 0.0, 1.0, low_open=True)),
+        comparator_noise_lsb=float(_number(data, "comparator_noise_lsb", 0.0, 0.5, low_open=True)),
+    )

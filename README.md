@@ -1,0 +1,48 @@
+# Inuvar
+
+Inuvar sizes the analog core of a 10-bit, 1 MS/s differential SAR ADC on SKY130 at 1.8 V, and the relaxation oscillator that clocks it. You give it a YAML specification and the sky130A PDK root. It fits the MIM mismatch law from its own Monte Carlo runs, sizes the capacitor DAC and plans its common-centroid array, writes the netlists, and drives the layout scripts. Each block is then signed off after extraction, so every predicted figure is checked against a simulation of the real layout.
+
+## Requirements
+
+You need the sky130A kit under `$PDK_ROOT`, and ngspice, Magic, Netgen and KLayout on your PATH. Python 3.11 with NumPy, PyYAML and the `klayout` module runs the tool and the layout scripts.
+
+Sign-off uses the `signoff` command, which the project does not ship. A block is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+## Building
+
+```
+make            # installs the package, sizes specs/sar10.yaml, builds every netlist and layout
+make test       # runs the unit tests
+make signoff    # runs signoff on every configuration
+```
+
+`make` installs the `inuvar` command into `build/venv`. You can then size a specification of your own:
+
+```
+build/venv/bin/inuvar size specs/sar10.yaml --pdk-root $PDK_ROOT
+```
+
+Results go to `build/sar10/`: the array plan (`cdac_plan.json`), the DAC netlist (`cdac.spice`) and a short report (`report.md`). The layout is written to `build/gds/`. A missing, misspelled or out-of-range field stops the tool with a message that names the field, and a wrong PDK root stops it with the path that was tried. Nothing is written in either case.
+
+## Specification
+
+| Field | Meaning |
+|---|---|
+| kit | kit name under the PDK root (sky130A) |
+| resolution | bits: 8, 10 or 12 |
+| vref | reference in volts, at most the 1.8 V nominal supply |
+| sample_rate | conversions per second |
+| linearity_yield | share of arrays that must meet 0.5 LSB of DNL and 1 LSB of INL |
+| comparator_noise_lsb | comparator noise allowance in LSB rms |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `inuvar/` | the sizing tool |
+| `specs/` | specifications |
+| `layout/` | Magic Tcl for the device cells, klayout.db scripts for placement and wiring |
+| `benches/` | benches that signoff runs |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | unit tests, their cases and the planted faults |
+| `doc/` | design description and review table |
