@@ -30,7 +30,7 @@ layout: $(GDS)/cdac.gds
 
 $(GDS)/cdac_unit.gds: layout/unit.tcl $(SIZED)/cdac_plan.json
 	mkdir -p $(GDS)
-	UNIT_UM=$$($(PYTHON) -c "import json; print(json.load(open('$(SIZED)/cdac_plan.json'))['unit']['w_um'])") \
+	CDAC_UNIT_GDS=$@ CDAC_UNIT_UM=$$($(PYTHON) -c "import json; print(json.load(open('$(SIZED)/cdac_plan.json'))['unit']['w_um'])") \
 		$(MAGIC) layout/unit.tcl
 
 $(GDS)/cdac.gds: layout/cdac.py $(GDS)/cdac_unit.gds $(SIZED)/cdac_plan.json

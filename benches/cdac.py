@@ -63,13 +63,13 @@ def main():
 
     # List every capacitor at one operating point
     text = netlist.read_text()
-    ports, found = cdac.capacitors(text)
-    result = ngspice.run(deck(header_path.resolve(), netlist.resolve(), ports), folder / "op")
+    ports, found, joins = cdac.capacitors(text)
+    result = ngspice.run(deck(header_path.resolve(), netlist.resolve(), ports), folder / "op", seed=None)
     values = ngspice.show_table(result.text, "capacitance")
     print(f"cdac bench: {len(found)} capacitors in the netlist, {len(values)} listed")
 
     # Reduce to transition levels and linearity
-    for name, value in cdac.figures(cdac.weights_from(ports, found, values)).items():
+    for name, value in cdac.figures(cdac.weights_from(ports, found, values, joins)).items():
         print(f"{name} = {value:.6f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 

@@ -319,14 +319,16 @@ def subcircuit(text, cell="cdac"):
 
 
 def capacitors(text, instance="xdut", cell="cdac", device=kits.DEVICES["mim"]):
-    """Ports, and {name in ngspice's listing: (node, node)} of every capacitor in the cell."""
+    """Ports, {name in ngspice's listing: (node, node)} of every capacitor, and the resistors' node pairs."""
     ports, lines = subcircuit(text, cell)
-    found = {}
+    found, joins = {}, []
     for line in lines:
         words = line.split()
         name, kind = words[0].lower(), words[0][0].lower()
         if kind == "c" and len(words) >= 4:
             found[f"c.{instance}.{name}"] = (words[1], words[2])
+        elif kind == "r" and len(words) >= 4:
+            joins.append((words[1], words[2]))
         elif kind == "x":
             nodes = [word for word in words[1:] if "=" not in word]
             if len(nodes) != 3 or nodes[-1].lower() != device.lower():
@@ -336,11 +338,35 @@ def capacitors(text, instance="xdut", cell="cdac", device=kits.DEVICES["mim"]):
             raise PlanError(f"unexpected element in {cell}: {line[:80]}")
     if not found:
         raise PlanError(f"{cell} holds no capacitor")
-    return ports, found
+    return ports, found, joins
 
 
-def weights_from(ports, found, values):
-    """Weights of both sides from every capacitor's value and nodes."""
+def _node_names(ports, joins):
+    """Each node's name after resistors join it to others: the port or ground that its group holds."""
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for first, second in joins:
+        parent[root(first.upper())] = root(second.upper())
+    # A top plate or bottom-plate net must stay apart; fixed nodes such as VSS and ground may merge
+    named = {}
+    for node in [*ports, "0"]:
+        group, node = root(node.upper()), node.upper()
+        switched = node in ("TOPP", "TOPN") or BOTTOM.match(node)
+        if group in named and (switched or named[group][1]):
+            raise PlanError(f"a resistor joins {named[group][0]} to {node}")
+        named.setdefault(group, (node, bool(switched)))
+    return lambda node: named.get(root(node.upper()), (node.upper(),))[0]
+
+
+def weights_from(ports, found, values, joins=()):
+    """Weights of both sides from every capacitor's value and nodes. Resistors join nodes into one."""
     bottoms = {}
     for port in ports:
         if match := BOTTOM.match(port):
@@ -352,6 +378,7 @@ def weights_from(ports, found, values):
             raise PlanError(f"side {side} lacks a bottom-plate net of bits {sorted(set(range(-1, bits)) - present)}")
     if not {"TOPP", "TOPN"} <= {port.upper() for port in ports}:
         raise PlanError("the cell has no TOPP or TOPN port")
+    name_of = _node_names(ports, joins)
 
     to_top = {top: {side: np.zeros(bits + 1) for side in SIDES} for top in SIDES}
     fixed, between = {side: 0.0 for side in SIDES}, 0.0
@@ -359,7 +386,7 @@ def weights_from(ports, found, values):
         if name not in values:
             raise PlanError(f"the operating point listed no value for {name}")
         value = values[name]
-        upper = [node.upper() for node in nodes]
+        upper = [name_of(node) for node in nodes]
         tops = [node[3] for node in upper if node in ("TOPP", "TOPN")]
         if len(tops) == 2:
             if tops[0] != tops[1]:

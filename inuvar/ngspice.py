@@ -61,7 +61,10 @@ def errors(text):
 
 
 def run(deck, folder, seed=1):
-    """Run one deck in folder, with one thread and a fixed seed, and return its printed values."""
+    """Run one deck in folder, with one thread and a fixed seed, and return its printed values.
+
+    With seed None the deck must carry its own, as signoff's header does.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ)
@@ -70,7 +73,7 @@ def run(deck, folder, seed=1):
         (folder / ".spiceinit").write_text(SPICEINIT)
         environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
     environment["OMP_NUM_THREADS"] = "1"
-    text = deck if re.search(r"(?im)^\.option\s+seed", deck) else _with_seed(deck, seed)
+    text = deck if seed is None or re.search(r"(?im)^\.option\s+seed", deck) else _with_seed(deck, seed)
     (folder / "run.sp").write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,

@@ -51,7 +51,8 @@ class PlanTest(unittest.TestCase):
 
     def test_netlist(self):
         text = cdac.netlist(PLAN)
-        ports, found = cdac.capacitors(text)
+        ports, found, joins = cdac.capacitors(text)
+        self.assertEqual(joins, [])
         self.assertEqual(ports, PLAN.ports())
         self.assertEqual(len(found), 2 * 34 * 34)
         self.assertIn("XCP_0_0 TOPP BP9_7 sky130_fd_pr__cap_mim_m3_1 W=2 L=2", text)
@@ -66,13 +67,16 @@ class PredictionTest(unittest.TestCase):
         self.assertAlmostEqual(found["dnl_sigma_lsb"], sigma * math.sqrt(1023 / 2), delta=0.01 * found["dnl_sigma_lsb"])
 
     def test_against_monte_carlo(self):
-        # A second calculation: the sampled spread of code 511's DNL in the behavioural Monte Carlo
+        # A second calculation: the sampled spread of DNL and INL at the predicted codes in the behavioural Monte Carlo
         sigma, kept = 0.01, []
         cdac.yield_estimate(10, sigma, samples=400, seed=5, keep=kept)
-        sampled = float(np.std([dnl[510] for dnl, _ in kept], ddof=1))
-        predicted = cdac.predicted_sigma(10, sigma)["dnl_sigma_lsb"]
-        print(f"\ncdac: DNL sigma at code 511, predicted {predicted:.4f} LSB, sampled {sampled:.4f} LSB")
-        self.assertLess(abs(sampled / predicted - 1), 0.10)
+        predicted = cdac.predicted_sigma(10, sigma)
+        for index, figure in enumerate(("dnl", "inl")):
+            code = predicted[f"{figure}_code"]
+            sampled = float(np.std([sample[index][code - 1] for sample in kept], ddof=1))
+            expected = predicted[f"{figure}_sigma_lsb"]
+            print(f"\ncdac: {figure.upper()} sigma at code {code}, predicted {expected:.4f} LSB, sampled {sampled:.4f} LSB")
+            self.assertLess(abs(sampled / expected - 1), 0.10)
 
 
 class SizingTest(unittest.TestCase):

@@ -101,7 +101,7 @@ class FlagTest(unittest.TestCase):
 
 class NetlistTest(unittest.TestCase):
     def test_small_array(self):
-        ports, found = cdac.capacitors(SMALL.read_text())
+        ports, found, joins = cdac.capacitors(SMALL.read_text())
         self.assertEqual(len(found), 22)
         values = {name: 9.245e-15 for name in found if name.count(".") == 3}
         values |= {"c.xdut.c0": 2.1e-15, "c.xdut.c1": 2.1e-15, "c.xdut.c2": 0.05e-15, "c.xdut.c3": 0.3e-15, "c.xdut.c4": 0.01e-15}
@@ -113,7 +113,7 @@ class NetlistTest(unittest.TestCase):
         self.assertGreater(found_figures["dnl_max_lsb"], 0.0)
 
     def test_missing_value(self):
-        ports, found = cdac.capacitors(SMALL.read_text())
+        ports, found, joins = cdac.capacitors(SMALL.read_text())
         with self.assertRaisesRegex(cdac.PlanError, "no value"):
             cdac.weights_from(ports, found, {})
 
@@ -123,11 +123,27 @@ class NetlistTest(unittest.TestCase):
 
     def test_unexpected_element(self):
         with self.assertRaisesRegex(cdac.PlanError, "unexpected"):
-            cdac.capacitors(SMALL.read_text().replace("C3 BP1", "R3 BP1"))
+            cdac.capacitors(SMALL.read_text().replace("C3 BP1", "L3 BP1"))
+
+    def test_substrate_tie(self):
+        # signoff ties the substrate to ground through resistors; its capacitance then counts as fixed
+        ports, found, joins = cdac.capacitors(SMALL.read_text().replace("C1 TOPN VSS", "C1 TOPN sub").replace(".ends", "Rtie sub 0 1m\n.ends"))
+        weights = cdac.weights_from(ports, found, dict.fromkeys(found, 1e-15), joins)
+        self.assertAlmostEqual(weights.n_fixed, 1e-15)
+
+    def test_resistor_joining_fixed_nets(self):
+        ports, found, joins = cdac.capacitors(SMALL.read_text().replace(".ends", "Rtie VSS 0 1m\n.ends"))
+        weights = cdac.weights_from(ports, found, dict.fromkeys(found, 1e-15), joins)
+        self.assertAlmostEqual(weights.p_fixed, 1e-15)
+
+    def test_resistor_joining_named_nets(self):
+        ports, found, joins = cdac.capacitors(SMALL.read_text().replace(".ends", "Rbad TOPP BP1 1\n.ends"))
+        with self.assertRaisesRegex(cdac.PlanError, "joins"):
+            cdac.weights_from(ports, found, dict.fromkeys(found, 1e-15), joins)
 
     def test_missing_bit(self):
         text = SMALL.read_text().replace(" BN1 BN0", " BN0")
-        ports, found = cdac.capacitors(text)
+        ports, found, joins = cdac.capacitors(text)
         with self.assertRaisesRegex(cdac.PlanError, "side N lacks"):
             cdac.weights_from(ports, found, {name: 1e-15 for name in found})
 
@@ -135,9 +151,9 @@ class NetlistTest(unittest.TestCase):
 class BenchTest(unittest.TestCase):
     """The bench script as signoff runs it, outside signoff."""
 
-    def bench(self, netlist):
+    def bench(self, netlist, *extra):
         with tempfile.TemporaryDirectory() as folder:
-            return subprocess.run([sys.executable, str(ROOT / "benches" / "cdac.py"), "--netlist", str(netlist), "--folder", folder],
+            return subprocess.run([sys.executable, str(ROOT / "benches" / "cdac.py"), "--netlist", str(netlist), "--folder", folder, *extra],
                                   capture_output=True, text=True, cwd=ROOT)
 
     def test_missing_netlist(self):
@@ -157,6 +173,12 @@ class BenchTest(unittest.TestCase):
         done = self.bench(SMALL)
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertIn("dnl_pass = ", done.stdout)
+
+    def test_seeds(self):
+        # Each seed is its own mismatch sample, and the same seed gives the same sample
+        runs = [self.bench(SMALL, "--seed", str(seed)).stdout.split("\n", 1)[1] for seed in (1, 2, 1)]
+        self.assertNotEqual(runs[0], runs[1])
+        self.assertEqual(runs[0], runs[2])
 
 
 if __name__ == "__main__":

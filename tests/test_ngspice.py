@@ -83,5 +83,12 @@ capacitance           9.26287e-15
             ngspice.show_table(" device  c1\ncapacitance 1e-15x\n", "capacitance")
 
 
+class SeedTest(unittest.TestCase):
+    def test_seed_left_to_the_deck(self):
+        with tempfile.TemporaryDirectory() as folder:
+            ngspice.run(DIVIDER, folder, seed=None)
+            self.assertNotIn("seed", (Path(folder) / "run.sp").read_text())
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -7,7 +7,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from inuvar import cli, kit, spec
+from inuvar import cli, kit, ngspice, spec
 
 CASES = Path(__file__).parent / "cases" / "specs"
 
@@ -60,6 +60,15 @@ class KitTest(unittest.TestCase):
         found = kit.find()
         self.assertTrue(found.models.is_file())
         self.assertAlmostEqual(kit.mim_capacitance(found, 2, 2) * 1e15, 9.245, places=3)
+
+    def test_unit_against_model(self):
+        # A second simulation: ngspice evaluates the kit's card for one 2 um plate at tt
+        found = kit.find()
+        deck = "\n".join(["* one unit", found.lib_line("tt"), "V1 a 0 0", f"X1 a 0 {found.devices['mim']} w=2 l=2",
+                          ".control", "op", "show c : capacitance", ".endc", ".end", ""])
+        with tempfile.TemporaryDirectory() as folder:
+            listed = ngspice.show_table(ngspice.run(deck, folder).text, "capacitance")
+        self.assertAlmostEqual(listed["c.x1.c1"], kit.mim_capacitance(found, 2, 2), delta=1e-18)
 
     def test_root_without_kit(self):
         with tempfile.TemporaryDirectory() as root:
