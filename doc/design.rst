@@ -44,6 +44,60 @@ both top plates then gives each transition level, and INL and DNL use an end-poi
 the width of code k less one LSB, so a missing code shows as −1 LSB at that code. An MSB one unit short makes
 the transitions into codes 511 and 512 coincide, and code 511 goes missing.
 
+Layout
+~~~~~~
+
+``make layout`` draws one unit with the kit's cap_mim_m3_1 generator in Magic (``layout/unit.tcl``), and
+``layout/cdac.py`` places it in the plan's order with klayout.db. Each side is a 34 × 34 grid at a pitch of
+5.1 µm × 3.7 µm, set by Magic's rule that keeps a MIM 1.34 µm from unrelated met3. The N side is the P side
+mirrored about the vertical axis, so column 0 of each side lies at its outer edge. The cell measures
+383.18 µm × 124.50 µm.
+
+Every unit keeps its own met3 plate. A pair of via2 drops the plate onto a met2 stub, and a via1 lands the stub
+on its net's met1 track under the row. The tracks leave past the outer dummy column onto one met2 bus a net,
+which carries the port label. The top plates join on met4 lines in every other channel between rows and on a
+met4 spine beyond the inner dummy column. Each dummy's top plate is tied to its own bottom plate, and a met2 ring
+joins all dummies to VSS across both sides.
+
+Magic charges the fringe from a top plate onto any met1 track that it can see, and that capacitance adds to the
+weight of whichever net owns the track. The gaps between plate columns are therefore covered with VSS met2, and
+each row's tracks are flanked by VSS met1 guards, so that each net's share of wiring follows its unit count. An
+earlier scheme merged each row's plates into one met3 strip. Its extraction gave a unit of the large bits more
+fringe to the top plate than a unit of bit 5, and the DNL from those weights was above the 0.5 LSB limit. That
+scheme was dropped, and no run of it is kept.
+
+Measured results
+~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff run signoff/adc_core.toml`` on the extracted layout. The last row comes
+from one run of ``signoff sim signoff/adc_core.toml cdac --corner ff_hot --at vdd=1.62``, the fast and hot
+crossing at low supply, which CI does not repeat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - worst DNL over the five corners, no mismatch
+     - 0.0170 LSB at ss_hot
+     - 0.5 LSB
+   * - worst INL over the five corners, no mismatch
+     - 0.0154 LSB at ss_hot
+     - 1 LSB
+   * - DNL and INL yield over 40 samples at tt
+     - 1.0 and 1.0 (worst DNL 0.084 LSB, worst INL 0.063 LSB)
+     - 0.9
+   * - wiring capacitance
+     - 7,700 fF
+     -
+   * - area
+     - 47,706 µm²
+     -
+   * - ff, 1.62 V, 125 °C: worst DNL and INL, no mismatch and over 40 samples
+     - 0.017 and 0.015 LSB, 0.089 and 0.065 LSB
+     - 0.5 and 1 LSB
+
 Conversion timing
 -----------------
 

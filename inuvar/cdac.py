@@ -89,7 +89,7 @@ def plan(resolution, unit_um):
     nets, pairs = [], rows // 2 - 1
     low, high = rows // 2 - 1, rows // 2
 
-    # Row pairs of the large bits, spread by a ruler sequence from the centre outward
+    # Deal row pairs to the large bits from the centre out
     counts = {}
     for distance in range(1, pairs + 1):
         bit = resolution - 1 - _ruler(distance)
@@ -104,7 +104,7 @@ def plan(resolution, unit_um):
         if count * group != 2 ** bit:
             raise PlanError(f"bit {bit} got {count} row pairs for {2 ** bit} units")
 
-    # Small bits in the central row pair, point-symmetric about the centre
+    # Fill the central row pair with the small bits
     small = resolution - 1 - _ruler(pairs + 1)
     centre_low, centre_high = cols // 2 - 1, cols // 2
     row = [None] * cols
@@ -158,7 +158,7 @@ def predicted_sigma(resolution, sigma_unit):
             moved[index] += step
             plus = sar.Weights(*(moved[:-1], moved[-1], units[:-1], units[-1]) if side == 0 else (units[:-1], units[-1], moved[:-1], moved[-1]))
             dnl, inl = sar.linearity(sar.transitions(plus))
-            # Net sigma grows with the root of its unit count
+            # Scale by the net's unit count
             scale = sigma_unit * math.sqrt(units[index])
             variance_dnl += ((dnl - base_dnl) / step * scale) ** 2
             variance_inl += ((inl - base_inl) / step * scale) ** 2
@@ -401,7 +401,6 @@ def weights_from(ports, found, values, joins=()):
         else:
             fixed[tops[0]] += value
 
-    # The terminating unit sits at index -1 of each row
     return sar.Weights(
         p_bits=to_top["P"]["P"][:bits], p_term=to_top["P"]["P"][-1],
         n_bits=to_top["N"]["N"][:bits], n_term=to_top["N"]["N"][-1],

@@ -68,7 +68,7 @@ def run(deck, folder, seed=1):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ)
-    # Under signoff the start-up file is signoff's own; elsewhere write ours beside the deck.
+    # Keep signoff's start-up file where there is one, so its settings hold
     if "SPICE_USERINIT_DIR" not in environment:
         (folder / ".spiceinit").write_text(SPICEINIT)
         environment["SPICE_USERINIT_DIR"] = str(folder.resolve())

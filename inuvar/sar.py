@@ -56,13 +56,13 @@ def transitions(weights):
     levels = (codes[:, None] >> np.arange(bits)) & 1
     vref, vcm = 1.0, 0.5
 
-    # Capacitance of each top plate to the P nets, the N nets and all the rest
+    # Sum each top plate's capacitance
     to_p_nets = np.array([weights.p_bits.sum() + weights.p_term, weights.p_cross.sum()])
     to_n_nets = np.array([weights.n_cross.sum(), weights.n_bits.sum() + weights.n_term])
     fixed = np.array([weights.p_fixed, weights.n_fixed])
     total = to_p_nets + to_n_nets + fixed + weights.between
 
-    # Charge that each trial code drives onto each top plate
+    # Drive each trial code onto the top plates
     drive_p = vref * (levels @ weights.p_bits + (1 - levels) @ weights.n_cross[:-1])
     drive_n = vref * (levels @ weights.p_cross[:-1] + (1 - levels) @ weights.n_bits)
 
