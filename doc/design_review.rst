@@ -3,8 +3,9 @@ Design review
 
 This table holds every failing case found in the plan or the design, with its severity, the fix or the reason
 for none, and the test or run that covers it. A case whose covering part is not built yet names its row in
-``signoff/pending``. The cases below came from a second reading of the plan and the specification. Each was
-checked against the plan's own figures, and case 3 also with a short ngspice run of the kit's resistor.
+``signoff/pending``. The first six cases came from a second reading of the plan and the specification. Each was
+checked against the plan's own figures, and the oscillator's cases also with a short ngspice run of the kit's
+resistor. The last case was found in the array's layout.
 
 .. list-table::
    :header-rows: 1
@@ -68,3 +69,15 @@ checked against the plan's own figures, and case 3 also with a short ngspice run
        description.
      - Row ``oxide_stress`` of the ``adc`` bench (peak oxide voltage over VDD at most 1.0). Not built yet:
        ``adc_core:spec:oxide_stress``.
+   * - The first array broke capm.10, which signoff's decks do not check. Its met1 tracks and guards ran under
+       every MIM of their row, 5,006 met1 edges inside a MIM, and its VSS met2 ring ran under the dummies of
+       the top and bottom rows. The SkyWater periphery rules forbid nwell, diff, tap, poly, li1 and met1 from
+       straddling a capm. The same table names the metals around the MIM one level low elsewhere, so met2 is
+       held too.
+     - high
+     - The array is rewired so that no met1 or met2 edge lies inside a MIM (see Layout in the design
+       description), and ``layout/check_capm.py`` checks every built array in ``make``. The kit's older
+       KLayout deck (sky130A.lydrc) gave the same count for met1 on the first array, 2,503 on the side cell
+       that both sides share.
+     - ``layout/check_capm.py`` in ``make layout`` and its tests. Open as ``plan:drc:capm.10``, a tool row,
+       because signoff's DRC leaves the rule out.

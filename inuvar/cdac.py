@@ -144,8 +144,8 @@ def bit_units(resolution):
     return [2 ** bit for bit in range(resolution)], 1
 
 
-def predicted_sigma(resolution, sigma_unit):
-    """Worst-code sigma of DNL and INL in LSB, with the codes, to first order in the unit errors."""
+def sigma_by_code(resolution, sigma_unit):
+    """Sigma of DNL (codes 1 .. 2^N - 2) and INL (codes 1 .. 2^N - 1) in LSB, to first order in the unit errors."""
     bits, terminating = bit_units(resolution)
     units = np.array(bits + [terminating], dtype=float)
     nominal = sar.Weights(units[:-1], units[-1], units[:-1], units[-1])
@@ -158,11 +158,17 @@ def predicted_sigma(resolution, sigma_unit):
             moved[index] += step
             plus = sar.Weights(*(moved[:-1], moved[-1], units[:-1], units[-1]) if side == 0 else (units[:-1], units[-1], moved[:-1], moved[-1]))
             dnl, inl = sar.linearity(sar.transitions(plus))
+
             # Scale by the net's unit count
             scale = sigma_unit * math.sqrt(units[index])
             variance_dnl += ((dnl - base_dnl) / step * scale) ** 2
             variance_inl += ((inl - base_inl) / step * scale) ** 2
-    sigma_dnl, sigma_inl = np.sqrt(variance_dnl), np.sqrt(variance_inl)
+    return np.sqrt(variance_dnl), np.sqrt(variance_inl)
+
+
+def predicted_sigma(resolution, sigma_unit):
+    """Worst-code sigma of DNL and INL in LSB, with their codes."""
+    sigma_dnl, sigma_inl = sigma_by_code(resolution, sigma_unit)
     return {
         "dnl_sigma_lsb": float(sigma_dnl.max()), "dnl_code": int(sigma_dnl.argmax()) + 1,
         "inl_sigma_lsb": float(sigma_inl.max()), "inl_code": int(sigma_inl.argmax()) + 1,

@@ -2,6 +2,7 @@
 
 import math
 import unittest
+from statistics import NormalDist
 
 import numpy as np
 
@@ -77,6 +78,17 @@ class PredictionTest(unittest.TestCase):
             expected = predicted[f"{figure}_sigma_lsb"]
             print(f"\ncdac: {figure.upper()} sigma at code {code}, predicted {expected:.4f} LSB, sampled {sampled:.4f} LSB")
             self.assertLess(abs(sampled / expected - 1), 0.10)
+
+
+    def test_yield_against_independent_codes(self):
+        # A second calculation: the product over codes of each code's chance to meet the limit, from the linear sigma
+        sigma = 0.012
+        dnl_sigma, _ = cdac.sigma_by_code(10, sigma)
+        normal = NormalDist()
+        product = float(np.prod([2 * normal.cdf(0.5 / value) - 1 for value in dnl_sigma[dnl_sigma > 0]]))
+        sampled, _ = cdac.yield_estimate(10, sigma, samples=400, seed=3)
+        print(f"\ncdac: DNL yield at a unit sigma of {sigma}, sampled {sampled:.4f}, product of codes {product:.4f}")
+        self.assertLess(abs(sampled - product), 0.04)
 
 
 class SizingTest(unittest.TestCase):
