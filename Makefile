@@ -10,6 +10,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all install size layout test signoff clean
+.DELETE_ON_ERROR:
 
 all: install size layout
 
@@ -33,8 +34,10 @@ $(GDS)/cdac_unit.gds: layout/unit.tcl $(SIZED)/cdac_plan.json
 	CDAC_UNIT_GDS=$@ CDAC_UNIT_UM=$$($(PYTHON) -c "import json; print(json.load(open('$(SIZED)/cdac_plan.json'))['unit']['w_um'])") \
 		$(MAGIC) layout/unit.tcl
 
-$(GDS)/cdac.gds: layout/cdac.py $(GDS)/cdac_unit.gds $(SIZED)/cdac_plan.json
+# Check capm.10 here, since signoff's decks leave it out
+$(GDS)/cdac.gds: layout/cdac.py layout/check_capm.py $(GDS)/cdac_unit.gds $(SIZED)/cdac_plan.json
 	$(RUN) layout/cdac.py $(SIZED)/cdac_plan.json $(GDS)/cdac_unit.gds $@
+	$(RUN) layout/check_capm.py $@
 
 test:
 	$(RUN) -m unittest discover --start-directory tests --top-level-directory . --verbose

@@ -49,22 +49,28 @@ Layout
 
 ``make layout`` draws one unit with the kit's cap_mim_m3_1 generator in Magic (``layout/unit.tcl``), and
 ``layout/cdac.py`` places it in the plan's order with klayout.db. Each side is a 34 × 34 grid at a pitch of
-5.1 µm × 3.7 µm, set by Magic's rule that keeps a MIM 1.34 µm from unrelated met3. The N side is the P side
-mirrored about the vertical axis, so column 0 of each side lies at its outer edge. The cell measures
-383.18 µm × 124.50 µm.
+5.1 µm × 5.1 µm. The N side is the P side mirrored about the vertical axis, so column 0 of each side lies at
+its outer edge. The cell measures 383.18 µm × 175.62 µm.
 
-Every unit keeps its own met3 plate. A pair of via2 drops the plate onto a met2 stub, and a via1 lands the stub
-on its net's met1 track under the row. The tracks leave past the outer dummy column onto one met2 bus a net,
-which carries the port label. The top plates join on met4 lines in every other channel between rows and on a
-met4 spine beyond the inner dummy column. Each dummy's top plate is tied to its own bottom plate, and a met2 ring
-joins all dummies to VSS across both sides.
+Every unit keeps its own met3 plate, which the array cell stretches in y to cover a band of met1 tracks above
+and below its MIM, at most three tracks a band. A pair of via2 drops the plate onto a met2 stub, and a via1
+lands the stub on its net's track. The tracks leave past the outer dummy column onto one met2 bus a net, which
+carries the port label. The top plates join on a met4 grid, with a line in the gap right of every column and a
+line in every gap between rows, and the grid meets a met4 spine beyond the inner dummy column. Each dummy's top
+plate is tied to its own bottom plate, and a met2 ring in the outer bands of the dummy rows joins all dummies
+to VSS across both sides. The pitch is set by Magic's rule that keeps a MIM 1.34 µm from unrelated met3 and by
+the 0.4 µm spacing of met3 wider than 3 µm.
 
-Magic charges the fringe from a top plate onto any met1 track that it can see, and that capacitance adds to the
-weight of whichever net owns the track. The gaps between plate columns are therefore covered with VSS met2, and
-each row's tracks are flanked by VSS met1 guards, so that each net's share of wiring follows its unit count. An
-earlier scheme merged each row's plates into one met3 strip. Its extraction gave a unit of the large bits more
-fringe to the top plate than a unit of bit 5, and the DNL from those weights was above the 0.5 LSB limit. That
-scheme was dropped, and no run of it is kept.
+No met1 or met2 edge lies inside a MIM. capm.10 of the kit's rules forbids nwell, diff, tap, poly, li1 and met1
+from straddling a MIM, and the same table names the metals around the MIM one level low elsewhere, so met2 is
+held too. signoff's DRC decks leave this rule out, so ``make layout`` runs ``layout/check_capm.py`` on the
+array.
+
+Magic charges the fringe from a top plate onto any track that it can see, and that capacitance adds to the
+weight of whichever net owns the track. The plates cover the tracks in their bands, and VSS met2 covers the
+gaps between plate columns and the gaps under the met4 row lines, so that each net's coupling to its top
+plate follows its unit count. In the extraction of ``signoff run`` every net couples between 1.809 fF and
+1.812 fF a unit to its top plate through wiring, on top of 9.245 fF of MIM.
 
 Measured results
 ~~~~~~~~~~~~~~~~
@@ -80,22 +86,22 @@ crossing at low supply, which CI does not repeat.
      - Value
      - Limit
    * - worst DNL over the five corners, no mismatch
-     - 0.0170 LSB at ss_hot
+     - 0.0090 LSB at ss_hot
      - 0.5 LSB
    * - worst INL over the five corners, no mismatch
-     - 0.0154 LSB at ss_hot
+     - 0.0061 LSB at ss_hot
      - 1 LSB
    * - DNL and INL yield over 40 samples at tt
-     - 1.0 and 1.0 (worst DNL 0.084 LSB, worst INL 0.063 LSB)
+     - 1.0 and 1.0 (worst DNL 0.113 LSB, worst INL 0.068 LSB)
      - 0.9
    * - wiring capacitance
-     - 7,700 fF
+     - 11,819 fF
      -
    * - area
-     - 47,706 µm²
+     - 67,294 µm²
      -
    * - ff, 1.62 V, 125 °C: worst DNL and INL, no mismatch and over 40 samples
-     - 0.017 and 0.015 LSB, 0.089 and 0.065 LSB
+     - 0.0090 and 0.0061 LSB, 0.112 and 0.068 LSB
      - 0.5 and 1 LSB
 
 Conversion timing

@@ -19,21 +19,29 @@ LABELS = {METAL1: (68, 5), METAL2: (69, 5), METAL3: (70, 5), METAL4: (71, 5)}
 
 # Magic capm.11 keeps a MIM 1.34 um from any met3 that does not surround it
 MIM_TO_METAL3 = 1.34
+# met3.3d spaces met3 wider than 3 um, as every plate now is, by 0.4 um
+METAL3_SPACE = 0.4
 PITCH_MARGIN = 0.1
 PITCH_STEP = 0.1
 METAL4_SPACE = 0.35
 VIA1_SIZE = 0.15
+VIA1_ENCLOSURE = 0.085
 VIA2_SIZE = 0.2
 STUB_WIDTH = 0.4
-STUB_VIAS = (0.4, 0.8)
 RING_HALF = 0.4
 TRACK_WIDTH = 0.26
 TRACK_PITCH = 0.4
-TRACK_SPACE = 0.14
 WIDE_TRACK = 0.3
+# capm.10 forbids a met1 or met2 edge inside a MIM, so every track and ring keeps this far from one
+MIM_CLEARANCE = 0.1
+PLATE_OVERHANG = 0.15
 BUS_WIDTH = 0.4
 BUS_PITCH = 0.8
 TOP_STUB_WIDTH = 0.6
+LINE_WIDTH = 0.6
+ROW_LINE_WIDTH = 0.3
+GAP_SHIELD = 0.3
+BAR_WIDTH = 1.0
 SPINE_WIDTH = 1.0
 GRID = 0.005
 
@@ -62,6 +70,7 @@ class Unit:
 
         if len(boxes(CAPM)) != 1 or len(boxes(METAL3)) != 1:
             raise SystemExit("cdac: the unit must hold one MIM on one met3 plate")
+        self.layout, self.cell = layout, cell
         self.capm = boxes(CAPM)[0]
         self.plate = boxes(METAL3)[0]
         pieces = boxes(METAL4)
@@ -71,6 +80,13 @@ class Unit:
         # Drop the bottom plate beside the MIM, clear of the via3 column
         self.stub_left = self.capm.right + 0.18
         self.via_x = self.stub_left + STUB_WIDTH / 2
+
+    def grow(self, reach):
+        """Stretch the met3 plate in y to reach this far past both MIM edges, in a cell around the generator's own."""
+        self.plate = box(self.plate.left, self.capm.bottom - reach, self.plate.right, self.capm.top + reach)
+        self.placed = self.layout.create_cell("cdac_unit_plate")
+        self.placed.insert(db.DCellInstArray(self.cell.cell_index(), db.DCplxTrans()))
+        self.placed.shapes(self.layout.layer(*METAL3)).insert(self.plate)
 
 
 class Side:
@@ -82,25 +98,45 @@ class Side:
         self.columns = plan["cols"] + 2 * self.ring
         self.rows = plan["rows"] + 2 * self.ring
         self.first, self.last = self.ring, self.columns - 1 - self.ring
+        self.active_rows = range(self.first, self.rows - self.ring)
         self.counts = {}
         self.ports = {}
 
-        # Pick the pitch from capm.11 and the met4 channel
+        # List each row's nets, largest first
+        order = [net["suffix"] for net in plan["nets"]]
+        self.row_nets = {row: sorted({self.suffix(column, row) for column in range(self.first, self.last + 1)},
+                                     key=order.index)
+                         for row in self.active_rows}
+
+        # Grow the plates over a band of tracks above and below every MIM
+        band = max(self.band_span(len(nets)) for nets in self.row_nets.values())
+        self.reach = snap(MIM_CLEARANCE + max(band, 2 * RING_HALF) + PLATE_OVERHANG)
+        unit.grow(self.reach)
+
+        # Pick the pitch from capm.11 and the met3 spacing
         reach_x = unit.plate.right - unit.capm.left
         reach_y = unit.plate.top - unit.capm.bottom
-        channel = unit.strip.height() + 2 * METAL4_SPACE + 0.3
         self.pitch_x = self.step(reach_x + MIM_TO_METAL3 + PITCH_MARGIN)
-        self.pitch_y = self.step(max(reach_y + MIM_TO_METAL3, channel) + PITCH_MARGIN)
+        self.pitch_y = self.step(max(reach_y + MIM_TO_METAL3 + PITCH_MARGIN, unit.plate.height() + METAL3_SPACE))
 
         # Place the spine beyond the inner dummy column
         inner = (self.columns - 1) * self.pitch_x
         self.spine_left = snap(inner + unit.strip.right + METAL4_SPACE + 0.1)
         self.axis = snap(self.spine_left + SPINE_WIDTH + 0.4)
         self.outer_edge = self.x(0) + unit.plate.left
+        self.bottom_edge = self.y(0) + unit.plate.bottom
+        self.top_edge = self.y(self.rows - 1) + unit.plate.top
 
     @staticmethod
     def step(value):
         return round(math.ceil(round(value / PITCH_STEP, 6)) * PITCH_STEP, 3)
+
+    @staticmethod
+    def width(tracks):
+        return TRACK_WIDTH if tracks > 1 else WIDE_TRACK
+
+    def band_span(self, tracks):
+        return (math.ceil(tracks / 2) - 1) * TRACK_PITCH + self.width(tracks)
 
     def x(self, column):
         return column * self.pitch_x
@@ -123,6 +159,13 @@ class Side:
         for offset in (-0.2, 0.2):
             self.add(VIA2, square(self.x(column) + self.unit.via_x, self.y(row) + offset, VIA2_SIZE), "via2")
 
+    def stub(self, column, row, target, count):
+        """A met2 stub from a unit's via2 pair to a point above or below it."""
+        x, centre = self.x(column) + self.unit.via_x, self.y(row)
+        end = VIA1_SIZE / 2 + VIA1_ENCLOSURE
+        low, high = min(centre - 0.4, target - end), max(centre + 0.4, target + end)
+        self.add(METAL2, box(x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high), count)
+
     def draw(self, unit_index):
         # Place the units
         for row in range(self.rows):
@@ -141,6 +184,10 @@ class Side:
         unit = self.unit
         top_row, inner_column = self.rows - 1, self.columns - 1
 
+        # Run the ring in the outer bands of the dummy rows
+        offset = MIM_CLEARANCE + RING_HALF
+        rings = {0: self.y(0) + unit.capm.bottom - offset, top_row: self.y(top_row) + unit.capm.top + offset}
+
         # Tie each dummy top plate to its own bottom plate
         for row in range(self.rows):
             for column in range(self.columns):
@@ -150,73 +197,64 @@ class Side:
                     self.add(METAL4, box(x + top.right - 0.3, y + top.bottom, x + strip.left + 0.3, y + top.top),
                              "dummy ties")
                     self.via_pair(column, row)
+                    if row in rings:
+                        self.stub(column, row, rings[row], "VSS met2")
 
         # Join the dummies in a met2 ring that meets the other side at the axis
-        for row in (0, top_row):
-            y = self.y(row)
+        for y in rings.values():
             self.add(METAL2, box(self.outer_edge, y - RING_HALF, self.axis, y + RING_HALF), "VSS met2")
         for column in (0, inner_column):
             left = self.x(column) + unit.stub_left
-            self.add(METAL2, box(left, -RING_HALF, left + STUB_WIDTH, self.y(top_row) + RING_HALF), "VSS met2")
-        self.ports["VSS"] = (METAL2, db.DPoint(self.axis - 1.0, self.y(0)))
+            self.add(METAL2, box(left, rings[0] - RING_HALF, left + STUB_WIDTH, rings[top_row] + RING_HALF),
+                     "VSS met2")
+        self.ports["VSS"] = (METAL2, db.DPoint(self.axis - 1.0, rings[0]))
 
     def draw_shields(self):
         # Magic extracts fringe from the top plates onto met1 that is open from above or at its side,
-        # and that capacitance lands on whichever net owns the track. Cover the gaps between plate
-        # columns with VSS met2 and flank every row's tracks with VSS met1, so that each net's share
-        # follows its unit count.
+        # and that capacitance lands on whichever net owns the track. The plates cover the tracks in
+        # their bands, and VSS met2 covers the gaps between plate columns and the gaps under the row
+        # lines, so that no track is open.
         unit = self.unit
         for column in range(self.columns - 1):
             left = self.x(column) + unit.plate.right
             right = self.x(column + 1) + unit.plate.left
-            self.add(METAL2, box(left, -RING_HALF, right, self.y(self.rows - 1) + RING_HALF), "met2 shields")
+            self.add(METAL2, box(left, self.bottom_edge, right, self.top_edge), "met2 shields")
 
-        # Tie the guards to the dummy columns at both ends
-        ends = (self.x(0) + unit.via_x, self.x(self.columns - 1) + unit.via_x)
-        for row in range(self.first, self.rows - self.ring):
-            for y in (self.y(row) - self.guard, self.y(row) + self.guard):
-                self.add(METAL1, box(ends[0] - 0.2, y - TRACK_WIDTH / 2, ends[1] + 0.2, y + TRACK_WIDTH / 2),
-                         "met1 guards")
-                for x in ends:
-                    self.add(VIA1, square(x, y, VIA1_SIZE), "via1")
+        # Screen the band edges under the row lines
+        right = self.x(self.columns - 1) + unit.plate.right
+        for row in range(self.rows - 1):
+            y = (self.y(row) + self.y(row + 1)) / 2
+            self.add(METAL2, box(self.outer_edge, y - GAP_SHIELD / 2, right, y + GAP_SHIELD / 2), "met2 shields")
 
     def draw_rows(self):
-        """Drop every active plate through its own via2 and met2 stub to its net's met1 track under the row."""
+        """Drop every active plate through its own via2 pair and met2 stub to its net's met1 track."""
         unit = self.unit
-        order = [net["suffix"] for net in self.plan["nets"]]
         ends = {}
-        self.guard = 0
-        for row in range(self.first, self.rows - self.ring):
-            suffixes = sorted({self.suffix(column, row) for column in range(self.first, self.last + 1)},
-                              key=order.index)
-            span = (len(suffixes) - 1) * TRACK_PITCH + TRACK_WIDTH
-            if span > unit.plate.height() - 0.1:
-                raise SystemExit(f"cdac: {len(suffixes)} tracks do not fit under row {row}")
+        for row in self.active_rows:
+            suffixes = self.row_nets[row]
             centre = self.y(row)
-            width = TRACK_WIDTH if len(suffixes) > 1 else WIDE_TRACK
+            width = self.width(len(suffixes))
 
-            # Order the tracks from the met4 channel side, largest net first
-            toward = 1 if row % 2 == 0 else -1
-            tracks = {suffix: snap(centre + toward * ((len(suffixes) - 1) / 2 - index) * TRACK_PITCH)
-                      for index, suffix in enumerate(suffixes)}
+            # Deal the tracks to the bands above and below the MIMs, largest net first
+            tracks = {}
+            for index, suffix in enumerate(suffixes):
+                depth = MIM_CLEARANCE + width / 2 + (index // 2) * TRACK_PITCH
+                if index % 2 == 0:
+                    tracks[suffix] = snap(centre + unit.capm.top + depth)
+                else:
+                    tracks[suffix] = snap(centre + unit.capm.bottom - depth)
+
             reach = {}
             for column in range(self.first, self.last + 1):
                 suffix = self.suffix(column, row)
                 track = tracks[suffix]
                 x = self.x(column) + unit.via_x
-
-                # Put the via2 pair at the far end of the stub from the via1
-                side = -1 if track >= centre else 1
-                for offset in STUB_VIAS:
-                    self.add(VIA2, square(x, centre + side * offset, VIA2_SIZE), "via2")
+                self.via_pair(column, row)
+                self.stub(column, row, track, "met2 stubs")
                 self.add(VIA1, square(x, track, VIA1_SIZE), "via1")
-                low, high = sorted((centre + side * STUB_VIAS[-1], track))
-                self.add(METAL2, box(x - STUB_WIDTH / 2, low - 0.2, x + STUB_WIDTH / 2, high + 0.2), "met2 stubs")
                 reach[suffix] = x + 0.2
             for suffix, track in tracks.items():
                 ends.setdefault(suffix, []).append((track, reach[suffix], width / 2))
-            self.guard = max(self.guard, max(abs(track - centre) for track in tracks.values()) + width / 2)
-        self.guard += TRACK_SPACE + TRACK_WIDTH / 2
         return ends
 
     def draw_buses(self, buses):
@@ -236,31 +274,36 @@ class Side:
     def draw_top(self):
         unit = self.unit
         spine_right = self.spine_left + SPINE_WIDTH
-        lines = []
+        bottom = self.bottom_edge - METAL4_SPACE - BAR_WIDTH
+        top = self.top_edge + METAL4_SPACE + BAR_WIDTH
 
-        # Join each row pair's top plates on a met4 line in the channel between them
-        for lower in range(0, self.rows - 1, 2):
-            base = self.y(lower)
-            bottom = base + unit.strip.top + METAL4_SPACE
-            top = base + self.pitch_y + unit.strip.bottom - METAL4_SPACE
-            if top - bottom < 0.3:
-                raise SystemExit(f"cdac: the met4 channel of {top - bottom:.3f} um is too narrow")
-            self.add(METAL4, box(self.x(0), bottom, spine_right, top), "met4 top lines")
-            lines.append((bottom, top))
+        # Run a met4 line down the gap right of every column that borders an active unit
+        for column in range(self.first - 1, self.last + 1):
+            left = self.x(column) + unit.strip.right + METAL4_SPACE
+            self.add(METAL4, box(left, bottom, left + LINE_WIDTH, top), "met4 top lines")
+
+        # Cross them with a line in every gap between rows. Without these lines the rows next to the
+        # dummy rows face VSS top plates across the gap, and their units lose 0.7 % of their wiring.
+        first_line = self.x(self.first - 1) + unit.strip.right + METAL4_SPACE
+        for row in range(self.rows - 1):
+            y = (self.y(row) + self.y(row + 1)) / 2
+            self.add(METAL4, box(first_line, y - ROW_LINE_WIDTH / 2, spine_right, y + ROW_LINE_WIDTH / 2),
+                     "met4 row lines")
+
+        # Join each active top plate to the line on its left
+        for row in self.active_rows:
+            y = self.y(row)
             for column in range(self.first, self.last + 1):
-                x = self.x(column) + unit.top.center().x
-                if self.suffix(column, lower) is not None:
-                    piece = base + unit.top.top
-                    self.add(METAL4, box(x - TOP_STUB_WIDTH / 2, piece - 0.3, x + TOP_STUB_WIDTH / 2, bottom + 0.3),
-                             "met4 top stubs")
-                if self.suffix(column, lower + 1) is not None:
-                    piece = base + self.pitch_y + unit.top.bottom
-                    self.add(METAL4, box(x - TOP_STUB_WIDTH / 2, top - 0.3, x + TOP_STUB_WIDTH / 2, piece + 0.3),
-                             "met4 top stubs")
+                x = self.x(column)
+                line_right = self.x(column - 1) + unit.strip.right + METAL4_SPACE + LINE_WIDTH
+                self.add(METAL4, box(line_right - 0.3, y - TOP_STUB_WIDTH / 2, x + unit.top.left + 0.3,
+                                     y + TOP_STUB_WIDTH / 2), "met4 top stubs")
 
-        # Tie the lines to the spine beyond the inner dummy column
-        self.add(METAL4, box(self.spine_left, lines[0][0], spine_right, lines[-1][1]), "met4 spine")
-        self.ports["TOP"] = (METAL4, db.DPoint(self.spine_left + SPINE_WIDTH / 2, (lines[0][0] + lines[-1][1]) / 2))
+        # Tie the lines to the spine with bars beyond the dummy rows
+        for low in (bottom, top - BAR_WIDTH):
+            self.add(METAL4, box(first_line, low, spine_right, low + BAR_WIDTH), "met4 bars")
+        self.add(METAL4, box(self.spine_left, bottom, spine_right, top), "met4 spine")
+        self.ports["TOP"] = (METAL4, db.DPoint(self.spine_left + SPINE_WIDTH / 2, (bottom + top) / 2))
 
 
 def main():
@@ -288,8 +331,9 @@ def main():
     # Draw one side
     side_cell = layout.create_cell("cdac_side")
     side = Side(plan, unit, layout, side_cell)
+    print(f"cdac: plates reach {side.reach:g} um past each MIM edge in y")
     print(f"cdac: pitch {side.pitch_x:g} x {side.pitch_y:g} um, {side.columns} x {side.rows} units a side")
-    side.draw(unit_cell.cell_index())
+    side.draw(unit.placed.cell_index())
     for name, count in side.counts.items():
         print(f"cdac: side: {count} {name}")
 
