@@ -19,7 +19,7 @@ LABELS = {METAL1: (68, 5), METAL2: (69, 5), METAL3: (70, 5), METAL4: (71, 5)}
 
 # Magic capm.11 keeps a MIM 1.34 um from any met3 that does not surround it
 MIM_TO_METAL3 = 1.34
-# met3.3d spaces met3 wider than 3 um, as every plate now is, by 0.4 um
+# met3.3d spaces met3 wider than 3 um, as every stretched plate is, by 0.4 um
 METAL3_SPACE = 0.4
 PITCH_MARGIN = 0.1
 PITCH_STEP = 0.1
@@ -282,8 +282,8 @@ class Side:
             left = self.x(column) + unit.strip.right + METAL4_SPACE
             self.add(METAL4, box(left, bottom, left + LINE_WIDTH, top), "met4 top lines")
 
-        # Cross them with a line in every gap between rows. Without these lines the rows next to the
-        # dummy rows face VSS top plates across the gap, and their units lose 0.7 % of their wiring.
+        # Cross them with a line in every gap between rows. Without these lines the units next to the
+        # dummy rows face VSS top plates across the gap and get less wiring to their own top plate.
         first_line = self.x(self.first - 1) + unit.strip.right + METAL4_SPACE
         for row in range(self.rows - 1):
             y = (self.y(row) + self.y(row + 1)) / 2
