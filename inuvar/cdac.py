@@ -53,7 +53,7 @@ class Plan:
         return ["TOPP", "TOPN", *self.names("P"), *self.names("N"), "VSS"]
 
     def weights(self):
-        """Units on each net suffix, with the terminating unit under bit -1."""
+        """Units on each net suffix, the terminating unit under T."""
         return {net.suffix: net.units for net in self.nets}
 
     def to_json(self):

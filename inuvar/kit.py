@@ -31,11 +31,8 @@ class Kit:
     devices: dict = field(default_factory=lambda: dict(DEVICES))
     mim: dict = field(default_factory=dict)
 
-    def section(self, process, mismatch=False):
-        return f"{process}_mm" if mismatch else process
-
     def lib_line(self, process="tt", mismatch=False):
-        return f'.lib "{self.models}" {self.section(process, mismatch)}'
+        return f'.lib "{self.models}" {process}{"_mm" * mismatch}'
 
 
 def find(root=None, name="sky130A"):

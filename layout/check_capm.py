@@ -35,11 +35,6 @@ def read(path):
     return layout, tops[0]
 
 
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-
-
 def drawn(layout, cell, number, datatypes):
     """Every shape of a GDS layer number on the given datatypes, or on all but labels and contacts."""
     found = db.Region()
@@ -53,7 +48,7 @@ def drawn(layout, cell, number, datatypes):
 def straddles(path):
     """{layer name: edges of that layer that lie inside a MIM}, the number of MIMs and the database unit."""
     layout, cell = read(path)
-    capm = region(layout, cell, CAPM).merged()
+    capm = drawn(layout, cell, CAPM[0], (CAPM[1],)).merged()
     if capm.is_empty():
         raise CheckError(f"{path}: no MIM (capm {CAPM[0]}/{CAPM[1]}) to check")
     found = {}
