@@ -6,10 +6,11 @@ NAME := $(basename $(notdir $(SPEC)))
 SIZED := build/$(NAME)
 GDS := build/gds
 VENV := build/venv
+EXTRACTED := build/extracted
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install size layout test signoff clean
+.PHONY: all install size layout extract montecarlo test signoff clean
 .DELETE_ON_ERROR:
 
 all: install size layout
@@ -34,12 +35,24 @@ $(GDS)/cdac_unit.gds: layout/unit.tcl $(SIZED)/cdac_plan.json
 	CDAC_UNIT_GDS=$@ CDAC_UNIT_UM=$$($(PYTHON) -c "import json; print(json.load(open('$(SIZED)/cdac_plan.json'))['unit']['w_um'])") \
 		$(MAGIC) layout/unit.tcl
 
-# Check capm.10 here, since signoff's decks leave it out
-$(GDS)/cdac.gds: layout/cdac.py layout/check_capm.py $(GDS)/cdac_unit.gds $(SIZED)/cdac_plan.json
+# Check capm.10 here, since signoff's decks leave it out, and the dummy ring and centroids
+$(GDS)/cdac.gds: layout/cdac.py layout/check_capm.py layout/check_array.py $(GDS)/cdac_unit.gds $(SIZED)/cdac_plan.json
 	$(RUN) layout/cdac.py $(SIZED)/cdac_plan.json $(GDS)/cdac_unit.gds $@
 	$(RUN) layout/check_capm.py $@
+	$(RUN) layout/check_array.py $@
 
-test:
+extract: $(EXTRACTED)/cdac.spice
+
+$(EXTRACTED)/cdac.spice: $(GDS)/cdac.gds $(SIZED)/cdac.spice signoff/adc_core.toml
+	signoff extract signoff/adc_core.toml cdac
+
+# Compare the predicted linearity with 40 mismatch runs of the extracted array
+montecarlo: $(SIZED)/montecarlo.json
+
+$(SIZED)/montecarlo.json: $(EXTRACTED)/cdac.spice $(SIZED)/cdac_plan.json benches/cdac_montecarlo.py
+	$(RUN) benches/cdac_montecarlo.py --netlist $(EXTRACTED)/cdac.spice --sized $(SIZED)
+
+test: montecarlo
 	$(RUN) -m unittest discover --start-directory tests --top-level-directory . --verbose
 
 signoff:

@@ -11,33 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from inuvar import cdac, kit, ngspice, sar  # noqa: E402
 
 
-def header(corner, seed):
-    """Models, temperature and seed for a run outside signoff, at the typical corner only."""
-    if corner != "tt":
-        raise SystemExit("cdac bench: outside signoff only the tt corner is set up; signoff supplies the others")
-    found = kit.find()
-    lines = [found.lib_line("tt", mismatch=seed is not None), f".option seed={seed or 1}", ".temp 27"]
-    return "\n".join(lines) + "\n"
-
-
-def deck(header_path, netlist_path, ports):
-    sources = [f"Vport{index} {port} 0 0" for index, port in enumerate(ports)]
-    return "\n".join([
-        "* cdac weights from one operating point",
-        f'.include "{header_path}"',
-        f'.include "{netlist_path}"',
-        ".option rshunt=1e12",
-        f"Xdut {' '.join(ports)} cdac",
-        *sources,
-        ".control",
-        "op",
-        "show c : capacitance",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
 def main():
     parser = argparse.ArgumentParser(description="INL and DNL of the cdac cell from its capacitors")
     parser.add_argument("--netlist", help="netlist holding subcircuit cdac (default $SIGNOFF_NETLIST)")
@@ -57,19 +30,16 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER", "?")
     else:
         header_path = folder / "header.spice"
-        header_path.write_text(header("tt", arguments.seed))
+        header_path.write_text(cdac.bench_header(kit.find(), arguments.seed))
         corner = "tt"
     print(f"cdac bench: corner {corner}, seed {os.environ.get('SIGNOFF_SEED') or arguments.seed or 'none'}, netlist {netlist}")
 
     # List every capacitor at one operating point
-    text = netlist.read_text()
-    ports, found, joins = cdac.capacitors(text)
-    result = ngspice.run(deck(header_path.resolve(), netlist.resolve(), ports), folder / "op", seed=None)
-    values = ngspice.show_table(result.text, "capacitance")
-    print(f"cdac bench: {len(found)} capacitors in the netlist, {len(values)} listed")
+    weights, found, listed = cdac.measure(netlist, header_path, folder / "op")
+    print(f"cdac bench: {found} capacitors in the netlist, {listed} listed")
 
     # Reduce to transition levels and linearity
-    for name, value in cdac.figures(cdac.weights_from(ports, found, values, joins)).items():
+    for name, value in cdac.figures(weights).items():
         print(f"{name} = {value:.6f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 

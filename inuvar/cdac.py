@@ -4,11 +4,12 @@ import json
 import math
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
 from . import kit as kits
-from . import mismatch, sar
+from . import mismatch, ngspice, sar
 
 MAX_NET_UNITS = 64
 SIDES = ("P", "N")
@@ -231,9 +232,9 @@ def netlist(plan, kit_devices=None):
     return "\n".join(lines)
 
 
-def write(plan, folder):
+def write(plan, folder, prediction):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cdac_plan.json").write_text(json.dumps(plan.to_json(), indent=1) + "\n")
+    (folder / "cdac_plan.json").write_text(json.dumps(plan.to_json() | {"prediction": prediction}, indent=1) + "\n")
     (folder / "cdac.spice").write_text(netlist(plan))
 
 
@@ -428,3 +429,54 @@ def figures_of(dnl, inl):
         "dnl_max_lsb": dnl_max, "inl_max_lsb": inl_max, "dnl_code": dnl_code, "inl_code": inl_code,
         "dnl_pass": int(dnl_max <= DNL_LIMIT_LSB), "inl_pass": int(inl_max <= INL_LIMIT_LSB),
     }
+
+
+def bench_header(kit, seed=None):
+    """Models, seed and temperature of a run at tt outside signoff, with mismatch when seeded."""
+    lines = [kit.lib_line("tt", mismatch=seed is not None), f".option seed={seed or 1}", ".temp 27"]
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(header_path, netlist_path, ports):
+    sources = [f"Vport{index} {port} 0 0" for index, port in enumerate(ports)]
+    return "\n".join([
+        "* cdac weights from one operating point",
+        f'.include "{header_path}"',
+        f'.include "{netlist_path}"',
+        ".option rshunt=1e12",
+        f"Xdut {' '.join(ports)} cdac",
+        *sources,
+        ".control",
+        "op",
+        "show c : capacitance",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def measure(netlist_path, header_path, folder):
+    """Weights of the cdac cell in a netlist from one operating point, and the counts of capacitors found and listed."""
+    ports, found, joins = capacitors(Path(netlist_path).read_text())
+    result = ngspice.run(bench_deck(Path(header_path).resolve(), Path(netlist_path).resolve(), ports), folder, seed=None)
+    values = ngspice.show_table(result.text, "capacitance")
+    return weights_from(ports, found, values, joins), len(found), len(values)
+
+
+def sampled_sigma(prediction, samples):
+    """Sampled sigma of DNL and INL at the predicted codes, against the prediction.
+
+    samples holds one (DNL, INL) pair of arrays a run.
+    """
+    if len(samples) < 2:
+        raise PlanError(f"{len(samples)} Monte Carlo runs; a sigma needs at least two")
+    found = {}
+    for index, figure in enumerate(("dnl", "inl")):
+        code = prediction[f"{figure}_code"]
+        values = [run[index][code - 1] for run in samples]
+        sigma = float(np.std(values, ddof=1))
+        predicted = prediction[f"{figure}_sigma_lsb"]
+        if not math.isfinite(sigma) or sigma <= 0 or predicted <= 0:
+            raise PlanError(f"{figure.upper()} at code {code}: sampled sigma {sigma} against {predicted}")
+        found[figure] = {"code": code, "predicted_lsb": predicted, "sampled_lsb": sigma, "ratio": sigma / predicted}
+    return found

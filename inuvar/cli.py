@@ -29,7 +29,7 @@ def size(arguments):
     chosen, tried = cdac.size_unit(kit, spec, fit.a_c)
     plan = cdac.plan(spec.resolution, chosen["unit_um"])
     prediction = cdac.predicted_sigma(spec.resolution, chosen["sigma_unit"])
-    cdac.write(plan, folder)
+    cdac.write(plan, folder, prediction)
     print(f"inuvar: unit {chosen['unit_um']:g} um square, {len(plan.nets)} bottom-plate nets a side")
 
     report = folder / "report.md"
