@@ -3,73 +3,205 @@ Design review
 
 This table holds every failing case found in the plan or the design, with its severity, the fix or the reason
 for none, and the test or run that covers it. A case whose covering part is not built yet names its row in
-``signoff/pending``. The first six cases came from a second reading of the plan and the specification. Each was
-checked against the plan's own figures, and the oscillator's cases also with a short ngspice run of the kit's
-resistor. The last case was found in the array's layout.
+``signoff/pending``. Cases 1 to 10 and the smaller corrections came from the first review of the plan, which
+worked each case with the kit's model cards and short calculations. Cases 11 to 15 came from a second reading of
+the plan, and 16 to 20 from a third review that centred on the changes the second one caused. The last case
+was found in the array's layout. No requirement or limit was eased by any fix.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 8 40 30
+   :widths: 4 24 8 36 28
 
-   * - Failing case
+   * - No.
+     - Failing case
      - Severity
      - Fix
      - Covered by
-   * - The MSB is decided as sampling ends. At 12.95 MHz sampling took 152 ns of the 154 ns in two periods, so
-       the comparator's first edge came before the bottom plates had moved to code 512, and offset and noise
-       chose the MSB. The binary search cannot recover from that.
+   * - 1
+     - The input and top-plate switches are off at mid-scale at ss_cold. At 1.62 V and −40 °C an nfet_01v8
+       with its body at VSS has a threshold of 0.91 V and the pfet_01v8 one of 0.99 V, so a transmission gate
+       at 0.81 V of input conducts about 0.26 µA at 10 mV and the array does not settle.
      - high
-     - SAMPLE falls at the middle of period 1 with code 512 already set, so the MSB gets half a period
-       (38.6 ns at the fastest clock) to settle like every other bit. Sampling then lasts 113 ns after TOPS
-       opens, so the input path is sized for a time constant of at most 13.7 ns. See Conversion timing in the
-       design description.
-     - Row ``msb_settling`` of the ``adc`` bench and row ``conversion_codes``. Not built yet:
-       ``adc_core:spec:msb_settling``.
-   * - No row checks the codes of a transistor-level conversion. A slow DAC, an incomplete comparator reset or a
-       wrong SAMPLE and TOPS order would still pass every row, because only the ``power`` bench closes the
-       real loop and it reports power alone.
+     - One bootstrap circuit a side holds the gates of that side's input NMOS switches at VIN plus nearly VDD,
+       and the top-plate switch gets its own boosted gate at VCM plus nearly VDD. The switches are sized at
+       ss_cold with the high cap corner.
+     - The ``adc`` bench at every corner and a sampling-settling bench at ss_cold. Not built yet:
+       ``plan:cell:switches``, ``plan:bench:sampling_settling``, ``adc_core:spec:sndr``.
+   * - 2
+     - The centroid rule cannot be met by single-unit bits. The centre of the 32 × 32 grid is a corner shared
+       by four cells, so bit 0 and C00 lie at least 0.71 pitch from it, against 0.25 pitch, and the layout
+       check would fail every correct array.
      - high
-     - The ``power`` bench also converts inputs just below codes 256, 512 and 768, outside its power average,
-       and prints the largest difference between each transistor-level code and the behavioural loop's.
-     - Row ``conversion_codes`` (at most 1 LSB at every corner). Not built yet:
+     - The 0.25 pitch rule applies to bits of two or more units. Bit 0 and C00 take diagonally opposite
+       central cells, with a joint centroid at the centre, and bit 1 takes the other diagonal.
+     - ``layout/check_array.py`` in ``make layout`` and its tests: a correct array passes, and bit 0 moved one
+       cell out of the central four fails.
+   * - 3
+     - The fine trim cannot reach across one coarse step. A fine counter started at mid-code reaches 3.5 LSB on
+       one side, while the coarse step grows from 4 LSB at tt to about 5.9 LSB at ss_hot, so 20 % to 29 % of
+       samples keep more than 0.5 LSB.
+     - high
+     - The coarse search ends with the offset on a known side, and the fine counter counts up from zero the
+       other way, which gives 7.5 LSB of reach. The sizer holds every coarse step below 7 LSB at every corner,
+       with the auxiliary devices' mismatch.
+     - Rows ``residual_offset`` and ``residual_offset_extremes`` and a sizer test of step against reach. Not
+       built yet: ``adc_core:spec:residual_offset``, ``adc_core:spec:residual_offset_extremes``,
+       ``plan:module:comparator``.
+   * - 4
+     - A residual equal to the fine step sits on the limit. Stopping on the first code past the toggle leaves
+       up to 0.5 LSB, and with 0.15 LSB of comparator noise 12 % of samples end above it.
+     - high
+     - Of the last two fine codes the one with the smaller offset is kept. On silicon each decision is the
+       majority of 15 comparisons and the final choice takes the code whose share of ones over 64 comparisons
+       is nearer 50 %, which bounds the residual near 0.28 LSB.
+     - The same rows and a unit test of the behavioural trim with noise and step spread. Not built yet:
+       ``plan:module:calibration``, ``adc_core:spec:residual_offset``.
+   * - 5
+     - The SNDR row cannot see the sampling switch. A bench that quantizes ideal samples misses the tracking
+       distortion of a switch whose time constant falls eightfold from mid-scale to the rails. With 10 ns of
+       time constant the tone gives −58 dBc of HD3 and 53 dB of SNDR while the row would print 59.7 dB.
+     - high
+     - The samples come from a transistor-level run of the extracted core, which drives a −0.5 dBFS tone near
+       0.48·fs through the bootstrapped switches and the array in a coherent record of at least 128 samples.
+     - Rows ``sndr`` and ``sfdr``. Not built yet: ``plan:bench:adc``, ``adc_core:spec:sndr``.
+   * - 6
+     - The oscillator's trim cannot give both range and step, and 12 MHz leaves no rate margin. The period
+       spans about 2.8 times across the corners, so a linear 4-bit trim has a first step of 12 %, and a clock
+       6 % slow at 12 MHz gives 0.94 MS/s.
+     - high
+     - The 4-bit code selects from 16 settings spaced by a constant ratio of about 1.074, and the target
+       becomes 12.5 MHz, with a row that holds the trimmed clock at or above 12 MHz at every corner.
+     - Rows ``trim_capture``, ``trimmed_rate`` and ``frequency_trimmed``. Not built yet:
+       ``plan:module:oscillator``, ``plan:bench:osc``, ``osc:spec:trimmed_rate``.
+   * - 7
+     - The CI budget does not fit two cores. The rows ask for about 150 ngspice runs on extracted netlists, a
+       trim run is about 35 transients, and Magic's resistance extraction takes 2 to 3 minutes for every 256
+       MIM units.
+     - high
+     - Every extraction uses parasitics "c", the DAC weights come from one operating point a sample, and the
+       budget is counted in core-minutes, at most 100. CI is timed on two cores whenever a bench or a sample
+       count is added.
+     - The CI time in the document on CI time, for the parts built so far.
+   * - 8
+     - The ideal-quantizer reference is 0.5 dB off. A 10-bit quantizer on a −0.5 dBFS tone gives 61.46 dB,
+       so a correct loop would fail a check at 61.96 dB ± 0.2 dB and a loop that dropped the amplitude would
+       pass it.
+     - medium
+     - The reference is 61.46 dB ± 0.2 dB.
+     - The behavioural loop's test against the ideal quantizer. Not built yet: ``plan:module:sar_loop``.
+   * - 9
+     - The self-calibration cannot resolve the error that it measures. The MSB's error against the smaller
+       capacitors is 0.07 unit (1 sigma), 0.12 mV on the top plate, against a 1.76 mV nulling step and 0.53 mV
+       of comparator noise, so one comparison gets the sign right about 59 % of the time.
+     - medium
+     - Each comparison is repeated 64 times and the share of ones gives the error to about 0.04 unit. The
+       transistor-level decision is checked on an error that a testbench capacitor plants at five times the
+       noise or more, and only its sign is checked.
+     - The calibration's unit tests and the self-calibration bench. Not built yet: ``plan:module:calibration``,
+       ``plan:bench:selfcal_decision``.
+   * - 10
+     - A sizer that uses 1/(WL) in place of 1/√(WL) can pass a prediction test, because a least-squares fit of
+       the wrong law is pulled to the smallest area, the unit's, where it predicts only about 8 % high.
+     - medium
+     - The fit runs in log space and reports the exponent of a free fit and the rms residual. An exponent more
+       than 0.1 from −0.5 or a residual above 10 % stops the tool.
+     - ``tests/test_mismatch.py`` and the fault ``area_law``, which ``signoff run`` plants and catches. The
+       predicted sigma of DNL and INL is also held to a 40-run Monte Carlo of the extracted array within a
+       factor of 1.5 by ``tests/test_prediction.py``.
+   * - —
+     - Smaller corrections. A 2 µm unit moves by −18.7 % to +21.6 % across the cap corners, not ±11.5 %. A
+       separate 15 pJ reset term counted the first transition from the sampled input twice, so the power at
+       ff_cold is about 85 µW, not 100 µW.
+     - low
+     - The plan's figures were corrected. The sizer takes each cap corner from the kit's card.
+     - The unit's range over the cap corners in the sizing report. The power figure is not built yet:
+       ``adc_core:spec:power``.
+   * - 11
+     - The MSB was decided as sampling ended. At 12.95 MHz sampling took 152 ns of two periods, so the first
+       comparator edge came before the bottom plates had left the input, and offset and noise chose the MSB.
+     - high
+     - The MSB trial gets half a period to settle like every other bit. The start edge is the sample instant
+       and restarts the oscillator (see case 16), and SAMPLE falls 2 ns after it with code 512 on the bottom
+       plates.
+     - Rows ``msb_settling`` and ``conversion_codes``. Not built yet: ``adc_core:spec:msb_settling``.
+   * - 12
+     - No row checked the codes of a transistor-level conversion. Weak drivers leave a 256 LSB step 7.7 LSB
+       short at ss_cold, so an input at code 764 returns 768, and every row still passes because only the
+       ``power`` bench closes the real loop and it reports power alone.
+     - high
+     - The ``power`` bench converts inputs just below codes 256, 512 and 768, outside its power average, and
+       prints the largest difference from the behavioural loop.
+     - Row ``conversion_codes``, at most 1 LSB at every corner. Not built yet:
        ``adc_core:spec:conversion_codes``.
-   * - A clock trimmed once at 27 °C leaves its range when the temperature moves. By the card's tc1 and tc2
-       (rs near 2000 ohm per square) the timing resistor is 18 % higher at −40 °C and 22 % lower at 125 °C
-       than at 27 °C, so the clock drifts to about 10.6 MHz and 16 MHz. The first misses 1 MS/s and the
-       second leaves the DAC about half its settling time. The ``osc`` rows still pass because the bench picks a
-       new code at each corner.
+   * - 13
+     - The trim range counted fine reach that the search cannot use. With 4 LSB of coarse range and 7.5 LSB of
+       fine reach, a part at +5 LSB takes its only coarse step without a toggle, and the fine counter counts the
+       wrong way, while ``trim_range`` prints 0.52.
      - high
-     - The oscillator must hold the code trimmed at 27 °C within −4.0 % and +3.6 % of its target from −40 °C to
-       125 °C, by its own temperature compensation or by trim logic that keeps counting against a reference.
-       See Relaxation oscillator in the design description.
-     - Row ``held_code`` of the ``osc`` bench. Not built yet: ``osc:spec:held_code``.
-   * - ngspice 45 drops the temperature coefficient of res_xhigh_po. The body resistor of the kit's model is an
-       expression in its own voltage, and ngspice ignores a model's tc1 and tc2 on such a resistor. The kit's
-       0.35 µm × 20 µm resistor simulates at 147.29 kΩ at −40 °C and 27 °C and 147.25 kΩ at 125 °C, while a
-       plain resistor given the same tc1 moves by +16 % at −40 °C and −25 % at 125 °C against 25 °C.
-       Every oscillator bench would hide case 3.
+     - The coarse range alone covers 1.3 times the 3 sigma offset at every corner, and ``trim_range`` prints
+       the coarse range alone.
+     - Row ``trim_range`` and the sizer's test. Not built yet: ``adc_core:spec:trim_range``.
+   * - 14
+     - The input switches' gates led their plates by nearly twice the supply. At 1.98 V a plate left at VSS
+       faces a gate boosted to about 3.9 V for several time constants as sampling starts.
      - high
-     - The oscillator's benches must put the card's temperature coefficient back on the resistor body and show
-       it with a resistor-only run at −40 °C, 27 °C and 125 °C before any row of ``osc`` counts.
-     - Not built yet: ``plan:osc:resistor_temperature``.
-   * - The trim range counts fine reach that the search cannot use. With one coarse magnitude bit (4 LSB) and
-       7.5 LSB of fine reach, a part at +5 LSB takes its only coarse step without a toggle, and the fine counter
-       then counts the wrong way, leaving at least 1 LSB. With an offset sigma of 2 LSB, 4.6 % of parts lie
-       beyond 4 LSB, and 30 samples hold none of them about one time in four, while ``trim_range`` prints 0.52.
+     - A boosted gate rises no faster than the plates it drives, so it never leads them by more than VDD.
+     - Row ``oxide_stress``, at most 1.0 at every corner. Not built yet: ``adc_core:spec:oxide_stress``.
+   * - 15
+     - Sign-off's models carry no temperature coefficient on res_xhigh_po. The kit's combined library writes
+       the body as an expression in its own voltage, and ngspice drops tc1 and tc2 on such a resistor. The
+       short run ``ngspice -b tests/cases/decks/res_xhigh_po_temperature.spice`` prints the kit's 0.35 µm ×
+       20 µm resistor at 147.29 kΩ, 147.29 kΩ and 147.25 kΩ at −40 °C, 27 °C and 125 °C, while a plain resistor
+       with the card's coefficients moves by +11.1 % and −11.8 % against 27 °C. Every oscillator row would hide
+       the drift.
      - high
-     - Only the coarse range counts, at each corner, in the sizer's rule of 1.3 times the 3 sigma offset and in
-       the half-range that ``comparator_trim`` prints. See Comparator trim in the design description.
-     - Row ``trim_range``. Not built yet: ``adc_core:spec:trim_range``.
-   * - The input switches see nearly twice the supply across their gate oxide as sampling starts. At 1.98 V,
-       a bottom plate left at VSS faces a gate boosted to VIN plus VDD, up to about 3.9 V, for several time
-       constants while the plate follows.
+     - The ``osc`` rows stand as sign-off measures them. The project's own oscillator bench restores the
+       body's coefficients from the kit's ngspice library and is a CI gate.
+     - The own oscillator bench, which first checks a resistor alone against the coefficients. Open as the tool
+       row ``plan:osc:resistor_temperature``; the bench is not built yet (``plan:bench:osc``).
+   * - 16
+     - A free-running clock moved the sample instant by up to a period. The conversion started on the clock's
+       next edge after the 1 µs start, so the sample instant wandered by 77 ns to 83 ns, which gives 23 dB to
+       24 dB of SNDR on the specification's tone with an ideal quantizer.
      - high
-     - The boosted gates rise no faster than the bottom plates they drive, so a gate never leads its plate by
-       more than VDD, and the switches are sized to settle with that ramp. See Switches in the design
-       description.
-     - Row ``oxide_stress`` of the ``adc`` bench (peak oxide voltage over VDD at most 1.0). Not built yet:
-       ``adc_core:spec:oxide_stress``.
-   * - The first array broke capm.10, which signoff's decks do not check. Its met1 tracks and guards ran under
+     - The start edge is the sample instant. TOPS opens on it, and it restarts the oscillator, whose first
+       edge comes half a period later for the MSB.
+     - The ``osc`` bench's first half period against the steady one, and the ``adc`` and ``power`` benches,
+       which drive the core from an ideal 1 µs start. Not built yet: ``plan:bench:osc``, ``plan:bench:adc``,
+       ``plan:bench:power``.
+   * - 17
+     - A count of periods in 1 µs could not hold the clock in its window. With a free-running clock the count
+       was 12 or 13 by phase, so a part at 12.5 MHz stepped down to 11.64 MHz in half the intervals.
+     - high
+     - With the oscillator restarted at each start, the count is the integer part of f·1 µs and finds
+       12.0 MHz exactly. The upper edge, 12.95 MHz, is read at each start edge from a second threshold at 90 %
+       on the capacitor of the second half period.
+     - Rows ``trimmed_rate`` and ``held_code`` and the tracking model's tests. Not built yet:
+       ``osc:spec:trimmed_rate``, ``osc:spec:held_code``.
+   * - 18
+     - ``held_code`` failed at its first conversion whatever the logic did. A part trimmed to 12.5 MHz at
+       27 °C and put at −40 °C runs at 11.38 MHz, so its first conversion takes 1055 ns.
+     - high
+     - The temperature is ramped at 1 °C every 100 conversions, far faster than a die heats, and every
+       conversion must keep the clock between 11.85 MHz and 12.95 MHz.
+     - Row ``held_code``. Not built yet: ``osc:spec:held_code``.
+   * - 19
+     - The comparator trim drifts by several LSB with temperature. The coarse correction scales with absolute
+       temperature while the offset stays nearly constant in volts, so a 3 sigma part trimmed at 27 °C is
+       −2.6 LSB off at 125 °C, and both residual rows re-trim at their own corner.
+     - medium
+     - The fine body-bias loop also runs in the background, on one comparison with equal inputs in every
+       tracking phase, and borrows a coarse step at either end of its counter.
+     - Row ``offset_drift``. Not built yet: ``plan:bench:comparator_trim``.
+   * - 20
+     - 'tool:' rows on every oscillator corner would block every release, because startup, trim_capture and
+       trimmed_rate are measured at −40 °C and 125 °C while the models lack the coefficient.
+     - medium
+     - The rows stand as sign-off measures them, and one 'tool:' row records the gap, with the own bench as a
+       gate. That row still holds a release until the tool can simulate the coefficient.
+     - The pending list and the own oscillator bench. Not built yet: ``plan:bench:osc``.
+   * - —
+     - The first array broke capm.10, which signoff's decks do not check. Its met1 tracks and guards ran under
        every MIM of their row, 5,006 met1 edges inside a MIM, and its VSS met2 ring ran under the dummies of
        the top and bottom rows. The SkyWater periphery rules forbid nwell, diff, tap, poly, li1 and met1 from
        straddling a capm. The same table names the metals around the MIM one level low elsewhere, so met2 is
