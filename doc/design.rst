@@ -66,6 +66,14 @@ from straddling a MIM, and the same table names the metals around the MIM one le
 held too. signoff's DRC decks leave this rule out, so ``make layout`` runs ``layout/check_capm.py`` on the
 array.
 
+``make layout`` also runs ``layout/check_array.py`` on every built array. It takes each MIM's bottom-plate net
+from the layout's own connectivity and port labels, not from the plan, and places the units of each side on the
+grid that their positions give. It fails when an active unit lacks a dummy or another unit on any of its four
+sides, when the centroid of a bit of two or more units lies more than 0.25 pitch from the centre of its
+side's active cells, or when bit 0 and T are not on one diagonal of the central four cells. It also fails on a
+MIM whose bottom plate reaches no label and on a net that carries two labels. It does not follow the top
+plates, which LVS covers.
+
 Magic charges the fringe from a top plate onto any track that it can see, and that capacitance adds to the
 weight of whichever net owns the track. The plates cover the tracks in their bands, and VSS met2 covers the
 gaps between plate columns and the gaps under the met4 row lines, so that each net's coupling to its top
@@ -104,15 +112,77 @@ crossing at low supply, which CI does not repeat.
      - 0.0090 and 0.0061 LSB, 0.112 and 0.068 LSB
      - 0.5 and 1 LSB
 
+Predicted and sampled linearity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make montecarlo`` runs the ``cdac`` bench 40 times at tt with mismatch (seeds 1 to 40) on the netlist that
+``signoff extract`` writes, and compares the sampled sigma of DNL and INL at the codes where the sizer predicts
+each to be largest. ``tests/test_prediction.py`` holds the ratio within a factor of 1.5 either way, and the
+figures are added to the sizing report. The table below comes from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Code
+     - Predicted sigma
+     - Sampled sigma
+     - Ratio
+   * - DNL
+     - 511
+     - 0.0513 LSB
+     - 0.0432 LSB
+     - 0.842
+   * - INL
+     - 510
+     - 0.0257 LSB
+     - 0.0214 LSB
+     - 0.832
+
+The sizer predicts from the MIM alone. The extracted array adds 1.809 fF of wiring a unit between each bottom
+plate and its top plate, which carries no mismatch, so the unit's relative error falls by 9.245/11.054 = 0.836.
+The test holds both ratios within 15 % of that share, which it computes from the extracted netlist.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each fault is a patch under ``tests/faults/`` that ``signoff run`` plants in a copy of the project, with a
+``[[fault]]`` entry in ``signoff/adc_core.toml``. The layout faults build the array straight from the patched
+script, because ``make`` would stop at the array check first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+     - Why
+   * - the sizer uses 1/(WL) in place of 1/√(WL) (``area_law``)
+     - ``tests/test_mismatch.py``
+     - the free exponent of the fit is more than 0.1 from −0.5
+   * - one unit left out of group 9_0 (``dropped_unit_lvs``)
+     - ``lvs``
+     - 63 units against 64 on the net is a 1/64 = 1.56 % size error, above the 1 % that LVS allows
+   * - the same fault (``dropped_unit_dnl``)
+     - row ``dnl``
+     - bit 9 holds 511 units against 512 below it, so code 511 is missing, a DNL of −1 LSB
+   * - the dummy ring left out (``dummy_ring_deleted``)
+     - ``layout/check_array.py``
+     - the 128 outer sides of each side's active units have no unit beside them
+
+``tests/test_layout_faults.py`` builds the dropped unit from the same patch and checks both hand calculations
+on the units that it finds in the layout.
+
 Conversion timing
 -----------------
 
-One conversion takes 12 clock periods at a clock between 12.05 MHz and 12.95 MHz. SAMPLE falls at the middle
-of period 1, the clock's falling edge, with code 512 already set on the bottom plates, and TOPS opens 2 ns
-before it. The MSB decision at the rising edge of period 2 therefore sees a settled DAC, as every later bit
-does, with half a period (38.6 ns at the fastest clock) to settle. The input is sampled for about 113 ns, so
-the input path must settle to 1/4 LSB with a time constant of at most 13.7 ns at ss_cold with the high cap
-corner.
+The system gives the core a conversion start every microsecond, and that edge is the sample instant. TOPS opens
+on it, SAMPLE falls 2 ns later with code 512 on the bottom plates, and the oscillator restarts, so its first
+rising edge comes half a period later. The MSB trial therefore settles for half a period (38.6 ns at the fastest
+allowed clock, 12.95 MHz), as every later bit does, and the ten decisions take that edge and the next nine.
+SAMPLE then rises and the bottom plates track the input until the next start, at least 125 ns at the slowest
+allowed clock (12.0 MHz). The input path must settle to 1/4 LSB with a time constant of at most 13.7 ns at
+ss_cold with the high cap corner. No clock edge sets the sample instant, because a free-running clock would move
+it by up to a period from sample to sample.
 
 The ``adc`` bench prints ``msb_settling_lsb``, the difference between the top plates' differential voltage at
 the MSB decision and its settled value. The ``power`` bench also converts inputs just below codes 256, 512 and
@@ -139,11 +209,13 @@ untrimmed offset over the coarse half-range.
 Relaxation oscillator
 ---------------------
 
-A user trims the clock once and keeps the code. The oscillator must hold the frequency of the code trimmed at
-27 °C within −4.0 % and +3.6 % of its target from −40 °C to 125 °C, either by its own temperature
-compensation or by trim logic that keeps counting the clock against a reference between conversions. The
-``osc`` bench prints ``held_error_pct`` for that case at each corner.
+The trim logic counts whole oscillator periods between two starts and reads a second threshold at 90 % on the
+capacitor of the second half period, so it holds the clock between 12.0 MHz and 12.95 MHz. It finds the code at
+power-up and keeps stepping it as the temperature moves, because the resistor alone moves the period by about
+23 % from −40 °C to 125 °C. The ``osc`` bench prints ``held_error_pct`` for a temperature ramp of 1 °C every 100
+conversions from the code found at 27 °C.
 
-ngspice drops the temperature coefficient of the body of res_xhigh_po, because the kit's model writes it as an
-expression in its own voltage. The oscillator's benches must restore the card's tc1 and tc2, and show the
-resistor alone at −40 °C, 27 °C and 125 °C, before their figures count.
+ngspice drops the temperature coefficient of the body of res_xhigh_po, because the kit's combined library writes
+it as an expression in its own voltage. The run of ``tests/cases/decks/res_xhigh_po_temperature.spice`` shows
+it, and the oscillator's own bench must restore the coefficients of the kit's ngspice library before its figures
+count.

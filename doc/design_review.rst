@@ -212,4 +212,7 @@ was found in the array's layout. No requirement or limit was eased by any fix.
        KLayout deck (sky130A.lydrc) gave the same count for met1 on the first array, 2,503 on the side cell
        that both sides share.
      - ``layout/check_capm.py`` in ``make layout`` and its tests. Open as ``plan:drc:capm.10``, a tool row,
-       because signoff's DRC leaves the rule out.
+       because signoff's DRC leaves the rule out. The short run that shows it: in a copy of the project with
+       ``tests/cases/layouts/capm_straddle.patch`` applied and the array rebuilt, ``layout/check_capm.py``
+       counts 4 met1 edges inside 2 MIMs, and ``signoff run signoff/adc_core.toml --only drc`` reports no
+       violation.
