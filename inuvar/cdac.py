@@ -212,29 +212,9 @@ def size_unit(kit, spec, a_c):
     raise PlanError(f"no unit up to {kits.MIM_MIN_UM * CANDIDATE_STEPS[-1]:g} um meets a yield of {spec.linearity_yield} and {KTC_BUDGET_LSB} LSB of kT/C")
 
 
-def netlist(plan, kit_devices=None):
-    """SPICE subcircuit of both arrays, top plate first on every MIM, dummies with both plates on VSS."""
-    device = (kit_devices or kits.DEVICES)["mim"]
-    size = f"W={plan.unit_um:g} L={plan.unit_um:g}"
-    lines = ["* cdac: both sides of the capacitor DAC, written by inuvar size", f".subckt cdac {' '.join(plan.ports())}"]
-    for side in SIDES:
-        for row, line in enumerate(plan.grid):
-            for column, suffix in enumerate(line):
-                lines.append(f"XC{side}_{row}_{column} TOP{side} {net_name(side, suffix)} {device} {size}")
-        outer = plan.rows + 2 * plan.ring
-        for row in range(outer):
-            for column in range(outer):
-                if plan.ring <= row < outer - plan.ring and plan.ring <= column < outer - plan.ring:
-                    continue
-                lines.append(f"XD{side}_{row}_{column} VSS VSS {device} {size}")
-    lines += [".ends cdac", ""]
-    return "\n".join(lines)
-
-
 def write(plan, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cdac_plan.json").write_text(json.dumps(plan.to_json(), indent=1) + "\n")
-    (folder / "cdac.spice").write_text(netlist(plan))
 
 
 def report(spec, kit, fit, chosen, tried, plan, prediction):

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cdac, mismatch, spec as specs
+from . import cdac, mismatch, schematic, spec as specs
 from . import kit as kits
 from . import ngspice
 
@@ -29,12 +29,19 @@ def size(arguments):
     chosen, tried = cdac.size_unit(kit, spec, fit.a_c)
     plan = cdac.plan(spec.resolution, chosen["unit_um"])
     prediction = cdac.predicted_sigma(spec.resolution, chosen["sigma_unit"])
-    cdac.write(plan, folder)
     print(f"inuvar: unit {chosen['unit_um']:g} um square, {len(plan.nets)} bottom-plate nets a side")
 
+    # Draw the schematic and netlist it with xschem
+    drawn = time.monotonic()
+    netlist = schematic.write(plan, folder, kit)
+    print(f"inuvar: xschem wrote {netlist} from {folder / 'cdac.sch'}, {len(schematic.units(plan))} units, "
+          f"in {time.monotonic() - drawn:.1f} s")
+
+    # Write the plan last, since make takes it as the sign that sizing finished
+    cdac.write(plan, folder)
     report = folder / "report.md"
     report.write_text(cdac.report(spec, kit, fit, chosen, tried, plan, prediction))
-    print(f"inuvar: wrote {folder / 'cdac_plan.json'}, {folder / 'cdac.spice'} and {report} in {time.monotonic() - started:.1f} s")
+    print(f"inuvar: wrote {folder / 'cdac_plan.json'} and {report} in {time.monotonic() - started:.1f} s")
     return 0
 
 
@@ -48,6 +55,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return size(arguments)
-    except (specs.SpecError, kits.KitError, mismatch.FitError, cdac.PlanError, ngspice.NgspiceError) as error:
+    except (specs.SpecError, kits.KitError, mismatch.FitError, cdac.PlanError, ngspice.NgspiceError,
+            schematic.SchematicError) as error:
         print(f"inuvar: error: {error}", file=sys.stderr)
         return 1

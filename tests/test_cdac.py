@@ -1,12 +1,19 @@
 """Array plan and unit sizing"""
 
+import contextlib
+import io
 import math
+import os
+import tempfile
+import time
 import unittest
+from pathlib import Path
 from statistics import NormalDist
+from unittest import mock
 
 import numpy as np
 
-from inuvar import cdac, kit, mismatch, spec
+from inuvar import cdac, cli, kit, mismatch, schematic, spec
 from tests.test_spec import CASES
 
 PLAN = cdac.plan(10, 2.0)
@@ -50,13 +57,144 @@ class PlanTest(unittest.TestCase):
         with self.assertRaisesRegex(cdac.PlanError, "more than 64"):
             cdac.plan(12, 2.0)
 
+
+class SchematicTest(unittest.TestCase):
+    """The array drawn for xschem and netlisted by it."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.kit = kit.find()
+        cls.small = cdac.plan(4, 2.0)
+
+    def setUp(self):
+        self.folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
+
+    def write(self, plan):
+        started = time.monotonic()
+        path = schematic.write(plan, self.folder, self.kit)
+        print(f"\nschematic: xschem netlisted {len(schematic.units(plan))} units in {time.monotonic() - started:.2f} s")
+        return path.read_text()
+
+    def fake_xschem(self, body):
+        """A stand-in xschem first on PATH, which runs body with $out set to the netlist it was asked for."""
+        folder = self.folder / "bin"
+        folder.mkdir()
+        script = folder / "xschem"
+        script.write_text("#!/bin/sh\n"
+                          "while [ $# -gt 0 ]; do case $1 in -o) dir=$2; shift;; -N) name=$2; shift;; esac; shift; done\n"
+                          f'out="$dir/$name"\n{body}\n')
+        script.chmod(0o755)
+        return mock.patch.dict(os.environ, {"PATH": f"{folder}{os.pathsep}{os.environ['PATH']}"})
+
+    def assert_units(self, plan, found):
+        for side in cdac.SIDES:
+            for row, line in enumerate(plan.grid):
+                for column, suffix in enumerate(line):
+                    self.assertEqual(found[f"c.xdut.xc{side.lower()}_{row}_{column}.c1"], (f"TOP{side}", f"B{side}{suffix}"))
+        dummies = [nodes for name, nodes in found.items() if name.split(".")[2].startswith("xd")]
+        outer = plan.rows + 2 * plan.ring
+        self.assertEqual(len(dummies), 2 * (outer * outer - plan.rows * plan.cols))
+        self.assertTrue(all(nodes == ("VSS", "VSS") for nodes in dummies))
+
     def test_netlist(self):
-        text = cdac.netlist(PLAN)
+        text = self.write(self.small)
         ports, found, joins = cdac.capacitors(text)
+        self.assertEqual(ports, self.small.ports())
         self.assertEqual(joins, [])
+        self.assertEqual(len(found), 2 * 6 * 6)
+        self.assert_units(self.small, found)
+        self.assertIn(f".subckt cdac {' '.join(self.small.ports())}\n", text)
+        self.assertIn("XCP_0_0 TOPP BP3_0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1", text)
+
+    def test_full_netlist(self):
+        text = self.write(PLAN)
+        ports, found, joins = cdac.capacitors(text)
         self.assertEqual(ports, PLAN.ports())
         self.assertEqual(len(found), 2 * 34 * 34)
-        self.assertIn("XCP_0_0 TOPP BP9_7 sky130_fd_pr__cap_mim_m3_1 W=2 L=2", text)
+        self.assert_units(PLAN, found)
+        self.assertIn("XCP_0_0 TOPP BP9_7 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1", text)
+
+    def test_label_on_every_pin(self):
+        drawn = schematic.drawing(self.small).splitlines()
+        devices = [line for line in drawn if line.startswith(f"C {{{schematic.SYMBOL}}}")]
+        labels = [line for line in drawn if line.startswith(f"C {{{schematic.LABEL}}}")]
+        ports = [line.split("lab=")[1].rstrip("}") for line in drawn if line.startswith(f"C {{{schematic.PORT}}}")]
+        self.assertEqual(len(devices), 72)
+        self.assertEqual(len(labels), 2 * len(devices))
+        self.assertEqual(ports, self.small.ports())
+
+    def test_empty_home(self):
+        home = self.folder / "home"
+        home.mkdir()
+        with mock.patch.dict(os.environ, {"HOME": str(home)}):
+            self.write(self.small)
+        self.assertTrue((home / ".xschem").is_dir())
+
+    def test_home_not_a_folder(self):
+        home = self.folder / "home"
+        home.write_text("")
+        with mock.patch.dict(os.environ, {"HOME": str(home)}):
+            with self.assertRaisesRegex(schematic.SchematicError, "cannot create xschem's folder"):
+                schematic.write(self.small, self.folder, self.kit)
+
+    def test_error_in_a_path(self):
+        # The kit's path shows in xschem's start-up lines, which must not read as errors
+        root = self.folder / "missing_error"
+        root.symlink_to(self.kit.root)
+        path = schematic.write(self.small, self.folder / "out", kit.find(root))
+        self.assertIn(str(root), (self.folder / "out" / "xschem.log").read_text())
+        self.assertIn("XCP_0_0 TOPP BP3_0", path.read_text())
+
+    def test_missing_symbol(self):
+        with mock.patch.object(schematic, "SYMBOL", "sky130_fd_pr/cap_mim_m3_9.sym"):
+            with self.assertRaisesRegex(schematic.SchematicError, "not found|no symbol"):
+                schematic.write(self.small, self.folder, self.kit)
+
+    def test_missing_xschem(self):
+        with mock.patch.dict(os.environ, {"PATH": str(self.folder)}):
+            with self.assertRaisesRegex(schematic.SchematicError, "not on PATH"):
+                schematic.write(self.small, self.folder, self.kit)
+
+    def test_failing_xschem(self):
+        with self.fake_xschem("exit 1"):
+            with self.assertRaisesRegex(schematic.SchematicError, "exited with 1"):
+                schematic.write(self.small, self.folder, self.kit)
+
+    def test_no_netlist(self):
+        with self.fake_xschem(": > \"$out\""):
+            with self.assertRaisesRegex(schematic.SchematicError, "no netlist"):
+                schematic.write(self.small, self.folder, self.kit)
+
+    def test_cut_off_netlist(self):
+        whole = self.write(self.small)
+        cut = self.folder / "cut.spice"
+        cut.write_text("\n".join(whole.splitlines()[:20]) + "\n")
+        with self.fake_xschem(f'cp "{cut}" "$out"'):
+            with self.assertRaisesRegex(schematic.SchematicError, "cut off"):
+                schematic.write(self.small, self.folder, self.kit)
+        self.assertFalse((self.folder / "cdac.spice").exists())
+
+    def test_size_stops(self):
+        # A failed xschem run stops inuvar size before it writes the plan, and no netlist is left
+        errors = io.StringIO()
+        with self.fake_xschem("exit 1"), contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()):
+            status = cli.main(["size", str(CASES / "good.yaml"), "--build", str(self.folder / "build")])
+        written = self.folder / "build" / "good"
+        print(f"\nschematic: inuvar size said: {errors.getvalue().strip()}")
+        self.assertEqual(status, 1)
+        self.assertIn("xschem exited with 1", errors.getvalue())
+        self.assertFalse((written / "cdac_plan.json").exists())
+        self.assertFalse((written / "cdac.spice").exists())
+
+    def test_dropped_unit(self):
+        text = self.write(self.small).replace("XCP_1_1 TOPP BP0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1\n", "")
+        with self.assertRaisesRegex(schematic.SchematicError, "lacks 1 of the plan's units, XCP_1_1"):
+            schematic.check(self.small, text)
+
+    def test_swapped_ports(self):
+        text = self.write(self.small).replace(".subckt cdac TOPP TOPN", ".subckt cdac TOPN TOPP")
+        with self.assertRaisesRegex(schematic.SchematicError, "ports"):
+            schematic.check(self.small, text)
 
 
 class PredictionTest(unittest.TestCase):
