@@ -38,6 +38,10 @@ bottom-plate nets.
    * - VSS
      - both plates of every dummy
 
+``inuvar size`` draws both arrays as the xschem schematic ``cdac``, with one cap_mim_m3_1 symbol of the kit
+for each unit and dummy and a label on every pin, and xschem writes its netlist in the symbol's LVS form. LVS
+and the ``cdac`` bench read that netlist, and the tool stops unless it holds every unit of the plan on its nets.
+
 The ``cdac`` bench lists every capacitor of the extracted cell at one ngspice operating point, mismatch
 included, and sums the capacitance between each bottom-plate net and each top plate. Charge conservation on
 both top plates then gives each transition level, and INL and DNL use an end-point fit. The DNL of code k is

@@ -4,7 +4,7 @@ Inuvar sizes the analog core of a 10-bit, 1 MS/s differential SAR ADC on SKY130 
 
 ## Requirements
 
-You need the sky130A kit under `$PDK_ROOT`, and ngspice, Magic, Netgen and KLayout on your PATH. Python 3.11 with NumPy, PyYAML and the `klayout` module runs the tool and the layout scripts.
+You need the sky130A kit under `$PDK_ROOT`, and ngspice, xschem, Magic, Netgen and KLayout on your PATH. Python 3.11 with NumPy, PyYAML and the `klayout` module runs the tool and the layout scripts.
 
 Sign-off uses the `signoff` command, which the project does not ship. A block is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
@@ -22,7 +22,7 @@ make signoff    # runs signoff on every configuration
 build/venv/bin/inuvar size specs/sar10.yaml --pdk-root $PDK_ROOT
 ```
 
-Results go to `build/sar10/`: the array plan (`cdac_plan.json`), the DAC netlist (`cdac.spice`) and a short report (`report.md`). The layout is written to `build/gds/`. A missing, misspelled or out-of-range field stops the tool with a message that names the field, and a wrong PDK root stops it with the path that was tried. Nothing is written in either case.
+Results go to `build/sar10/`: the array plan (`cdac_plan.json`), the DAC schematic (`cdac.sch`), its netlist (`cdac.spice`) and a short report (`report.md`). The tool draws the schematic with the kit's xschem symbols and has xschem write the netlist, which LVS and the benches read. The layout is written to `build/gds/`. A missing, misspelled or out-of-range field stops the tool with a message that names the field, and a wrong PDK root stops it with the path that was tried. Nothing is written in either case. A failed xschem run, or a netlist that does not hold every unit of the plan on its nets, stops the tool before it writes the plan, and the message points you to xschem's log (`xschem.log`).
 
 ## Specification
 
