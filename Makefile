@@ -43,7 +43,7 @@ $(GDS)/cdac.gds: layout/cdac.py layout/check_capm.py layout/check_array.py $(GDS
 
 extract: $(EXTRACTED)/cdac.spice
 
-$(EXTRACTED)/cdac.spice: $(GDS)/cdac.gds $(SIZED)/cdac.spice signoff/adc_core.toml
+$(EXTRACTED)/cdac.spice: $(GDS)/cdac.gds $(SIZED)/cdac_plan.json signoff/adc_core.toml
 	signoff extract signoff/adc_core.toml cdac
 
 # Compare the predicted linearity with 40 mismatch runs of the extracted array
