@@ -11,8 +11,8 @@ Sign-off uses the `signoff` command, which the project does not ship. A block is
 ## Building
 
 ```
-make            # installs the package, sizes specs/sar10.yaml, builds every netlist and layout
-make test       # runs the unit tests
+make            # installs the package, sizes specs/sar10.yaml, builds every netlist and layout, checks the array
+make test       # extracts the array, compares its Monte Carlo with the prediction, and runs the unit tests
 make signoff    # runs signoff on every configuration
 ```
 
@@ -22,7 +22,7 @@ make signoff    # runs signoff on every configuration
 build/venv/bin/inuvar size specs/sar10.yaml --pdk-root $PDK_ROOT
 ```
 
-Results go to `build/sar10/`: the array plan (`cdac_plan.json`), the DAC schematic (`cdac.sch`), its netlist (`cdac.spice`) and a short report (`report.md`). The tool draws the schematic with the kit's xschem symbols and has xschem write the netlist, which LVS and the benches read. The layout is written to `build/gds/`. A missing, misspelled or out-of-range field stops the tool with a message that names the field, and a wrong PDK root stops it with the path that was tried. Nothing is written in either case. A failed xschem run, or a netlist that does not hold every unit of the plan on its nets, stops the tool before it writes the plan, and the message points you to xschem's log (`xschem.log`).
+Results go to `build/sar10/`: the array plan (`cdac_plan.json`), the DAC schematic (`cdac.sch`), its netlist (`cdac.spice`) and a short report (`report.md`). The tool draws the schematic with the kit's xschem symbols and has xschem write the netlist, which LVS and the benches read. The layout is written to `build/gds/`, and `make test` adds the 40-run Monte Carlo of the extracted array to the report. A missing, misspelled or out-of-range field stops the tool with a message that names the field, and a wrong PDK root stops it with the path that was tried. Nothing is written in either case. A failed xschem run, or a netlist that does not hold every unit of the plan on its nets, stops the tool before it writes the plan, and the message points you to xschem's log (`xschem.log`).
 
 ## Specification
 
