@@ -60,7 +60,7 @@ def main():
     parser.add_argument("--netlist", default="build/extracted/cdac.spice")
     parser.add_argument("--sized", default="build/sar10", help="folder of the sizer's results")
     parser.add_argument("--folder", default="build/montecarlo/cdac", help="run folders, one a seed")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args()
     netlist, sized, folder = Path(arguments.netlist), Path(arguments.sized), Path(arguments.folder)
     started = time.monotonic()
