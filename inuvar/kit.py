@@ -18,6 +18,36 @@ DEVICES = {
 MIM_MIN_UM = 2.0
 
 
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str
+
+    def lsb(self, resolution):
+        """LSB in volts at this corner, since the reference follows the supply"""
+        return 2 * self.vdd / 2 ** resolution
+
+
+# The specification's corners, in the order of the limits file
+CORNERS = (
+    Corner("tt", "tt", 1.80, 27, "nom"),
+    Corner("ss_cold", "ss", 1.62, -40, "high"),
+    Corner("ss_hot", "ss", 1.62, 125, "low"),
+    Corner("ff_cold", "ff", 1.98, -40, "high"),
+    Corner("ff_hot", "ff", 1.98, 125, "low"),
+)
+
+
+def corner(name):
+    for each in CORNERS:
+        if each.name == name:
+            return each
+    raise KitError(f"no corner named '{name}'; the corners are {', '.join(each.name for each in CORNERS)}")
+
+
 class KitError(Exception):
     pass
 
