@@ -1,5 +1,7 @@
 """xschem schematics"""
 
+import math
+import numbers
 import os
 import re
 import subprocess
@@ -184,6 +186,246 @@ def write(plan, folder, kit):
     # Move a netlist that fails the check aside, so that no later step reads it
     try:
         check(plan, text)
+    except SchematicError as error:
+        path.replace(rejected)
+        raise SchematicError(f"{error}; the netlist is kept as {rejected}") from None
+    return path
+
+
+# Kit symbols for transistor-level cells
+@dataclass(frozen=True)
+class Symbol:
+    path: str
+    pins: tuple
+    attributes: dict
+    line: dict
+
+
+# Pins are listed as (name, x, y, label x) in the order of the symbol's pin boxes, which is the order of its netlist
+# line. A wire runs out to a label placed away from its pin. Attributes name the instance's size fields, and line
+# names the sizes of its lvs_format after the model.
+MOS_ATTRIBUTES = {"L": "l_um", "W": "w_um", "nf": "fingers", "mult": "mult"}
+MOS_LINE = {"L": "l_um", "W": "w_um", "nf": "fingers", "m": "mult"}
+# Take the body's label clear of the model and size texts that the MOS symbols print beside it
+BODY_X = 160
+CELL_SYMBOLS = {
+    "pfet": Symbol("sky130_fd_pr/pfet_01v8.sym",
+                   (("D", 20, 30, 20), ("G", -20, 0, -20), ("S", 20, -30, 20), ("B", 20, 0, BODY_X)),
+                   MOS_ATTRIBUTES, MOS_LINE),
+    "nfet": Symbol("sky130_fd_pr/nfet_01v8.sym",
+                   (("D", 20, -30, 20), ("G", -20, 0, -20), ("S", 20, 30, 20), ("B", 20, 0, BODY_X)),
+                   MOS_ATTRIBUTES, MOS_LINE),
+}
+CELL_PITCH_X = 440
+CELL_PITCH_Y = 200
+CELL_COLUMNS = 8
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+# Sizes agree when they differ by less than this part, since they are written with twelve digits
+SIZE_TOLERANCE = 1e-9
+
+
+def number(value):
+    return f"{value:.12g}"
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    pins: tuple
+    w_um: float
+    l_um: float
+    fingers: int = 1
+    mult: int = 1
+
+    @classmethod
+    def mos(cls, name, kind, drain, gate, source, body, w_um, l_um, fingers=1, mult=1):
+        return cls(name, kind, (drain, gate, source, body), w_um, l_um, fingers, mult)
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not NAME.fullmatch(self.name):
+            raise SchematicError(f"device name '{self.name}' is not a plain SPICE name")
+        if self.kind not in CELL_SYMBOLS:
+            raise SchematicError(f"device {self.name}: no cell symbol for kind '{self.kind}'; "
+                                 f"the kinds are {', '.join(CELL_SYMBOLS)}")
+        symbol = CELL_SYMBOLS[self.kind]
+        if isinstance(self.pins, str) or len(self.pins) != len(symbol.pins):
+            raise SchematicError(f"device {self.name}: {self.kind} takes {len(symbol.pins)} nets "
+                                 f"({' '.join(pin[0] for pin in symbol.pins)}), not {self.pins!r}")
+        object.__setattr__(self, "pins", tuple(self.pins))
+        for net in self.pins:
+            if not isinstance(net, str) or not NAME.fullmatch(net):
+                raise SchematicError(f"device {self.name}: net '{net}' is not a plain SPICE name")
+        for field in ("w_um", "l_um"):
+            value = getattr(self, field)
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not 0 < value < math.inf:
+                raise SchematicError(f"device {self.name}: {field} must be a positive number, not {value!r}")
+        for field in ("fingers", "mult"):
+            value = getattr(self, field)
+            if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+                raise SchematicError(f"device {self.name}: {field} must be a whole number of at least 1, not {value!r}")
+            if value != 1 and field not in symbol.attributes.values():
+                raise SchematicError(f"device {self.name}: the {self.kind} symbol takes no {field}")
+
+    def net(self, pin):
+        """The net on a pin of the kind's symbol, such as D or G."""
+        names = [each[0] for each in CELL_SYMBOLS[self.kind].pins]
+        if pin not in names:
+            raise SchematicError(f"the {self.kind} symbol has no pin {pin}; its pins are {' '.join(names)}")
+        return self.pins[names.index(pin)]
+
+
+def _cell_inputs(name, ports, devices):
+    """Refuse a cell that xschem would draw one way and a SPICE reader take another."""
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        raise SchematicError(f"cell name '{name}' is not a plain SPICE name")
+    ports, devices = list(ports), list(devices)
+    for port in ports:
+        if not isinstance(port, str) or not NAME.fullmatch(port):
+            raise SchematicError(f"cell {name}: port '{port}' is not a plain SPICE name")
+    if not devices:
+        raise SchematicError(f"cell {name} holds no device")
+    if strays := [device for device in devices if not isinstance(device, Device)]:
+        raise SchematicError(f"cell {name}: {strays[0]!r} is not a Device")
+
+    # Refuse names that differ only in case, since xschem keeps them apart and SPICE does not
+    for what, names in (("port", ports), ("device", [device.name for device in devices])):
+        seen = {}
+        for each in names:
+            if each.lower() in seen:
+                raise SchematicError(f"cell {name}: {what} '{each}' repeats '{seen[each.lower()]}'")
+            seen[each.lower()] = each
+    seen = {}
+    for net in ports + [net for device in devices for net in device.pins]:
+        if seen.setdefault(net.lower(), net) != net:
+            raise SchematicError(f"cell {name}: nets '{seen[net.lower()]}' and '{net}' differ only in case")
+    return ports, devices
+
+
+def cell_drawing(name, ports, devices):
+    """A cell as an xschem schematic: its ports in order, then rows of devices of one kind, a label on every pin."""
+    ports, devices = _cell_inputs(name, ports, devices)
+    lines = [
+        "v {xschem version=3.4.7 file_version=1.2}",
+        "G {}",
+        "K {}",
+        "V {}",
+        f"S {{* Written by xschem from the schematic that inuvar generates for cell {name}}}",
+        "E {}",
+        f"T {{{name}, generated by inuvar (inuvar.schematic.write_cell). Edits are lost when it runs again.}} "
+        f"{-CELL_PITCH_X} {-CELL_PITCH_Y} 0 0 0.6 0.6 {{}}",
+    ]
+
+    # Place one port pin per port, in the given order
+    for index, port in enumerate(ports):
+        lines.append(f"C {{{PORT}}} {-CELL_PITCH_X} {index * PORT_PITCH} 0 0 {{name=p{index + 1} lab={port}}}")
+
+    # Place each kind in its own rows, p-channel above n-channel, with the gate's label to the left
+    row, labels = 0, 0
+    for kind, symbol in CELL_SYMBOLS.items():
+        placed = [device for device in devices if device.kind == kind]
+        for index, device in enumerate(placed):
+            x = (index % CELL_COLUMNS) * CELL_PITCH_X
+            y = (row + index // CELL_COLUMNS) * CELL_PITCH_Y
+            sizes = " ".join(f"{attribute}={number(getattr(device, field))}"
+                             for attribute, field in symbol.attributes.items())
+            model = kits.DEVICES[kind].removeprefix("sky130_fd_pr__")
+            lines.append(f"C {{{symbol.path}}} {x} {y} 0 0 "
+                         f"{{name={device.name} {sizes} model={model} spiceprefix=X}}")
+            for (_, pin_x, pin_y, label_x), net in zip(symbol.pins, device.pins):
+                if label_x != pin_x:
+                    lines.append(f"N {x + pin_x} {y + pin_y} {x + label_x} {y + pin_y} {{lab={net}}}")
+                labels += 1
+                flip = 0 if label_x < 0 else 1
+                lines.append(f"C {{{LABEL}}} {x + label_x} {y + pin_y} 0 {flip} "
+                             f"{{name=l{labels} sig_type=std_logic lab={net}}}")
+        row += -(-len(placed) // CELL_COLUMNS)
+    return "\n".join(lines) + "\n"
+
+
+def check_cell(name, ports, devices, text):
+    """Stop unless the netlist holds subcircuit name with these ports in order and exactly these devices."""
+    ports, devices = _cell_inputs(name, ports, devices)
+    if "IS MISSING" in text:
+        line = next(line for line in text.splitlines() if "IS MISSING" in line)
+        raise SchematicError(f"xschem found no symbol: {line.strip('* ')}")
+    try:
+        found_ports, lines = cdac.subcircuit(text, name)
+    except cdac.PlanError as error:
+        raise SchematicError(f"xschem's netlist is cut off or garbled: {error}") from None
+    if found_ports != ports:
+        raise SchematicError(f"xschem wrote the ports {' '.join(found_ports)}, not {' '.join(ports)}")
+
+    # Pair instances by name
+    wanted = {f"X{device.name}": device for device in devices}
+    found = {}
+    for line in lines:
+        instance = line.split()[0]
+        if instance in found:
+            raise SchematicError(f"xschem's netlist holds {instance} twice")
+        found[instance] = line
+    if missing := [instance for instance in wanted if instance not in found]:
+        raise SchematicError(f"xschem's netlist lacks {len(missing)} of cell {name}'s devices, {missing[0]} first")
+    if extra := [instance for instance in found if instance not in wanted]:
+        raise SchematicError(f"xschem's netlist holds {len(extra)} elements not in cell {name}: {found[extra[0]]}")
+
+    # Compare nets and model as words, sizes as numbers
+    for instance, device in wanted.items():
+        symbol = CELL_SYMBOLS[device.kind]
+        words = found[instance].split()
+        count = len(device.pins)
+        nets, model, sizes = words[1:count + 1], words[count + 1:count + 2], words[count + 2:]
+        if nets != list(device.pins):
+            raise SchematicError(f"xschem connected {instance} to {' '.join(nets)}, not {' '.join(device.pins)}")
+        if model != [kits.DEVICES[device.kind]]:
+            raise SchematicError(f"xschem wrote {instance} as {' '.join(model) or 'nothing'}, "
+                                 f"not {kits.DEVICES[device.kind]}")
+        given = {}
+        for word in sizes:
+            key, equals, value = word.partition("=")
+            try:
+                if not equals or key in given:
+                    raise ValueError
+                given[key] = float(value)
+            except ValueError:
+                raise SchematicError(f"xschem wrote '{word}' in {instance}, which is no single size: "
+                                     f"{found[instance]}") from None
+        if list(given) != list(symbol.line):
+            raise SchematicError(f"xschem wrote the sizes {' '.join(given)} for {instance}, "
+                                 f"not {' '.join(symbol.line)}")
+        for key, field in symbol.line.items():
+            if not math.isclose(given[key], getattr(device, field), rel_tol=SIZE_TOLERANCE):
+                raise SchematicError(f"xschem wrote {key}={number(given[key])} for {instance}, "
+                                     f"not {number(getattr(device, field))}")
+
+
+def write_cell(name, ports, devices, folder, kit):
+    """Write NAME.sch and the netlist that xschem makes of it, NAME.spice, and return the netlist's path."""
+    ports, devices = _cell_inputs(name, ports, devices)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = folder / f"{name}.sch"
+    schematic.write_text(cell_drawing(name, ports, devices))
+    path = folder / f"{name}.spice"
+    rejected = path.with_suffix(".rejected.spice")
+    rejected.unlink(missing_ok=True)
+    log = folder / f"{name}.xschem.log"
+
+    # Move aside a netlist from a run that failed, since xschem can write one and still exit with an error
+    try:
+        text = netlist(schematic, path, kit, log)
+    except SchematicError as error:
+        output = log.read_text(errors="replace").splitlines() if log.is_file() else []
+        first = next((line.strip() for line in output if LOG_ERRORS.search(line) and not LOG_START.match(line)), None)
+        message = f"{error} ({first})" if first and first not in str(error) else str(error)
+        if path.is_file():
+            path.replace(rejected)
+            message += f"; the netlist is kept as {rejected}"
+        raise SchematicError(message) from None
+
+    # Move a netlist that fails the check aside, so that no later step reads it
+    try:
+        check_cell(name, ports, devices, text)
     except SchematicError as error:
         path.replace(rejected)
         raise SchematicError(f"{error}; the netlist is kept as {rejected}") from None
