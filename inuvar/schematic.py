@@ -24,7 +24,7 @@ PORT_PITCH = 40
 TIMEOUT_S = 600
 # Write the top level as a subcircuit and each MIM in its symbol's lvs_format. Keep undo in memory, so that
 # a run makes no temporary folder or gzip process for it.
-TCL = "set top_is_subckt 1; set lvs_netlist 1; set spiceprefix 1; set undo_type memory"
+TCL = "set top_is_subckt 1; set lvs_netlist {lvs}; set spiceprefix 1; set undo_type memory"
 LOG_ERRORS = re.compile(r"error|fail|unable|not found|missing|cannot|can't", re.IGNORECASE)
 # Skip xschem's start-up lines, whose paths could hold any word
 LOG_START = re.compile(r"^(Using run time directory|Sourcing .* init file$)")
@@ -125,8 +125,11 @@ def check(plan, text):
             raise SchematicError(f"xschem wrote '{found[name]}', not '{line}'")
 
 
-def netlist(schematic, netlist_path, kit, log):
-    """Netlist schematic with xschem in LVS form, top level as a subcircuit named after the schematic, and return its text."""
+def netlist(schematic, netlist_path, kit, log, lvs=True):
+    """Netlist schematic with xschem, top level as a subcircuit named after the schematic, and return its text.
+
+    The LVS form writes each symbol's lvs_format; the simulation form adds the diffusion areas and perimeters.
+    """
     global _last_start
     schematic, netlist_path, log = Path(schematic).resolve(), Path(netlist_path).resolve(), Path(log).resolve()
     rcfile = kit.root / kit.name / "libs.tech" / "xschem" / "xschemrc"
@@ -146,7 +149,7 @@ def netlist(schematic, netlist_path, kit, log):
         stale.unlink(missing_ok=True)
 
     # Run xschem, no sooner than the gap after the last start
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", TCL,
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", TCL.format(lvs=int(lvs)),
                "-o", str(netlist_path.parent), "-N", netlist_path.name, "-l", str(log), str(schematic)]
     environment = dict(os.environ, PDK_ROOT=str(kit.root), PDK=kit.name)
     time.sleep(max(0.0, _last_start + START_GAP_S - time.monotonic()))
@@ -216,6 +219,10 @@ CELL_SYMBOLS = {
                    (("D", 20, -30, 20), ("G", -20, 0, -20), ("S", 20, 30, 20), ("B", 20, 0, BODY_X)),
                    MOS_ATTRIBUTES, MOS_LINE),
 }
+# Keys that only the simulation form writes, from expressions of the sizes, so they are not compared
+# A size is key=value, or key='expression' in the simulation form, and anything else is a word of its own
+SIZE_WORD = re.compile(r"\S+?='[^']*'\s|\S+\s")
+SIMULATION_KEYS = ("ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult")
 CELL_PITCH_X = 440
 CELL_PITCH_Y = 200
 CELL_COLUMNS = 8
@@ -381,22 +388,31 @@ def check_cell(name, ports, devices, text):
             raise SchematicError(f"xschem wrote {instance} as {' '.join(model) or 'nothing'}, "
                                  f"not {kits.DEVICES[device.kind]}")
         given = {}
-        for word in sizes:
-            key, equals, value = word.partition("=")
-            try:
-                if not equals or key in given:
-                    raise ValueError
-                given[key] = float(value)
-            except ValueError:
-                raise SchematicError(f"xschem wrote '{word}' in {instance}, which is no single size: "
-                                     f"{found[instance]}") from None
-        if list(given) != list(symbol.line):
+        for word in SIZE_WORD.findall(" ".join(sizes) + " "):
+            key, equals, value = word.strip().partition("=")
+            if not equals or key in given:
+                raise SchematicError(f"xschem wrote '{word.strip()}' in {instance}, which is no single size: "
+                                     f"{found[instance]}")
+            given[key] = value
+        if [key for key in given if key in symbol.line] != list(symbol.line):
             raise SchematicError(f"xschem wrote the sizes {' '.join(given)} for {instance}, "
                                  f"not {' '.join(symbol.line)}")
+        if strays := [key for key in given if key not in symbol.line and key not in SIMULATION_KEYS]:
+            raise SchematicError(f"xschem wrote {strays[0]} for {instance}, which is no size of its symbol")
+        for key in symbol.line:
+            try:
+                given[key] = float(given[key])
+            except ValueError:
+                raise SchematicError(f"xschem wrote '{key}={given[key]}' in {instance}, which is no single size: "
+                                     f"{found[instance]}") from None
         for key, field in symbol.line.items():
             if not math.isclose(given[key], getattr(device, field), rel_tol=SIZE_TOLERANCE):
                 raise SchematicError(f"xschem wrote {key}={number(given[key])} for {instance}, "
                                      f"not {number(getattr(device, field))}")
+
+        # The model scales mismatch by mult, so it must equal m
+        if "mult" in given and "m" in symbol.line and given["mult"] != number(given["m"]):
+            raise SchematicError(f"xschem wrote mult={given['mult']} for {instance}, not {number(given['m'])}")
 
 
 def write_cell(name, ports, devices, folder, kit):
@@ -413,7 +429,7 @@ def write_cell(name, ports, devices, folder, kit):
 
     # Move aside a netlist from a run that failed, since xschem can write one and still exit with an error
     try:
-        text = netlist(schematic, path, kit, log)
+        text = netlist(schematic, path, kit, log, lvs=False)
     except SchematicError as error:
         output = log.read_text(errors="replace").splitlines() if log.is_file() else []
         first = next((line.strip() for line in output if LOG_ERRORS.search(line) and not LOG_START.match(line)), None)

@@ -1,6 +1,7 @@
 """Transistor-level cells drawn for xschem"""
 
 import os
+import re
 import tempfile
 import time
 import unittest
@@ -10,6 +11,9 @@ from unittest import mock
 from inuvar import kit, schematic
 from inuvar.schematic import Device, SchematicError
 
+# Diffusion that the kit's symbols write in the simulation form
+DIFFUSION = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
+             "ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
 NAME = "nand_inv"
 PORTS = ["A", "B", "Y", "VDD", "VSS", "VBN"]
 # An inverter driving one input of a NAND, with the n-channel bodies on VBN rather than a supply
@@ -38,6 +42,12 @@ class CellTest(unittest.TestCase):
             schematic.check_cell(NAME, ports, devices, text)
         print(f"\ncell: refused: {caught.exception}")
 
+    def block(self, instance):
+        """An instance's lines, continuation joined"""
+        match = re.search(rf"^{instance} .*\n(?:\+.*\n)*", self.text, re.M)
+        self.assertIsNotNone(match, instance)
+        return match[0].replace("\n+ ", " ").replace("  ", " ")
+
     def edited(self, old, new):
         self.assertIn(old, self.text)
         return self.text.replace(old, new)
@@ -45,9 +55,12 @@ class CellTest(unittest.TestCase):
     def test_netlist(self):
         self.assertEqual(self.path, self.folder / f"{NAME}.spice")
         self.assertIn(f".subckt {NAME} A B Y VDD VSS VBN\n", self.text)
-        self.assertIn("XMNNA Y AN MID VBN sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 m=1\n", self.text)
-        self.assertIn("XMIN AN A VSS VBN sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1\n", self.text)
-        self.assertIn("XMNPB Y B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=2\n", self.text)
+        self.assertEqual(self.block("XMNNA"), "XMNNA Y AN MID VBN sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 " + DIFFUSION
+                         + " mult=1 m=1\n")
+        self.assertEqual(self.block("XMIN"), "XMIN AN A VSS VBN sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 " + DIFFUSION
+                         + " mult=1 m=1\n")
+        self.assertEqual(self.block("XMNPB"), "XMNPB Y B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 " + DIFFUSION
+                         + " mult=2 m=2\n")
         self.assertFalse((self.folder / f"{NAME}.rejected.spice").exists())
 
     def test_numbers_not_strings(self):
@@ -70,11 +83,11 @@ class CellTest(unittest.TestCase):
         self.refused(self.edited("XMNPA ", "*XMNPA "), "lacks 1 of cell nand_inv's devices, XMNPA")
 
     def test_extra_device(self):
-        line = "XMNNB MID B VSS VBN sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 m=1\n"
+        line = re.search(r"^XMNNB .*\n(?:\+.*\n)*", self.text, re.M)[0]
         self.refused(self.edited(line, line + line.replace("XMNNB", "XMNNC")), "1 elements not in cell")
 
     def test_repeated_device(self):
-        line = "XMNNB MID B VSS VBN sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 m=1\n"
+        line = re.search(r"^XMNNB .*\n(?:\+.*\n)*", self.text, re.M)[0]
         self.refused(self.edited(line, line + line), "XMNNB twice")
 
     def test_wrong_net(self):
@@ -93,11 +106,13 @@ class CellTest(unittest.TestCase):
         schematic.check_cell(NAME, PORTS, DEVICES, self.edited(" W=0.42 ", " W=0.420000000042 "))
 
     def test_wrong_fingers_and_mult(self):
-        self.refused(self.edited("W=4 nf=2 m=1\nXMNNB", "W=4 nf=1 m=1\nXMNNB"), "nf=1 for XMNNA, not 2")
-        self.refused(self.edited("W=2 nf=1 m=2", "W=2 nf=1 m=1"), "m=1 for XMNPB, not 2")
+        self.refused(self.edited("MID VBN sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2", "MID VBN sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1"),
+                     "nf=1 for XMNNA, not 2")
+        self.refused(self.edited("mult=2 m=2", "mult=2 m=1"), "m=1 for XMNPB, not 2")
+        self.refused(self.edited("mult=2 m=2", "mult=1 m=2"), "mult=1 for XMNPB, not 2")
 
     def test_sizes_out_of_order(self):
-        self.refused(self.edited("L=0.15 W=0.42 nf=1 m=1", "W=0.42 L=0.15 nf=1 m=1"), "sizes W L nf m for XMIN")
+        self.refused(self.edited("L=0.15 W=0.42 nf=1", "W=0.42 L=0.15 nf=1"), "sizes W L nf ad .* for XMIN")
 
     def test_swapped_ports(self):
         self.refused(self.edited(f".subckt {NAME} A B Y", f".subckt {NAME} B A Y"), "ports B A Y")
@@ -110,8 +125,8 @@ class CellTest(unittest.TestCase):
     def test_garbled_line(self):
         self.refused(self.edited(" W=0.42 ", " W=0.4x2 "), "'W=0.4x2' in XMIN")
         self.refused(self.edited(" W=0.42 nf=1", " W=0.42 nf=1 nf=1"), "'nf=1' in XMIN")
-        self.refused(self.edited("XMIN AN A VSS VBN sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1", "XMIN AN A VSS"),
-                     "connected XMIN to AN A VSS, not AN A VSS VBN")
+        line = re.search(r"^XMIN .*\n(?:\+.*\n)*", self.text, re.M)[0]
+        self.refused(self.edited(line, "XMIN AN A VSS\n"), "connected XMIN to AN A VSS, not AN A VSS VBN")
 
     def test_missing_symbol_in_text(self):
         self.refused(self.text + "* sky130_fd_pr/nfet_01v9.sym IS MISSING !!!!\n", "found no symbol")

@@ -1,0 +1,426 @@
+"""StrongARM comparator sizing"""
+
+import json
+import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import corners as reducer
+from . import kit as kits
+from . import ngspice
+from .schematic import Device
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN", "VALID", "BODYP", "BODYN")
+FINGER_UM = 1.0
+INPUT_L_UM = 0.5
+TAIL_L_UM = 0.15
+LATCH_N_L_UM = 0.25
+LATCH_P_L_UM = 0.25
+LOGIC_L_UM = 0.15
+CAP_L_UM = 1.0
+# Both bodies sit at the fine-trim ladder's middle tap while the fine code is zero
+BODY_V = 0.1
+# Integration ends when the integration nodes have fallen by this share of the supply
+DROP = 0.3
+# The tail may take this much of the input pair's gate drive at the slowest corner
+TAIL_DROP_V = 0.05
+# Budgets: the allowance holds at tt and a third more at any other corner
+CORNER_NOISE_FACTOR = 4 / 3
+OFFSET_TARGET_LSB = 2.0
+NOISE_FREQUENCY_HZ = 1e9
+MAX_FINGERS = 64
+# Fixed logic sizes, in fingers of the given width
+INVERTER = {"nfet": (1, 1.0), "pfet": (1, 2.0)}
+BUFFER = {"nfet": (1, 0.42), "pfet": (1, 0.84)}
+NAND = {"nfet": (1, 0.84), "pfet": (1, 0.84)}
+RESET_FINGERS = 1
+OUTPUT_LOAD_F = 10e-15
+INPUT_STEP_LSB = 0.5
+RESOLUTION = 10
+
+
+class ComparatorError(Exception):
+    pass
+
+
+@dataclass
+class Sizes:
+    input_fingers: int
+    tail_fingers: int
+    latch_n_fingers: int
+    latch_p_fingers: int
+    cap_fingers: int
+    reset_fingers: int = RESET_FINGERS
+
+    def devices(self):
+        """Every device of the cell, with its nets and size."""
+        def fet(name, kind, drain, gate, source, body, fingers, length, width=FINGER_UM):
+            return Device(name, kind, (drain, gate, source, body), round(fingers * width, 3), length, fingers)
+
+        found = [
+            fet("MT", "nfet", "T", "CLK", "VSS", "VSS", self.tail_fingers, TAIL_L_UM),
+            fet("MIP", "nfet", "P", "INP", "T", "BODYP", self.input_fingers, INPUT_L_UM),
+            fet("MIN", "nfet", "Q", "INN", "T", "BODYN", self.input_fingers, INPUT_L_UM),
+            fet("MLNX", "nfet", "X", "Y", "P", "VSS", self.latch_n_fingers, LATCH_N_L_UM),
+            fet("MLNY", "nfet", "Y", "X", "Q", "VSS", self.latch_n_fingers, LATCH_N_L_UM),
+            fet("MLPX", "pfet", "X", "Y", "VDD", "VDD", self.latch_p_fingers, LATCH_P_L_UM),
+            fet("MLPY", "pfet", "Y", "X", "VDD", "VDD", self.latch_p_fingers, LATCH_P_L_UM),
+        ]
+        for node in ("X", "Y", "P", "Q"):
+            found.append(fet(f"MR{node}", "pfet", node, "CLK", "VDD", "VDD", self.reset_fingers, LOGIC_L_UM))
+        for node in ("P", "Q"):
+            found.append(fet(f"MC{node}", "nfet", "VSS", node, "VSS", "VSS", self.cap_fingers, CAP_L_UM))
+
+        # Output inverters, the buffers behind them and the NAND that gives VALID
+        for node, out, buffered in (("X", "OUTP", "BP"), ("Y", "OUTN", "BN")):
+            found.append(fet(f"MO{out[-1]}N", "nfet", out, node, "VSS", "VSS", INVERTER["nfet"][0], LOGIC_L_UM,
+                             INVERTER["nfet"][1]))
+            found.append(fet(f"MO{out[-1]}P", "pfet", out, node, "VDD", "VDD", INVERTER["pfet"][0], LOGIC_L_UM,
+                             INVERTER["pfet"][1]))
+            found.append(fet(f"MB{out[-1]}N", "nfet", buffered, out, "VSS", "VSS", BUFFER["nfet"][0], LOGIC_L_UM,
+                             BUFFER["nfet"][1]))
+            found.append(fet(f"MB{out[-1]}P", "pfet", buffered, out, "VDD", "VDD", BUFFER["pfet"][0], LOGIC_L_UM,
+                             BUFFER["pfet"][1]))
+        found += [
+            fet("MVPP", "pfet", "VALID", "BP", "VDD", "VDD", NAND["pfet"][0], LOGIC_L_UM, NAND["pfet"][1]),
+            fet("MVPN", "pfet", "VALID", "BN", "VDD", "VDD", NAND["pfet"][0], LOGIC_L_UM, NAND["pfet"][1]),
+            fet("MVNP", "nfet", "VALID", "BP", "S", "VSS", NAND["nfet"][0], LOGIC_L_UM, NAND["nfet"][1]),
+            fet("MVNN", "nfet", "S", "BN", "VSS", "VSS", NAND["nfet"][0], LOGIC_L_UM, NAND["nfet"][1]),
+        ]
+        return found
+
+
+@dataclass
+class Prediction:
+    corner: str
+    tail_v: float
+    id_ua: float
+    gm_id: float
+    gamma: float
+    cap_ff: float
+    tint_ns: float
+    noise_lsb: float
+    noise_target_lsb: float
+    offset_sigma_lsb: float
+    decision_ns: float
+    extra: dict = field(default_factory=dict)
+
+
+def _table(tables, device, corner):
+    try:
+        return tables[(device, corner.name)]
+    except KeyError:
+        raise ComparatorError(f"no gm/ID table of {device} at {corner.name}") from None
+
+
+# Kit mismatch
+
+def _subcircuit(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ComparatorError(f"the kit's models hold no subcircuit {name}")
+    return match[0]
+
+
+def _expression(text, name, where):
+    match = re.search(rf"\b{name}\s*=\s*\{{([^}}]*)\}}", text)
+    if not match:
+        raise ComparatorError(f"no expression for {name} in {where}")
+    return match[1]
+
+
+class _Zero(dict):
+    def __missing__(self, name):
+        return 0.0
+
+
+def _evaluate(expression, names):
+    if not re.fullmatch(r"[\w.+\-*/() ]+", expression):
+        raise ComparatorError(f"cannot evaluate the kit's expression {expression}")
+    try:
+        return float(eval(compile(expression, "kit", "eval"), {"__builtins__": {}, "sqrt": math.sqrt}, names))
+    except Exception as error:  # noqa: BLE001, any failure of a foreign expression is a kit error
+        raise ComparatorError(f"cannot evaluate the kit's expression {expression}: {error}") from None
+
+
+def threshold_sigma(kit, device, w_um, l_um, mult=1):
+    """Sigma of one device's threshold from the kit's mismatch term, in volts.
+
+    The kit's delvto expression is evaluated with its Gaussian draw at one and at zero, with every
+    corner parameter at zero, so the difference is the term that one sigma of mismatch adds.
+    """
+    folder = kit.models.parent / "continuous"
+    try:
+        models = (folder / "models_fet.spice").read_text()
+        constants = (folder / "models_global.spice").read_text()
+    except OSError as error:
+        raise ComparatorError(f"cannot read the kit's models: {error}") from None
+    name = kit.devices[device]
+    block = _subcircuit(models, name)
+    delvto = _expression(block, "delvto", name)
+    if "swx_vth" in delvto:
+        delvto = delvto.replace("swx_vth", f"({_expression(block, 'swx_vth', name)})")
+    gauss = re.compile(r"AGAUSS\(\s*0\s*,\s*1(?:\.0*)?\s*,\s*1\s*\)", re.I)
+    if not gauss.search(delvto):
+        raise ComparatorError(f"{name}: no unit Gaussian draw in its delvto expression")
+    coefficient = re.search(rf"\bsw_mm_vth0_{name}\s*=\s*([-+0-9.eE]+)", constants)
+    if not coefficient:
+        raise ComparatorError(f"no threshold mismatch coefficient for {name} in {folder / 'models_global.spice'}")
+    names = _Zero(l=l_um, w=w_um, mult=mult, mismatch_factor=1.0, MC_MM_SWITCH=1.0)
+    names[f"sw_mm_vth0_{name}"] = float(coefficient[1])
+    drawn = _evaluate(gauss.sub("1.0", delvto), names) - _evaluate(gauss.sub("0.0", delvto), names)
+    return abs(drawn)
+
+
+# Operating point of the integration phase
+
+def _input_current(table, corner, tail_v):
+    """Drain current of one input finger at mid-integration."""
+    vgs = corner.vdd / 2 - tail_v
+    vds = (1 - DROP / 2) * corner.vdd - tail_v
+    return table.value("id_w", INPUT_L_UM, vgs, vds, tail_v - BODY_V) * FINGER_UM
+
+
+def tail_voltage(tables, corner, sizes):
+    """Tail node voltage at mid-integration, where the tail carries both input currents."""
+    nfet = _table(tables, "nfet", corner)
+
+    def excess(tail_v):
+        carried = nfet.value("id_w", TAIL_L_UM, corner.vdd, tail_v, 0.0) * FINGER_UM * sizes.tail_fingers
+        return carried - 2 * sizes.input_fingers * _input_current(nfet, corner, tail_v)
+
+    low, high = nfet.axis_vds[0], corner.vdd / 2 - 0.05
+    if excess(low) > 0:
+        return low
+    if excess(high) < 0:
+        raise ComparatorError(f"{corner.name}: the tail cannot carry the input pair's current")
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (low, middle) if excess(middle) > 0 else (middle, high)
+    return (low + high) / 2
+
+
+def _capacitances(tables, corner, sizes, tail_v):
+    """Capacitance on each integration node and each latch output, in farads."""
+    nfet, pfet = _table(tables, "nfet", corner), _table(tables, "pfet", corner)
+    vdd = corner.vdd
+    mid = (1 - DROP / 2) * vdd
+    small = nfet.axis_vds[0]
+    vsb = tail_v - BODY_V
+    pair = nfet.value("cdd_w", INPUT_L_UM, vdd / 2 - tail_v, mid - tail_v, vsb) * sizes.input_fingers
+    latch_source = (nfet.value("cgs_w", LATCH_N_L_UM, small, small, 0.0) + nfet.value("cdb_w", LATCH_N_L_UM, small, small, 0.0))
+    reset = pfet.value("cdd_w", LOGIC_L_UM, small, vdd - mid, 0.0) * sizes.reset_fingers
+    cap = nfet.value("cgg_w", CAP_L_UM, mid, small, 0.0) * sizes.cap_fingers
+    node_p = pair + latch_source * sizes.latch_n_fingers + reset + cap
+
+    # Latch outputs carry both latch drains, the other side's gates, a reset drain and an inverter
+    drains = (nfet.value("cdd_w", LATCH_N_L_UM, vdd / 2, vdd / 2, 0.0) * sizes.latch_n_fingers
+              + pfet.value("cdd_w", LATCH_P_L_UM, vdd / 2, vdd / 2, 0.0) * sizes.latch_p_fingers)
+    gates = (nfet.value("cgg_w", LATCH_N_L_UM, vdd / 2, vdd / 2, 0.0) * sizes.latch_n_fingers
+             + pfet.value("cgg_w", LATCH_P_L_UM, vdd / 2, vdd / 2, 0.0) * sizes.latch_p_fingers)
+    inverter = (nfet.value("cgg_w", LOGIC_L_UM, vdd / 2, vdd / 2, 0.0) * INVERTER["nfet"][1]
+                + pfet.value("cgg_w", LOGIC_L_UM, vdd / 2, vdd / 2, 0.0) * INVERTER["pfet"][1])
+    node_x = drains + gates + reset + inverter
+    return node_p, node_x
+
+
+# Noise factor of the input device
+
+def gamma_deck(kit, corner, tail_v):
+    """Deck that prints the input finger's drain noise over 4kT gm at mid-integration."""
+    vdd = corner.vdd
+    mid = (1 - DROP / 2) * vdd
+    name = kit.devices["nfet"]
+    kelvin = corner.temp + KELVIN
+    return "\n".join([
+        f"Input device noise factor at {corner.name}",
+        kit.lib_line(corner.process),
+        f".temp {corner.temp}",
+        f"Vg g 0 dc {vdd / 2:.6g} ac 1",
+        f"Vs s 0 {tail_v:.6g}",
+        f"Vb b 0 {BODY_V:.6g}",
+        f"Vh h 0 {mid:.6g}",
+        "* Read the drain noise as a voltage across one noiseless ohm",
+        "Rd d h 1 noisy=0",
+        f"X1 d g s b {name} W={FINGER_UM:g} L={INPUT_L_UM:g} nf=1",
+        ".control",
+        "op",
+        f"let gm = @m.x1.m{name}[gm]",
+        f"noise v(d) vg lin 1 {NOISE_FREQUENCY_HZ:g} {NOISE_FREQUENCY_HZ:g}",
+        "setplot noise1",
+        f"let gamma = onoise_spectrum[0]^2/(4*{BOLTZMANN}*{kelvin}*op1.gm)",
+        "print gamma",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def gamma(kit, corner, tail_v, folder):
+    value, = ngspice.run(gamma_deck(kit, corner, tail_v), folder).need("gamma")
+    if not 0.3 < value < 10:
+        raise ComparatorError(f"{corner.name}: noise factor {value:.3g} of the input device is not plausible")
+    return value
+
+
+# Predictions
+
+def predict(kit, tables, sizes, corner, gamma_value, noise_target_lsb=None):
+    """Noise, offset and decision time of one corner from the tables."""
+    nfet, pfet = _table(tables, "nfet", corner), _table(tables, "pfet", corner)
+    vdd, lsb = corner.vdd, corner.lsb(RESOLUTION)
+    tail_v = tail_voltage(tables, corner, sizes)
+    mid = (1 - DROP / 2) * vdd
+    vgs, vds, vsb = vdd / 2 - tail_v, mid - tail_v, tail_v - BODY_V
+    current = _input_current(nfet, corner, tail_v) * sizes.input_fingers
+    gm_id = nfet.value("gm_id", INPUT_L_UM, vgs, vds, vsb)
+    node_p, node_x = _capacitances(tables, corner, sizes, tail_v)
+
+    # Noise of the integration: sigma^2 = 4 kT gamma / (gm Tint)
+    tint = node_p * DROP * vdd / current
+    kelvin = corner.temp + KELVIN
+    noise = math.sqrt(4 * BOLTZMANN * kelvin * gamma_value / (gm_id * current * tint)) / lsb
+
+    # Offset: the input pair, and both latch pairs over the integration gain
+    gain = gm_id * DROP * vdd
+    pair = threshold_sigma(kit, "nfet", sizes.input_fingers * FINGER_UM, INPUT_L_UM)
+    latch_n = threshold_sigma(kit, "nfet", sizes.latch_n_fingers * FINGER_UM, LATCH_N_L_UM)
+    latch_p = threshold_sigma(kit, "pfet", sizes.latch_p_fingers * FINGER_UM, LATCH_P_L_UM)
+    offset = math.sqrt(2 * pair ** 2 + 2 * (latch_n ** 2 + latch_p ** 2) / gain ** 2) / lsb
+
+    # Decision: P falls until the latch NMOS conducts, X falls until the PMOS does, then regeneration
+    threshold_n = nfet.value("vth", LATCH_N_L_UM, vdd / 2, vdd / 2, 0.0)
+    threshold_p = pfet.value("vth", LATCH_P_L_UM, vdd / 2, vdd / 2, 0.0)
+    falling = (node_p * threshold_n + (node_p + node_x) * threshold_p) / current
+    gm_latch = (nfet.value("gm_w", LATCH_N_L_UM, vdd / 2, vdd / 2, 0.0) * sizes.latch_n_fingers
+                + pfet.value("gm_w", LATCH_P_L_UM, vdd / 2, vdd / 2, 0.0) * sizes.latch_p_fingers) * FINGER_UM
+    tau = node_x / gm_latch
+    start = gm_id * INPUT_STEP_LSB * lsb * (threshold_n + threshold_p)
+    regeneration = tau * math.log(vdd / 2 / start)
+    drive = nfet.value("id_w", LOGIC_L_UM, vdd, vdd / 2, 0.0) * INVERTER["nfet"][1]
+    gates = 3 * (OUTPUT_LOAD_F + 2e-15) * vdd / 2 / drive
+    decision = falling + regeneration + gates
+
+    target = noise_target_lsb if noise_target_lsb is not None else float("nan")
+    return Prediction(corner.name, tail_v, current * 1e6, gm_id, gamma_value, node_p * 1e15, tint * 1e9, noise,
+                      target, offset, decision * 1e9,
+                      {"node_x_ff": node_x * 1e15, "tau_ps": tau * 1e12, "falling_ns": falling * 1e9,
+                       "regeneration_ns": regeneration * 1e9, "gain": gain})
+
+
+def noise_target(spec, corner):
+    return spec.comparator_noise_lsb * (1.0 if corner.name == "tt" else CORNER_NOISE_FACTOR)
+
+
+def _smallest(check, start, step=1):
+    for count in range(start, MAX_FINGERS + 1, step):
+        if check(count):
+            return count
+    return None
+
+
+def size(kit, spec, tables, folder, jobs=None):
+    """Sizes and per-corner predictions of the StrongARM for the specification's noise allowance."""
+    folder = Path(folder)
+    sizes = Sizes(input_fingers=2, tail_fingers=2, latch_n_fingers=2, latch_p_fingers=2, cap_fingers=0)
+
+    # Input pair and latch for the offset target at every corner
+    def offset_met(count):
+        sizes.input_fingers = count
+        sizes.tail_fingers = _smallest(lambda tail: _tail_met(tables, sizes, tail), 1) or MAX_FINGERS
+        return all(predict(kit, tables, sizes, corner, 1.0).offset_sigma_lsb <= OFFSET_TARGET_LSB
+                   for corner in kits.CORNERS)
+
+    if _smallest(offset_met, 2, 2) is None:
+        raise ComparatorError(f"no input pair of up to {MAX_FINGERS} fingers meets {OFFSET_TARGET_LSB} LSB of offset")
+    sizes.tail_fingers = _smallest(lambda tail: _tail_met(tables, sizes, tail), 1)
+    if sizes.tail_fingers is None:
+        raise ComparatorError(f"no tail of up to {MAX_FINGERS} fingers holds the tail node to {TAIL_DROP_V} V")
+
+    # Noise factor of the input device at each corner
+    count = jobs or len(os.sched_getaffinity(0))
+    biases = {corner.name: tail_voltage(tables, corner, sizes) for corner in kits.CORNERS}
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        factors = dict(zip(biases, pool.map(
+            lambda corner: gamma(kit, corner, biases[corner.name], folder / "gamma" / corner.name), kits.CORNERS)))
+
+    # Integration capacitors for the noise target at every corner
+    def noise_met(count):
+        sizes.cap_fingers = count
+        return all(predict(kit, tables, sizes, corner, factors[corner.name]).noise_lsb <= noise_target(spec, corner)
+                   for corner in kits.CORNERS)
+
+    if _smallest(noise_met, 0) is None:
+        raise ComparatorError(f"no integration capacitor of up to {MAX_FINGERS} fingers meets the noise allowance")
+    predictions = [predict(kit, tables, sizes, corner, factors[corner.name], noise_target(spec, corner))
+                   for corner in kits.CORNERS]
+    return sizes, predictions
+
+
+def _tail_met(tables, sizes, count):
+    trial = Sizes(**{**asdict(sizes), "tail_fingers": count})
+    try:
+        return all(tail_voltage(tables, corner, trial) <= TAIL_DROP_V for corner in kits.CORNERS)
+    except ComparatorError:
+        return False
+
+
+# Bench on the schematic
+
+def bench_deck(kit, corner, netlist, bench):
+    """The comparator bench with the models, temperature and supply of one corner."""
+    lines = Path(bench).read_text().split("\n")
+    return "\n".join([lines[0], kit.lib_line(corner.process), f".temp {corner.temp}", f".param vdd={corner.vdd}",
+                      f'.include "{Path(netlist).resolve()}"', *lines[1:]])
+
+
+def simulate(kit, netlist, bench, folder, jobs=None):
+    """Run the bench at every corner and return {corner: {figure: value}}."""
+    folder = Path(folder)
+    count = jobs or len(os.sched_getaffinity(0))
+
+    def one(corner):
+        result = ngspice.run(bench_deck(kit, corner, netlist, bench), folder / corner.name)
+        noise, decision, tint = result.need("noise_lsb", "decision_ns", "tint_ns")
+        return corner.name, {"noise_lsb": noise, "decision_ns": decision, "tint_ns": tint}
+
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        return dict(pool.map(one, kits.CORNERS))
+
+
+LIMITS = {"noise_lsb": reducer.Limit(max=0.3, unit="LSB"), "decision_ns": reducer.Limit(max=40.0, unit="ns")}
+
+
+def write(sizes, predictions, simulated, folder):
+    data = {"sizes": asdict(sizes), "predicted": [asdict(each) for each in predictions], "simulated": simulated}
+    (Path(folder) / "comparator.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+def report(spec, sizes, predictions, simulated):
+    lines = ["", "## Comparator", "",
+             f"StrongARM with an NMOS input pair of {sizes.input_fingers} fingers of {FINGER_UM:g} um at "
+             f"L = {INPUT_L_UM:g} um, sized for {spec.comparator_noise_lsb:g} LSB of noise at tt and "
+             f"{spec.comparator_noise_lsb * CORNER_NOISE_FACTOR:.3g} LSB at the other corners, and an offset sigma of "
+             f"at most {OFFSET_TARGET_LSB:g} LSB.", "",
+             "| Device | Type | W (um) | L (um) | Fingers |", "|---|---|---|---|---|"]
+    for device in sizes.devices():
+        lines.append(f"| {device.name} | {device.kind} | {device.w_um:g} | {device.l_um:g} | {device.fingers} |")
+    lines += ["", "| Corner | Tail (V) | ID (uA) | gm/ID (1/V) | gamma | C (fF) | Tint predicted (ns) | "
+                  "Tint simulated (ns) | Noise predicted (LSB) | Noise simulated (LSB) | Offset sigma (LSB) | "
+                  "Decision predicted (ns) | Decision simulated (ns) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for each in predictions:
+        run = simulated[each.corner]
+        lines.append(f"| {each.corner} | {each.tail_v:.3f} | {each.id_ua:.1f} | {each.gm_id:.2f} | {each.gamma:.2f} | "
+                     f"{each.cap_ff:.1f} | {each.tint_ns:.3f} | {run['tint_ns']:.3f} | {each.noise_lsb:.3f} | "
+                     f"{run['noise_lsb']:.3f} | {each.offset_sigma_lsb:.2f} | {each.decision_ns:.2f} | "
+                     f"{run['decision_ns']:.2f} |")
+    lines += ["", "Worst corner of each simulated figure, against the specification's rows:", "",
+              reducer.table(reducer.worst(simulated, LIMITS))]
+    return "\n".join(lines)
