@@ -25,7 +25,7 @@ $(VENV)/bin/inuvar: pyproject.toml
 
 size: $(SIZED)/cdac_plan.json
 
-$(SIZED)/cdac_plan.json: $(SPEC) $(wildcard inuvar/*.py)
+$(SIZED)/cdac_plan.json: $(SPEC) $(wildcard inuvar/*.py) benches/comparator.spice
 	$(RUN) -m inuvar size $(SPEC)
 
 layout: $(GDS)/cdac.gds

@@ -58,12 +58,6 @@ meas tran high2 find v(outp) at=valid2
 meas tran edge3 when v(clk)=half rise=3
 meas tran valid3 when v(valid)=half rise=3
 meas tran high3 find v(outn) at=valid3
-if high2 < half
-  echo "comparator bench: error: +0.5 LSB was decided low"
-end
-if high3 < half
-  echo "comparator bench: error: -0.5 LSB was decided high"
-end
 let rising_ns = (valid2 - edge2)*1e9
 let falling_ns = (valid3 - edge3)*1e9
 let decision_ns = max(rising_ns, falling_ns)
@@ -82,11 +76,16 @@ alter rx = 1
 alter ry = 1
 alter vclk dc = supply
 
-* Integrate the input-referred noise up to 1/(2 Tint)
+* Integrate the input-referred noise up to 1/(2 Tint), from 1 kHz so the flicker noise of a record of a few ms counts
 noise v(xdut.p, xdut.q) vd dec 20 1k $fstop
 let noise_lsb = inoise_total/tran1.lsb_v
 print noise_lsb
 setplot tran1
-print tint_ns rising_ns falling_ns decision_ns
+print tint_ns rising_ns falling_ns
+if high2 > half & high3 > half
+  print decision_ns
+else
+  echo "Error: comparator bench: a 0.5 LSB input was decided the wrong way"
+end
 .endc
 .end

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cdac, mismatch, schematic, spec as specs
+from . import cdac, comparator, gmid, mismatch, schematic, spec as specs
 from . import kit as kits
 from . import ngspice
 
@@ -37,10 +37,27 @@ def size(arguments):
     print(f"inuvar: xschem wrote {netlist} from {folder / 'cdac.sch'}, {len(schematic.units(plan))} units, "
           f"in {time.monotonic() - drawn:.1f} s")
 
+    # Sweep the gm/ID tables at every corner
+    swept = time.monotonic()
+    tables = gmid.sweep_all(kit, folder / "gmid")
+    print(f"inuvar: gm/ID tables of {len(tables)} device and corner pairs in {time.monotonic() - swept:.1f} s")
+
+    # Size the comparator, draw it and run its bench on the schematic at every corner
+    sizes, predictions = comparator.size(kit, spec, tables, folder / "comparator")
+    cell = schematic.write_cell("comparator", comparator.PORTS, sizes.devices(), folder, kit)
+    simulated = comparator.simulate(kit, cell, comparator.BENCH, folder / "comparator" / "bench")
+    comparator.write(sizes, predictions, simulated, folder)
+    for each in predictions:
+        run = simulated[each.corner]
+        print(f"inuvar:   comparator at {each.corner}: noise {each.noise_lsb:.3f} LSB predicted, "
+              f"{run['noise_lsb']:.3f} simulated; decision {each.decision_ns:.2f} ns predicted, "
+              f"{run['decision_ns']:.2f} simulated")
+
     # Write the plan last, since make takes it as the sign that sizing finished
     cdac.write(plan, folder, prediction)
     report = folder / "report.md"
-    report.write_text(cdac.report(spec, kit, fit, chosen, tried, plan, prediction))
+    report.write_text(cdac.report(spec, kit, fit, chosen, tried, plan, prediction)
+                      + comparator.report(spec, sizes, predictions, simulated, gmid.threshold_report(tables)))
     print(f"inuvar: wrote {folder / 'cdac_plan.json'} and {report} in {time.monotonic() - started:.1f} s")
     return 0
 
@@ -56,6 +73,6 @@ def main(argv=None):
     try:
         return size(arguments)
     except (specs.SpecError, kits.KitError, mismatch.FitError, cdac.PlanError, ngspice.NgspiceError,
-            schematic.SchematicError) as error:
+            schematic.SchematicError, gmid.GmidError, comparator.ComparatorError) as error:
         print(f"inuvar: error: {error}", file=sys.stderr)
         return 1

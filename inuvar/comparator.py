@@ -41,8 +41,12 @@ BUFFER = {"nfet": (1, 0.42), "pfet": (1, 0.84)}
 NAND = {"nfet": (1, 0.84), "pfet": (1, 0.84)}
 RESET_FINGERS = 1
 OUTPUT_LOAD_F = 10e-15
+# The output inverter, its buffer and the NAND, each taken as one inverter's delay
+LOGIC_STAGES = 3
+GATE_SELF_LOAD_F = 2e-15
 INPUT_STEP_LSB = 0.5
 RESOLUTION = 10
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "comparator.spice"
 
 
 class ComparatorError(Exception):
@@ -137,14 +141,14 @@ def _expression(text, name, where):
 
 class _Zero(dict):
     def __missing__(self, name):
-        return 0.0
+        return math.sqrt if name == "sqrt" else 0.0
 
 
 def _evaluate(expression, names):
     if not re.fullmatch(r"[\w.+\-*/() ]+", expression):
         raise ComparatorError(f"cannot evaluate the kit's expression {expression}")
     try:
-        return float(eval(compile(expression, "kit", "eval"), {"__builtins__": {}, "sqrt": math.sqrt}, names))
+        return float(eval(compile(expression, "kit", "eval"), {"__builtins__": {}}, names))
     except Exception as error:  # noqa: BLE001, any failure of a foreign expression is a kit error
         raise ComparatorError(f"cannot evaluate the kit's expression {expression}: {error}") from None
 
@@ -195,7 +199,8 @@ def tail_voltage(tables, corner, sizes):
         carried = nfet.value("id_w", TAIL_L_UM, corner.vdd, tail_v, 0.0) * FINGER_UM * sizes.tail_fingers
         return carried - 2 * sizes.input_fingers * _input_current(nfet, corner, tail_v)
 
-    low, high = nfet.axis_vds[0], corner.vdd / 2 - 0.05
+    # A tail that carries more than the pair at the table's lowest drain voltage is taken at that voltage
+    low, high = nfet.axes["vds"][0], min(corner.vdd / 2 - 0.05, BODY_V + nfet.axes["vsb"][-1])
     if excess(low) > 0:
         return low
     if excess(high) < 0:
@@ -211,7 +216,7 @@ def _capacitances(tables, corner, sizes, tail_v):
     nfet, pfet = _table(tables, "nfet", corner), _table(tables, "pfet", corner)
     vdd = corner.vdd
     mid = (1 - DROP / 2) * vdd
-    small = nfet.axis_vds[0]
+    small = nfet.axes["vds"][0]
     vsb = tail_v - BODY_V
     pair = nfet.value("cdd_w", INPUT_L_UM, vdd / 2 - tail_v, mid - tail_v, vsb) * sizes.input_fingers
     latch_source = (nfet.value("cgs_w", LATCH_N_L_UM, small, small, 0.0) + nfet.value("cdb_w", LATCH_N_L_UM, small, small, 0.0))
@@ -252,7 +257,7 @@ def gamma_deck(kit, corner, tail_v):
         ".control",
         "op",
         f"let gm = @m.x1.m{name}[gm]",
-        f"noise v(d) vg lin 1 {NOISE_FREQUENCY_HZ:g} {NOISE_FREQUENCY_HZ:g}",
+        f"noise v(d) vg lin 2 {NOISE_FREQUENCY_HZ:g} {2 * NOISE_FREQUENCY_HZ:g}",
         "setplot noise1",
         f"let gamma = onoise_spectrum[0]^2/(4*{BOLTZMANN}*{kelvin}*op1.gm)",
         "print gamma",
@@ -301,17 +306,19 @@ def predict(kit, tables, sizes, corner, gamma_value, noise_target_lsb=None):
     gm_latch = (nfet.value("gm_w", LATCH_N_L_UM, vdd / 2, vdd / 2, 0.0) * sizes.latch_n_fingers
                 + pfet.value("gm_w", LATCH_P_L_UM, vdd / 2, vdd / 2, 0.0) * sizes.latch_p_fingers) * FINGER_UM
     tau = node_x / gm_latch
+    # Regeneration starts from the input's share of the common-mode fall, gm/ID times the input
     start = gm_id * INPUT_STEP_LSB * lsb * (threshold_n + threshold_p)
     regeneration = tau * math.log(vdd / 2 / start)
     drive = nfet.value("id_w", LOGIC_L_UM, vdd, vdd / 2, 0.0) * INVERTER["nfet"][1]
-    gates = 3 * (OUTPUT_LOAD_F + 2e-15) * vdd / 2 / drive
+    gates = LOGIC_STAGES * (OUTPUT_LOAD_F + GATE_SELF_LOAD_F) * vdd / 2 / drive
     decision = falling + regeneration + gates
 
     target = noise_target_lsb if noise_target_lsb is not None else float("nan")
     return Prediction(corner.name, tail_v, current * 1e6, gm_id, gamma_value, node_p * 1e15, tint * 1e9, noise,
                       target, offset, decision * 1e9,
-                      {"node_x_ff": node_x * 1e15, "tau_ps": tau * 1e12, "falling_ns": falling * 1e9,
-                       "regeneration_ns": regeneration * 1e9, "gain": gain})
+                      {"tail_at_table_floor": bool(tail_v <= nfet.axes["vds"][0]), "node_x_ff": node_x * 1e15,
+                       "tau_ps": tau * 1e12, "falling_ns": falling * 1e9, "regeneration_ns": regeneration * 1e9,
+                       "gain": gain})
 
 
 def noise_target(spec, corner):
@@ -371,6 +378,19 @@ def _tail_met(tables, sizes, count):
         return False
 
 
+# Comparator noise in transients
+
+def trnoise_line(name, positive, negative, sigma_v, period_s):
+    """A source in series with the input that takes one new noise value a clock period.
+
+    ngspice interpolates between the values, so the clock edges must fall on multiples of the period
+    for every decision to see one whole value.
+    """
+    if not (sigma_v > 0 and period_s > 0 and math.isfinite(sigma_v) and math.isfinite(period_s)):
+        raise ComparatorError(f"trnoise needs a positive sigma and period, not {sigma_v!r} and {period_s!r}")
+    return f"{name} {positive} {negative} dc 0 trnoise({sigma_v:.6g} {period_s:.6g} 0 0)"
+
+
 # Bench on the schematic
 
 def bench_deck(kit, corner, netlist, bench):
@@ -402,7 +422,7 @@ def write(sizes, predictions, simulated, folder):
     (Path(folder) / "comparator.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
-def report(spec, sizes, predictions, simulated):
+def report(spec, sizes, predictions, simulated, thresholds):
     lines = ["", "## Comparator", "",
              f"StrongARM with an NMOS input pair of {sizes.input_fingers} fingers of {FINGER_UM:g} um at "
              f"L = {INPUT_L_UM:g} um, sized for {spec.comparator_noise_lsb:g} LSB of noise at tt and "
@@ -417,10 +437,13 @@ def report(spec, sizes, predictions, simulated):
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for each in predictions:
         run = simulated[each.corner]
-        lines.append(f"| {each.corner} | {each.tail_v:.3f} | {each.id_ua:.1f} | {each.gm_id:.2f} | {each.gamma:.2f} | "
+        tail = f"< {each.tail_v:.3f}" if each.extra["tail_at_table_floor"] else f"{each.tail_v:.3f}"
+        lines.append(f"| {each.corner} | {tail} | {each.id_ua:.1f} | {each.gm_id:.2f} | {each.gamma:.2f} | "
                      f"{each.cap_ff:.1f} | {each.tint_ns:.3f} | {run['tint_ns']:.3f} | {each.noise_lsb:.3f} | "
                      f"{run['noise_lsb']:.3f} | {each.offset_sigma_lsb:.2f} | {each.decision_ns:.2f} | "
                      f"{run['decision_ns']:.2f} |")
     lines += ["", "Worst corner of each simulated figure, against the specification's rows:", "",
-              reducer.table(reducer.worst(simulated, LIMITS))]
+              reducer.table(reducer.worst(simulated, LIMITS)), "",
+              "Thresholds of one 1 um finger from the gm/ID tables, at VGS = VDS = VDD/2 and VSB = 0:", "",
+              thresholds]
     return "\n".join(lines)

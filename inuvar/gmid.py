@@ -26,10 +26,12 @@ LENGTHS_UM = {
              0.315, 0.35, 0.38, 0.41, 0.445, 0.47, 0.4999, 0.5, 0.53, 0.56, 0.63, 0.75, 0.87, 0.9999, 1.0),
 }
 # The comparator's pfets have their bodies at their sources, so the pfet takes fewer
-SOURCE_BODY_V = {"nfet": (0.0, 0.1, 0.2, 0.3, 0.4), "pfet": (0.0, 0.2)}
+SOURCE_BODY_V = {"nfet": (-0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4), "pfet": (0.0, 0.2)}
 WIDTH_UM = 1.0
 GATE_STEP_V = 0.025
 DRAIN_STEP_V = 0.05
+# Start the drain axis near zero, so a switch in deep triode can be looked up
+DRAIN_FIRST_V = 0.01
 # Diffusion of one finger as the kit's xschem symbols netlist it
 DIFFUSION_UM = 0.29
 
@@ -38,8 +40,9 @@ DIFFUSION_UM = 0.29
 QUANTITIES = ("id_w", "gm_id", "gm_gds", "ft", "gm_w", "gds_w", "gmbs_w", "vth",
               "cgg_w", "cgs_w", "cgd_w", "cdd_w", "cdb_w")
 # Interpolated on a linear scale, every other quantity on a log scale. The total gate-drain
-# capacitance of a short pfet in saturation can change sign, as DIBL cancels its small overlap.
-LINEAR = ("vth", "cgd_w")
+# capacitance of a short pfet in saturation can change sign, as DIBL cancels its small overlap,
+# and so can the gate-source one of a long nfet with its body forward-biased at the lowest drain voltage.
+LINEAR = ("vth", "cgd_w", "cgs_w")
 # Mixed across VDS on a log scale as well, since gds falls exponentially with VDS at the knee in
 # weak inversion. The others are mixed linearly, since ID is nearly proportional to VDS at the low
 # end of the triode region.
@@ -106,9 +109,9 @@ def polarity(device):
 def grid(corner):
     """Gate and drain axes of one corner, each ending exactly at the corner's supply."""
     gate_steps = round(corner.vdd / GATE_STEP_V)
-    drain_steps = round(corner.vdd / DRAIN_STEP_V)
+    drain_steps = round((corner.vdd - DRAIN_FIRST_V) / DRAIN_STEP_V)
     vgs = corner.vdd * np.arange(gate_steps + 1) / gate_steps
-    vds = corner.vdd * np.arange(1, drain_steps + 1) / drain_steps
+    vds = DRAIN_FIRST_V + (corner.vdd - DRAIN_FIRST_V) * np.arange(drain_steps + 1) / drain_steps
     return vgs, vds
 
 
@@ -131,7 +134,8 @@ def deck(kit, device, corner):
              "Vgate_index gate_index 0 0",
              "Vdrain_index drain_index 0 0",
              f"Egate g 0 gate_index 0 {sign * corner.vdd / (len(vgs) - 1)!r}",
-             f"Edrain d 0 drain_index 0 {sign * corner.vdd / len(vds)!r}"]
+             f"Edrain drain_step 0 drain_index 0 {sign * (corner.vdd - DRAIN_FIRST_V) / (len(vds) - 1)!r}",
+             f"Vdrain_first d drain_step {sign * DRAIN_FIRST_V!r}"]
     saves = ["save v(g) v(d)"]
     for i, j, label in _labels(device):
         # Point every ammeter so that the drain current reads positive
@@ -140,9 +144,9 @@ def deck(kit, device, corner):
                   f"Vid{label} {ends} 0",
                   instance(f"xm{label}", f"d{label}", "g", "0", f"b{label}", model, LENGTHS_UM[device][i])]
         asked = ASKED + ASKED_ONCE * (j == 0)
-        saves.append(f"save i(vid{label}) " + " ".join(f"@m.xm{label}.m{model}[{name}]" for name in asked))
+        saves.append(f"save i(vid{label}) @m.xm{label}.m{model}[id] " + " ".join(f"@m.xm{label}.m{model}[{name}]" for name in asked))
     lines += [".control", *saves,
-              f"dc Vgate_index 0 {len(vgs) - 1} 1 Vdrain_index 1 {len(vds)} 1",
+              f"dc Vgate_index 0 {len(vgs) - 1} 1 Vdrain_index 0 {len(vds) - 1} 1",
               "set filetype=binary", "write sweep.raw",
               f"echo points = {len(vgs) * len(vds)}",
               ".endc", ".end"]
@@ -207,14 +211,17 @@ def reduce(vectors, kit, device, corner):
     for i, j, label in _labels(device):
         prefix = f"@m.xm{label}.m{model}"
         asked = {name: _vector(vectors, f"{prefix}[{name}]", shape) for name in ASKED + ASKED_ONCE * (j == 0)}
-        current = _vector(vectors, f"i(vid{label})", shape)
+        terminal = _vector(vectors, f"i(vid{label})", shape)
+        # Take the channel's current, since a forward-biased body adds the drain junction's to the terminal's.
+        # ngspice writes it as a current vector, positive for either polarity.
+        current = _vector(vectors, f"i({prefix}[id])", shape)
         where = f"{device} L {lengths[i]:g} um VSB {bodies[j]:g} V at {corner.name}"
         if np.any(current <= 0):
             raise GmidError(f"{where}: drain current not positive at some point")
 
         # Fit the diffusion resistors of each length from the inner voltages
         if j == 0:
-            source_ohm, drain_ohm = series_resistance(gate - asked["vgs"], drain - asked["vds"], current, where)
+            source_ohm, drain_ohm = series_resistance(gate - asked["vgs"], drain - asked["vds"], terminal, where)
             overlap_bulk = asked["cgbo"]
         gm, gds, gmbs = asked["gm"], asked["gds"], asked["gmbs"]
         degeneration = 1 + (gm + gds + gmbs) * source_ohm + gds * drain_ohm

@@ -199,7 +199,13 @@ class NfetTest(DeviceTest, unittest.TestCase):
 
     @staticmethod
     def choose_points(table):
-        return [(0.5, 0.7, 0.9, 0.2), (0.42, 0.7125, 0.925, 0.15), (0.15, 1.2, 0.9, 0.0), (0.178, 0.7, 0.9, 0.2)]
+        vds = table.axes["vds"]
+        return [(0.5, 0.7, float(vds[18]), 0.2), (0.42, 0.7125, 0.925, 0.15), (0.15, 1.2, 0.9, 0.0), (0.178, 0.7, 0.9, 0.2),
+                (0.5, 0.875, 1.53, -0.075)]
+
+    def test_forward_body(self):
+        # The input pair's body sits above its source during integration
+        self.compare(4)
 
 
 class PfetTest(DeviceTest, unittest.TestCase):

@@ -1,0 +1,241 @@
+"""Comparator sizing, mismatch and noise sources"""
+
+import json
+import math
+import statistics
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from inuvar import comparator, gmid, kit, ngspice, spec as specs
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZED = ROOT / "build" / "sar10" / "comparator.json"
+NETLIST = ROOT / "build" / "sar10" / "comparator.spice"
+TABLES = ROOT / "build" / "sar10" / "gmid"
+# Agreement of the predicted noise with the bench's .noise at tt
+NOISE_FACTOR = 1.5
+MISMATCH_INSTANCES = 200
+MISMATCH_TOLERANCE = 0.15
+TRNOISE_TOLERANCE = 0.15
+DECISIONS = 2000
+PERIOD_S = 77.2e-9
+
+
+def sigma_deck(model_kit, device, w_um, l_um, count):
+    """Deck that lists the threshold of count mismatch draws of one device."""
+    name = model_kit.devices[device]
+    lines = [f"Threshold spread of {count} {device} devices", model_kit.lib_line("tt", mismatch=True),
+             "Vg g 0 0.9", "Vd d 0 0.9"]
+    for index in range(count):
+        lines.append(f"X{index} d g 0 0 {name} W={w_um:g} L={l_um:g} nf=1")
+    lines += [".control", "op"]
+    lines += [f"print @m.x{index}.m{name}[vth]" for index in range(count)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+class ThresholdMismatch(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.kit = kit.find()
+
+    def test_hand_value(self):
+        # The nfet's card scales 3.356 mV um by (0.008*8/L + 0.992)(0.035*7/W + 0.965)(0.001*56/(WL) + 0.999)
+        hand = 3.356e-3 * (0.008 * 8 / 0.5 + 0.992) * (0.035 * 7 / 4 + 0.965) * (0.001 * 56 / 2 + 0.999) / math.sqrt(2)
+        found = comparator.threshold_sigma(self.kit, "nfet", 4, 0.5)
+        print(f"\ncomparator: nfet 4/0.5 threshold sigma {found * 1e3:.4f} mV, hand {hand * 1e3:.4f} mV")
+        self.assertAlmostEqual(found, hand, delta=hand * 1e-9)
+
+        # The pfet's mismatch term carries no geometric factor
+        found = comparator.threshold_sigma(self.kit, "pfet", 2, 0.25)
+        self.assertAlmostEqual(found, 5.856e-3 / math.sqrt(0.5), delta=1e-12)
+
+    def test_against_monte_carlo(self):
+        for device, w_um, l_um in (("nfet", 1.0, 0.5), ("pfet", 1.0, 0.25)):
+            with tempfile.TemporaryDirectory() as folder:
+                result = ngspice.run(sigma_deck(self.kit, device, w_um, l_um, MISMATCH_INSTANCES), folder, seed=3)
+            name = self.kit.devices[device]
+            values = [result.values[f"@m.x{index}.m{name}[vth]"] for index in range(MISMATCH_INSTANCES)]
+            sampled = statistics.stdev(values)
+            predicted = comparator.threshold_sigma(self.kit, device, w_um, l_um)
+            print(f"\ncomparator: {device} {w_um:g}/{l_um:g} threshold sigma {sampled * 1e3:.3f} mV over "
+                  f"{MISMATCH_INSTANCES} draws, {predicted * 1e3:.3f} mV predicted")
+            self.assertLess(abs(sampled / predicted - 1), MISMATCH_TOLERANCE)
+
+    def test_garbled_kit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            models = Path(folder) / "combined" / "sky130.lib.spice"
+            (models.parent / "continuous").mkdir(parents=True)
+            models.write_text("* empty\n")
+            (models.parent / "continuous" / "models_global.spice").write_text(".param sw_mm_vth0_x = 1e-3\n")
+            fake = kit.Kit(Path(folder), "nokit", models, Path(folder) / "magicrc")
+            with self.assertRaisesRegex(comparator.ComparatorError, "cannot read the kit's models"):
+                comparator.threshold_sigma(fake, "nfet", 1, 0.5)
+            (models.parent / "continuous" / "models_fet.spice").write_text(
+                ".subckt sky130_fd_pr__nfet_01v8 d g s b\n+ delvto = {swx_vth*2}\n.ends\n")
+            with self.assertRaisesRegex(comparator.ComparatorError, "no expression for swx_vth"):
+                comparator.threshold_sigma(fake, "nfet", 1, 0.5)
+            (models.parent / "continuous" / "models_fet.spice").write_text(
+                ".subckt sky130_fd_pr__nfet_01v8 d g s b\n+ delvto = {0.01*import_os}\n.ends\n")
+            with self.assertRaisesRegex(comparator.ComparatorError, "no unit Gaussian draw"):
+                comparator.threshold_sigma(fake, "nfet", 1, 0.5)
+
+
+class TransientNoise(unittest.TestCase):
+    """The trnoise source, sized from the .noise result, against the decisions of an ideal comparator."""
+
+    def decisions(self, sigma, offset, folder):
+        """Share of ones of an ideal comparator sampled just after every clock edge."""
+        source = comparator.trnoise_line("Vnoise", "in", "dc", sigma, PERIOD_S)
+        deck = "\n".join([
+            "Ideal comparator with transient noise",
+            f"Vdc dc 0 {offset:.6g}",
+            source,
+            "Bdecide out 0 v = v(in) > 0 ? 1 : 0",
+            ".control",
+            f"tran {PERIOD_S / 8:.6g} {PERIOD_S * (DECISIONS + 1):.6g}",
+            "wrdata decisions.txt v(out)",
+            ".endc",
+            ".end",
+            "",
+        ])
+        ngspice.run(deck, folder, seed=5)
+        data = np.loadtxt(Path(folder) / "decisions.txt")
+        # Sample 1 ns after each edge, as a comparator that integrates just after its clock
+        instants = np.arange(1, DECISIONS + 1) * PERIOD_S + 1e-9
+        return float(np.mean(np.interp(instants, data[:, 0], data[:, 1]) > 0.5))
+
+    def test_sigma_from_decisions(self):
+        if not SIZED.is_file():
+            self.fail(f"no sizing results at {SIZED}; run make first")
+        sigma = json.loads(SIZED.read_text())["simulated"]["tt"]["noise_lsb"] * kit.corner("tt").lsb(comparator.RESOLUTION)
+        level = 0.6745 * sigma
+        with tempfile.TemporaryDirectory() as folder:
+            above = self.decisions(sigma, level, Path(folder) / "above")
+            below = self.decisions(sigma, -level, Path(folder) / "below")
+
+        # Both levels sit at the quartiles, so the spread of the normal quantiles gives sigma
+        spread = statistics.NormalDist().inv_cdf(above) - statistics.NormalDist().inv_cdf(below)
+        found = 2 * level / spread
+        print(f"\ncomparator: ideal comparator over {DECISIONS} clocks: {above:.3f} and {below:.3f} ones, "
+              f"sigma {found * 1e3:.4f} mV against {sigma * 1e3:.4f} mV")
+        self.assertLess(abs(found / sigma - 1), TRNOISE_TOLERANCE)
+
+    def test_refused_source(self):
+        for sigma, period in ((0.0, PERIOD_S), (1e-3, 0.0), (float("nan"), PERIOD_S), (1e-3, -PERIOD_S)):
+            with self.assertRaises(comparator.ComparatorError):
+                comparator.trnoise_line("Vnoise", "a", "b", sigma, period)
+
+
+def built(path):
+    if not path.exists():
+        raise AssertionError(f"{path} is missing; run make first")
+    return path
+
+
+class Sizing(unittest.TestCase):
+    """The sizer against its own targets, from the tables that make swept."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.kit = kit.find()
+        cls.spec = specs.load(ROOT / "specs" / "sar10.yaml")
+        cls.tables = {(device, corner.name): gmid.Table.load(gmid.table_path(built(TABLES), device, corner.name))
+                      for device in gmid.DEVICE_KEYS for corner in kit.CORNERS}
+        cls.folder = Path(cls.enterClassContext(tempfile.TemporaryDirectory()))
+        cls.sizes, cls.predictions = comparator.size(cls.kit, cls.spec, cls.tables, cls.folder)
+        cls.factors = {each.corner: each.gamma for each in cls.predictions}
+        print(f"\ncomparator: sized {cls.sizes}")
+
+    def predicted(self, sizes):
+        return [comparator.predict(self.kit, self.tables, sizes, corner, self.factors[corner.name])
+                for corner in kit.CORNERS]
+
+    def test_targets_met(self):
+        for each in self.predictions:
+            print(f"\ncomparator: {each.corner}: noise {each.noise_lsb:.4f} LSB against {each.noise_target_lsb:.4f}, "
+                  f"offset {each.offset_sigma_lsb:.3f} LSB, tail {each.tail_v:.3f} V")
+            self.assertLessEqual(each.noise_lsb, each.noise_target_lsb)
+            self.assertLessEqual(each.offset_sigma_lsb, comparator.OFFSET_TARGET_LSB)
+            self.assertLessEqual(each.tail_v, comparator.TAIL_DROP_V)
+
+    def test_one_capacitor_finger_less_misses(self):
+        fewer = comparator.Sizes(**{**comparator.asdict(self.sizes), "cap_fingers": self.sizes.cap_fingers - 1})
+        missed = [each.corner for each in self.predicted(fewer) if each.noise_lsb > comparator.noise_target(
+            self.spec, kit.corner(each.corner))]
+        print(f"\ncomparator: {fewer.cap_fingers} capacitor fingers miss the noise target at {', '.join(missed)}")
+        self.assertTrue(missed)
+
+    def test_smaller_pair_misses_offset(self):
+        smaller = comparator.Sizes(**{**comparator.asdict(self.sizes), "input_fingers": self.sizes.input_fingers - 2})
+        worst = max(each.offset_sigma_lsb for each in self.predicted(smaller))
+        print(f"\ncomparator: {smaller.input_fingers} input fingers give {worst:.3f} LSB of offset")
+        self.assertGreater(worst, comparator.OFFSET_TARGET_LSB)
+
+    def test_weaker_tail_misses(self):
+        weaker = comparator.Sizes(**{**comparator.asdict(self.sizes), "tail_fingers": self.sizes.tail_fingers - 1})
+        self.assertFalse(comparator._tail_met(self.tables, weaker, weaker.tail_fingers))
+
+    def test_unreachable_allowance(self):
+        tight = specs.Spec(**{**self.spec.__dict__, "comparator_noise_lsb": 0.01})
+        with self.assertRaisesRegex(comparator.ComparatorError, "no integration capacitor"):
+            comparator.size(self.kit, tight, self.tables, self.folder / "tight")
+
+    def test_missing_table(self):
+        partial = {key: table for key, table in self.tables.items() if key != ("pfet", "ss_hot")}
+        with self.assertRaisesRegex(comparator.ComparatorError, "no gm/ID table of pfet at ss_hot"):
+            comparator.predict(self.kit, partial, self.sizes, kit.corner("ss_hot"), 2.0)
+
+
+class Bench(unittest.TestCase):
+    """The comparator bench refuses a comparator that decides the wrong way or prints no figure."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.kit = kit.find()
+        cls.text = built(NETLIST).read_text()
+
+    def run_with(self, netlist, bench=comparator.BENCH):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "comparator.spice"
+            path.write_text(netlist)
+            return ngspice.run(comparator.bench_deck(self.kit, kit.corner("tt"), path, bench), Path(folder) / "run")
+
+    def test_swapped_outputs(self):
+        ports = ".subckt comparator VDD VSS CLK INP INN OUTP OUTN"
+        self.assertIn(ports, self.text)
+        with self.assertRaisesRegex(ngspice.NgspiceError, "decided the wrong way"):
+            self.run_with(self.text.replace(ports, ".subckt comparator VDD VSS CLK INP INN OUTN OUTP"))
+        print("\ncomparator: the bench refused swapped outputs")
+
+    def test_no_figure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            bench = Path(folder) / "bench.spice"
+            bench.write_text(comparator.BENCH.read_text().replace("print noise_lsb", "print inoise_total"))
+            result = self.run_with(self.text, bench)
+        with self.assertRaisesRegex(ngspice.NgspiceError, "no value for noise_lsb"):
+            result.need("noise_lsb", "decision_ns")
+
+
+class NoiseAgreement(unittest.TestCase):
+    """The predicted noise against the bench's .noise, from the sizer's results."""
+
+    def test_predicted_against_simulated(self):
+        if not SIZED.is_file():
+            self.fail(f"no sizing results at {SIZED}; run make first")
+        data = json.loads(SIZED.read_text())
+        simulated = data["simulated"]
+        for each in data["predicted"]:
+            ratio = simulated[each["corner"]]["noise_lsb"] / each["noise_lsb"]
+            print(f"\ncomparator: {each['corner']}: noise {each['noise_lsb']:.4f} LSB predicted, "
+                  f"{simulated[each['corner']]['noise_lsb']:.4f} LSB simulated, ratio {ratio:.3f}")
+        tt = next(each for each in data["predicted"] if each["corner"] == "tt")
+        ratio = simulated["tt"]["noise_lsb"] / tt["noise_lsb"]
+        self.assertLess(max(ratio, 1 / ratio), NOISE_FACTOR)
+
+
+if __name__ == "__main__":
+    unittest.main()
