@@ -172,6 +172,9 @@ script, because ``make`` would stop at the array check first.
    * - the dummy ring left out (``dummy_ring_deleted``)
      - ``layout/check_array.py``
      - the 128 outer sides of each side's active units have no unit beside them
+   * - the corner reducer swaps min and max (``corner_reducer_swap``)
+     - ``tests/test_corners.py``
+     - each figure's worst corner is tested with its values rising and falling over the corners
 
 ``tests/test_layout_faults.py`` builds the dropped unit from the same patch and checks both hand calculations
 on the units that it finds in the layout.
@@ -201,6 +204,187 @@ they drive, so a gate never leads its plate by more than VDD, even when the prev
 the far rail. The switches are sized to settle with that ramp. The ``adc`` bench prints
 ``oxide_stress_ratio``, the peak voltage across any switch's gate oxide over the corner's VDD, from the start
 of sampling to the end of conversion.
+
+Comparator
+----------
+
+The comparator is a StrongARM latch with an NMOS input pair. While CLK is low, four PMOS switches hold the
+integration nodes P and Q and the latch outputs X and Y at VDD. When CLK rises, the tail conducts and the input
+pair discharges P and Q at rates set by INP and INN. Once P and Q have fallen far enough, the NMOS latch pair
+conducts and X and Y follow, and the cross-coupled PMOS pair then regenerates the difference to the rails. An
+inverter on each latch output drives OUTP or OUTN. VALID is the exclusive or of the two outputs, made from three
+NANDs and a buffer on each output, so it rises only once one output is high and the other low. Two inverters
+buffer CLK inside the cell, which keeps the load on the clock's driver below 2 fF. Each input device has its
+own body terminal, because the pair sits in an isolated p-well inside a deep n-well for the body trim. Until the
+trim is built, the bodies are ports, and the bench holds both at 0.1 V, the ladder's middle tap. The logic and
+the reset switches use L = 0.18 µm, since a 0.15 µm pfet leaks about 0.4 µA for every 2 µm of width at ff_hot.
+
+.. list-table:: Ports of the cell ``comparator``
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - VDD, VSS
+     - supply
+   * - CLK
+     - high to evaluate, low to reset
+   * - INP, INN
+     - inputs, at VCM = VDD/2 in common mode
+   * - OUTP, OUTN
+     - decision, OUTP high when INP is above INN, both low during reset
+   * - VALID
+     - high once one output is high and the other low
+   * - BODYP, BODYN
+     - bodies of the input devices on INP and INN
+
+Sizing
+~~~~~~
+
+``inuvar size`` sweeps nfet_01v8 and pfet_01v8 at every corner into gm/ID tables under
+``build/sar10/gmid/``, one ngspice deck a device and corner, for a single finger 1 µm wide. The tables cover L
+from 0.15 µm to 1 µm, VGS from 0 to VDD, VDS from 10 mV to VDD and VSB from −0.2 V to 0.4 V for the nfet, so the
+input pair can be looked up with its body above its source. The drain current is the channel's, because a
+forward-biased body adds the drain junction's current at the terminal. The kit's models are binned in L, and
+the current jumps by up to 26 % across a bin edge at the ss and ff corners, so the sweep samples both sides of
+every edge and never interpolates across one. A look-up outside the table stops the tool with the axis, the
+value and the table's range.
+
+Every figure is taken at mid-integration, when P and Q have fallen by 0.15·VDD of the 0.3·VDD that ends
+integration, with the inputs at VCM and the tail carrying both input currents. The sizer then picks, in turn:
+
+#. the input pair, in fingers of 1 µm at L = 0.5 µm, for an offset sigma of at most 2 LSB at every corner. The
+   offset combines the pair's threshold mismatch from the kit's card with the NMOS latch pair's over the
+   integration gain (gm/ID)·0.3·VDD. The PMOS pair conducts only once the outputs have parted, and a
+   simulation that shifted each latch device's threshold by 10 mV moved the offset by less than the 0.2 mV
+   resolution of the run, so its mismatch is left out;
+#. the tail, with the fewest fingers that hold the tail node to 50 mV at every corner;
+#. the integration capacitors, nfet gates of L = 1 µm on P and Q, with the fewest fingers that hold the
+   predicted noise to the specification's allowance at tt (0.15 LSB for ``specs/sar10.yaml``) and to a third
+   more at the other corners, as the noise budget allows.
+
+The predicted noise is σ² = 4kTγ/(gm·Tint), with Tint the time for the input current to discharge P by
+0.3·VDD. The noise factor γ of the input device comes from an ngspice ``.noise`` run of one finger at the
+mid-integration bias of each corner. The kit's model gives γ between 1.9 and 2.2, well above the long-channel
+2/3, and the prediction would be 1.5 times too low with γ = 1. The decision time is the fall of P and X to the
+latch thresholds, then regeneration from the input's share of that fall, then the clock buffer, the output
+inverter into 10 fF, its buffer and two levels of NAND.
+
+For ``specs/sar10.yaml`` the sizer picks 4 input fingers, a tail of 5 fingers at L = 0.15 µm, latch pairs of 2
+fingers at L = 0.25 µm and integration capacitors of 4 fingers. The sizing report lists every device.
+
+The bench
+~~~~~~~~~
+
+``benches/comparator.spice`` is a plain ngspice deck that ``signoff`` runs on the schematic until the layout
+exists. The clock is high for 72.2 ns and low for 5 ns, as at the fastest allowed clock, with 10 fF on each
+output. The input takes −0.5, +0.5, +0.5, −0.5 and −0.5 LSB in the first five periods, so each timed decision
+follows one of each sign, and then ±0.001 LSB, where the latch is slow to part its outputs.
+
+* Tint runs from the buffered clock's edge in the first period until the common mode of P and Q has fallen by
+  0.3·VDD.
+* ``decision_ns`` is the longest of the four decisions at 0.5 LSB, each timed from the clock edge to VALID.
+  Every decision at 0.5 LSB must have the right sign, and at every decision both outputs must sit beyond 0.3
+  and 0.7 of the supply as VALID rises. Otherwise the deck prints an error, which voids the run, and no figure.
+  A reset held to 0.6 ns at tt leaves the latch holding the last decision and is refused, and so is an input of
+  1e-7 LSB, where VALID rises before the outputs have parted.
+* ``noise_lsb`` comes from ``.noise`` on the static case of mid-integration. The clock is held high, the inputs
+  sit at VCM, and P, Q, X and Y are held at their voltages at Tint/2 in the transient, each through a noiseless
+  1 Ω resistor that is open (1 TΩ) during the transient. The same hold divides the input's signal and every
+  noise current on those nodes, so the input-referred noise does not depend on it. The input-referred noise is
+  integrated over six decades that end exactly at 1/(2·Tint), from about 1 kHz, and divided by the corner's
+  LSB.
+* The deck also prints the energy of one period from the supply and the clock (``energy_pj``) and the clock's
+  load (``clock_ff``).
+
+Results
+~~~~~~~
+
+The predicted figures come from ``inuvar size``, and the simulated ones from its run of the bench on the
+schematic at each corner, which ``signoff run`` repeats with the same figures. The last row is one run of
+``signoff sim signoff/adc_core.toml comparator --schematic --corner ff_hot --at vdd=1.62``, which CI does not
+repeat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tint predicted, simulated (ns)
+     - Noise predicted, simulated (LSB)
+     - Decision predicted, simulated (ns)
+     - Offset sigma predicted (LSB)
+     - Energy a decision (pJ)
+   * - tt
+     - 0.311, 0.375
+     - 0.140, 0.139
+     - 1.27, 1.40
+     - 1.36
+     - 0.43
+   * - ss_cold
+     - 0.908, 0.934
+     - 0.100, 0.113
+     - 4.27, 3.25
+     - 1.34
+     - 0.33
+   * - ss_hot
+     - 0.583, 0.667
+     - 0.180, 0.178
+     - 2.25, 2.35
+     - 1.48
+     - 0.36
+   * - ff_cold
+     - 0.172, 0.215
+     - 0.115, 0.112
+     - 0.71, 0.85
+     - 1.27
+     - 0.52
+   * - ff_hot
+     - 0.193, 0.246
+     - 0.178, 0.166
+     - 0.66, 0.95
+     - 1.43
+     - 0.59
+   * - ff, 1.62 V, 125 °C
+     - simulated 0.468
+     - simulated 0.185
+     - simulated 1.65
+     -
+     - 0.37
+
+The worst noise is 0.178 LSB at ss_hot against the row's 0.3 LSB, and the worst decision time 3.25 ns at
+ss_cold against 40 ns. At ss_cold the input pair is in weak inversion with the tail node below the table's
+10 mV, so the predicted decision time is 1.3 times the simulated one. Eleven decisions a conversion take
+6.5 pJ at ff_hot, above the budget's 6 pJ, most of it in charging the integration capacitors. The static case
+of the noise bench is pessimistic, because the latch keeps integrating after the 0.3·VDD drop that ends Tint,
+so the capacitors could be smaller.
+
+Checks of the predictions
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* ``tests/test_comparator.py`` holds the predicted noise at tt within a factor of 1.5 of the bench's, and prints
+  the ratio at every corner. It also checks that one capacitor finger fewer misses the noise target, that two
+  input fingers fewer miss the offset target, and that an allowance of 0.01 LSB stops the sizer.
+* The predicted offset sigma at tt is held within a factor of 1.5 of 40 mismatch samples of the schematic, each
+  found by clocking the comparator every 10 ns while its input ramps through ±6 LSB. The samples give
+  1.154 LSB against 1.359 LSB predicted.
+* The threshold sigma that the sizer reads from the kit's card is checked against a hand calculation and against
+  200 mismatch draws of one device in ngspice: 6.78 mV sampled against 7.15 mV predicted for an nfet of 1 µm by
+  0.5 µm, and 11.13 mV against 11.71 mV for a pfet of 1 µm by 0.25 µm.
+* ``tests/test_gmid.py`` compares table points on the grid, between grid points, with the body above the
+  source and at random with ngspice operating points of one device loaded from the kit's whole library.
+* Transient benches take the comparator's noise as a ``trnoise`` source in series with the input, with its rms
+  from the ``.noise`` result and one new value a clock period. ngspice interpolates between the values, so the
+  clock edges must fall on multiples of the period. A test builds an ideal comparator, sets its input at
+  ±0.6745 sigma, counts the decisions over 2,000 periods and finds sigma from their quartiles. It gives
+  0.544 mV against 0.489 mV, 11 % high. ngspice's first few thousand trnoise values are flatter than a Gaussian
+  (0.44 to 0.47 of them within ±0.6745 sigma instead of 0.50), so a short run reads a sigma 6 % to 16 % high,
+  depending on the seed.
+
+Worst corners
+~~~~~~~~~~~~~
+
+``inuvar/corners.py`` reduces the figures of the five corners to the worst case of each, the least for a lower
+limit and the greatest for an upper one, and names the corner. A missing corner or figure, an unknown corner
+and a value that is not a finite number stop it. The sizing report's table of worst corners comes from it.
 
 Comparator trim
 ---------------

@@ -5,8 +5,10 @@ This table holds every failing case found in the plan or the design, with its se
 for none, and the test or run that covers it. A case whose covering part is not built yet names its row in
 ``signoff/pending``. Cases 1 to 10 and the smaller corrections came from the first review of the plan, which
 worked each case with the kit's model cards and short calculations. Cases 11 to 15 came from a second reading of
-the plan, and 16 to 20 from a third review that centred on the changes the second one caused. The last case
-was found in the array's layout. No requirement or limit was eased by any fix.
+the plan, and 16 to 20 from a third review that centred on the changes the second one caused. The first case
+after them was found in the array's layout. The others came from the comparator's design and from a review of
+it that worked each case from the plan, the limits and the design description with short ngspice runs. No
+requirement or limit was eased by any fix.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +218,82 @@ was found in the array's layout. No requirement or limit was eased by any fix.
        ``tests/cases/layouts/capm_straddle.patch`` applied and the array rebuilt, ``layout/check_capm.py``
        counts 4 met1 edges inside 2 MIMs, and ``signoff run signoff/adc_core.toml --only drc`` reports no
        violation.
+   * - —
+     - The comparator's schematic netlist simulated without junction capacitance. xschem's LVS form writes
+       each MOS as L, W, nf and m only, so the kit's models took zero drain and source areas. On the input
+       pair of 4 fingers that leaves out the drain junction of P and Q, part of the capacitance that sets the
+       integration time and so the noise.
+     - medium
+     - Transistor cells are netlisted in xschem's simulation form, which adds the symbol's diffusion areas and
+       perimeters. Netgen's setup for the kit drops those properties, so the same netlist serves LVS.
+     - ``tests/test_schematic_cell.py``, which checks the diffusion terms on three lines of its test cell.
+   * - —
+     - ngspice stops at the ss corners on the kit's nfet_01v8 of L = 0.15 µm in 1 µm fingers (bin 24), whose
+       parameter check finds Pclm and Drout negative, unless ``ng_nomodcheck`` is set.
+     - low
+     - Both the project's runner and signoff set ``ng_nomodcheck``, so the check is skipped as the kit's own
+       set-up does.
+     - Every run at ss_cold and ss_hot of the gm/ID sweep and the comparator bench.
+   * - —
+     - ngspice's trnoise source is flatter than a Gaussian over its first few thousand values. With the rms set
+       to 1, 0.44 to 0.47 of the first 4,000 values lie within ±0.6745 instead of 0.50, while the rms holds. An
+       ideal comparator with 2,000 decisions at ±0.6745 sigma then reads a sigma 6 % to 16 % high, depending on
+       the seed (seeds 1, 2, 3, 5 and 7).
+     - low
+     - None in the tool. The transient benches that take the comparator's noise from trnoise check only the sign
+       of an error at least five times the noise, which a wider distribution does not flip.
+     - ``tests/test_comparator.py``, which holds the decision sigma within 15 % at seed 5 (11 % high). A seed
+       that reads 16 % high would fail it.
+   * - —
+     - VALID rose while both outputs were still mid-rail at small inputs. In the first comparator, VALID came
+       from a NAND of the two buffered outputs, and at 0.001 LSB at tt the outputs stood at 1.26 V and 0.88 V
+       as VALID crossed half the supply, so the SAR logic could capture a level between the logic thresholds.
+     - medium
+     - VALID is the exclusive or of the outputs, from three NANDs, and the logic takes L = 0.18 µm. The bench
+       also decides ±0.001 LSB and requires both outputs beyond 0.3 and 0.7 of the supply as VALID rises at
+       every decision. The cell passes at 1e-5 LSB at tt and ff_hot and at 1e-7 LSB at ss_cold, and fails at
+       1e-6 LSB at tt, where the latch hangs for the whole window. No latch removes that window, so the SAR logic
+       must bound its wait for VALID.
+     - The ``comparator`` bench at every corner; ``tests/test_comparator.py`` runs it at 1e-7 LSB and expects
+       the refusal.
+   * - —
+     - The noise bench cut its band short. A sweep of 20 points a decade from 1 kHz stops at the last point
+       below 1/(2·Tint), so at ff, 1.62 V and 125 °C it ended at 1.0 GHz instead of 1.09 GHz, and the noise read
+       up to 5.6 % low.
+     - low
+     - The sweep takes six decades that end exactly at 1/(2·Tint).
+     - The ``comparator`` bench.
+   * - —
+     - The bench could not show an incomplete reset. Each timed decision followed one of the other sign, which
+       the latch's memory helps, so a reset of 0.6 ns still passed at ss_cold.
+     - low
+     - The bench times a decision after one of each sign. The design's 5 ns reset leaves P and Q within 18 µV
+       of each other at the next clock edge at ss_cold, 14 µV at tt and 12 µV at ff_hot.
+     - ``tests/test_comparator.py``, which runs the bench with a 0.6 ns reset at tt and expects a wrong
+       decision.
+   * - —
+     - The sign check read only the winning output, so a latch that raised both outputs passed, and the bench
+       printed its figures before the check.
+     - low
+     - Both outputs are checked at every decision, and the deck prints no figure when a check fails.
+     - ``tests/test_comparator.py``, with the outputs swapped in the netlist.
+   * - —
+     - The clock input loaded its driver with 10 fF to 12 fF, against at most 10 fF for a control input of the
+       core, and the output stage leaked about 1.1 µA at ff_hot, so the comparator took 7.6 pJ a conversion
+       against the budget's 6 pJ.
+     - low
+     - Two inverters buffer the clock inside the cell, which loads its driver with 1.6 fF to 2.0 fF, and the
+       logic takes L = 0.18 µm. Eleven decisions take 6.5 pJ at ff_hot, still above the 6 pJ budget, most of it
+       in the integration capacitors, while the power row keeps its margin.
+     - The ``comparator`` bench's ``clock_ff`` and ``energy_pj``; the ``power`` bench, not built yet
+       (``plan:bench:power``).
+   * - —
+     - The input devices' bodies forward-bias once the ladder moves them. During evaluation the tail node sits
+       near 0 V and is kicked to −22 mV to −37 mV, so a body at 0.2 V is forward-biased by up to 0.24 V. That
+       draws 15 nA through both bodies at ff, 1.62 V and 125 °C, about 0.04 LSB at the input, so the plan's
+       claim that the taps never forward-bias a junction does not hold. The body nodes also take ±100 µA
+       capacitive kicks, and taps of 100 kΩ lengthen Tint from 0.367 ns to 0.481 ns at tt.
+     - low
+     - The trim's ladder taps must be decoupled, and its bench must drive the bodies through the taps'
+       resistance.
+     - Not built yet: ``plan:cell:comparator``, ``plan:bench:comparator_trim``.

@@ -9,6 +9,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import corners as reducer
+from . import gmid
 from . import kit as kits
 from . import ngspice
 from .schematic import Device
@@ -22,28 +23,30 @@ INPUT_L_UM = 0.5
 TAIL_L_UM = 0.15
 LATCH_N_L_UM = 0.25
 LATCH_P_L_UM = 0.25
-LOGIC_L_UM = 0.15
+# Logic and reset switches take L = 0.18 um, since a 0.15 um pfet of 2 um leaks about 0.4 uA at ff_hot
+LOGIC_L_UM = 0.18
 CAP_L_UM = 1.0
 # Both bodies sit at the fine-trim ladder's middle tap while the fine code is zero
 BODY_V = 0.1
 # Integration ends when the integration nodes have fallen by this share of the supply
 DROP = 0.3
-# The tail may take this much of the input pair's gate drive at the slowest corner
+# The tail node may sit this far above VSS at mid-integration, at any corner
 TAIL_DROP_V = 0.05
 # Budgets: the allowance holds at tt and a third more at any other corner
 CORNER_NOISE_FACTOR = 4 / 3
 OFFSET_TARGET_LSB = 2.0
+# Read the input device's noise factor far above its flicker corner
 NOISE_FREQUENCY_HZ = 1e9
 MAX_FINGERS = 64
-# Fixed logic sizes, in fingers of the given width
-INVERTER = {"nfet": (1, 1.0), "pfet": (1, 2.0)}
-BUFFER = {"nfet": (1, 0.42), "pfet": (1, 0.84)}
-NAND = {"nfet": (1, 0.84), "pfet": (1, 0.84)}
+# Widths of the logic devices, one finger each
+INVERTER = {"nfet": 1.0, "pfet": 2.0}
+SMALL = {"nfet": 0.42, "pfet": 0.84}
+NAND = {"nfet": 0.84, "pfet": 0.84}
 RESET_FINGERS = 1
 OUTPUT_LOAD_F = 10e-15
-# The output inverter, its buffer and the NAND, each taken as one inverter's delay
-LOGIC_STAGES = 3
-GATE_SELF_LOAD_F = 2e-15
+# Two clock buffers, the output inverter, its buffer and two levels of NAND, each one gate's delay
+LOGIC_STAGES = 6
+GATE_LOAD_F = 3e-15
 INPUT_STEP_LSB = 0.5
 RESOLUTION = 10
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "comparator.spice"
@@ -67,8 +70,17 @@ class Sizes:
         def fet(name, kind, drain, gate, source, body, fingers, length, width=FINGER_UM):
             return Device(name, kind, (drain, gate, source, body), round(fingers * width, 3), length, fingers)
 
+        # Buffer the clock, so the cell's input loads its driver with one small gate
         found = [
-            fet("MT", "nfet", "T", "CLK", "VSS", "VSS", self.tail_fingers, TAIL_L_UM),
+            fet("MKAN", "nfet", "CLKB", "CLK", "VSS", "VSS", 1, LOGIC_L_UM, SMALL["nfet"]),
+            fet("MKAP", "pfet", "CLKB", "CLK", "VDD", "VDD", 1, LOGIC_L_UM, SMALL["pfet"]),
+            fet("MKBN", "nfet", "CLKI", "CLKB", "VSS", "VSS", 1, LOGIC_L_UM, INVERTER["nfet"]),
+            fet("MKBP", "pfet", "CLKI", "CLKB", "VDD", "VDD", 1, LOGIC_L_UM, INVERTER["pfet"]),
+        ]
+
+        # Latch
+        found += [
+            fet("MT", "nfet", "T", "CLKI", "VSS", "VSS", self.tail_fingers, TAIL_L_UM),
             fet("MIP", "nfet", "P", "INP", "T", "BODYP", self.input_fingers, INPUT_L_UM),
             fet("MIN", "nfet", "Q", "INN", "T", "BODYN", self.input_fingers, INPUT_L_UM),
             fet("MLNX", "nfet", "X", "Y", "P", "VSS", self.latch_n_fingers, LATCH_N_L_UM),
@@ -77,26 +89,29 @@ class Sizes:
             fet("MLPY", "pfet", "Y", "X", "VDD", "VDD", self.latch_p_fingers, LATCH_P_L_UM),
         ]
         for node in ("X", "Y", "P", "Q"):
-            found.append(fet(f"MR{node}", "pfet", node, "CLK", "VDD", "VDD", self.reset_fingers, LOGIC_L_UM))
+            found.append(fet(f"MR{node}", "pfet", node, "CLKI", "VDD", "VDD", self.reset_fingers, LOGIC_L_UM))
         for node in ("P", "Q"):
             found.append(fet(f"MC{node}", "nfet", "VSS", node, "VSS", "VSS", self.cap_fingers, CAP_L_UM))
 
-        # Output inverters, the buffers behind them and the NAND that gives VALID
+        # Output inverters and the buffers behind them
         for node, out, buffered in (("X", "OUTP", "BP"), ("Y", "OUTN", "BN")):
-            found.append(fet(f"MO{out[-1]}N", "nfet", out, node, "VSS", "VSS", INVERTER["nfet"][0], LOGIC_L_UM,
-                             INVERTER["nfet"][1]))
-            found.append(fet(f"MO{out[-1]}P", "pfet", out, node, "VDD", "VDD", INVERTER["pfet"][0], LOGIC_L_UM,
-                             INVERTER["pfet"][1]))
-            found.append(fet(f"MB{out[-1]}N", "nfet", buffered, out, "VSS", "VSS", BUFFER["nfet"][0], LOGIC_L_UM,
-                             BUFFER["nfet"][1]))
-            found.append(fet(f"MB{out[-1]}P", "pfet", buffered, out, "VDD", "VDD", BUFFER["pfet"][0], LOGIC_L_UM,
-                             BUFFER["pfet"][1]))
-        found += [
-            fet("MVPP", "pfet", "VALID", "BP", "VDD", "VDD", NAND["pfet"][0], LOGIC_L_UM, NAND["pfet"][1]),
-            fet("MVPN", "pfet", "VALID", "BN", "VDD", "VDD", NAND["pfet"][0], LOGIC_L_UM, NAND["pfet"][1]),
-            fet("MVNP", "nfet", "VALID", "BP", "S", "VSS", NAND["nfet"][0], LOGIC_L_UM, NAND["nfet"][1]),
-            fet("MVNN", "nfet", "S", "BN", "VSS", "VSS", NAND["nfet"][0], LOGIC_L_UM, NAND["nfet"][1]),
-        ]
+            side = out[-1]
+            found += [
+                fet(f"MO{side}N", "nfet", out, node, "VSS", "VSS", 1, LOGIC_L_UM, INVERTER["nfet"]),
+                fet(f"MO{side}P", "pfet", out, node, "VDD", "VDD", 1, LOGIC_L_UM, INVERTER["pfet"]),
+                fet(f"MB{side}N", "nfet", buffered, out, "VSS", "VSS", 1, LOGIC_L_UM, SMALL["nfet"]),
+                fet(f"MB{side}P", "pfet", buffered, out, "VDD", "VDD", 1, LOGIC_L_UM, SMALL["pfet"]),
+            ]
+
+        # VALID is the exclusive or of the outputs, from three NANDs, so it waits until one is high and the other low
+        for gate, first, second in (("A", "OUTP", "BN"), ("B", "OUTN", "BP"), ("V", "NA", "NB")):
+            out = "VALID" if gate == "V" else f"N{gate}"
+            found += [
+                fet(f"MX{gate}P1", "pfet", out, first, "VDD", "VDD", 1, LOGIC_L_UM, NAND["pfet"]),
+                fet(f"MX{gate}P2", "pfet", out, second, "VDD", "VDD", 1, LOGIC_L_UM, NAND["pfet"]),
+                fet(f"MX{gate}N1", "nfet", out, first, f"S{gate}", "VSS", 1, LOGIC_L_UM, NAND["nfet"]),
+                fet(f"MX{gate}N2", "nfet", f"S{gate}", second, "VSS", "VSS", 1, LOGIC_L_UM, NAND["nfet"]),
+            ]
         return found
 
 
@@ -229,8 +244,8 @@ def _capacitances(tables, corner, sizes, tail_v):
               + pfet.value("cdd_w", LATCH_P_L_UM, vdd / 2, vdd / 2, 0.0) * sizes.latch_p_fingers)
     gates = (nfet.value("cgg_w", LATCH_N_L_UM, vdd / 2, vdd / 2, 0.0) * sizes.latch_n_fingers
              + pfet.value("cgg_w", LATCH_P_L_UM, vdd / 2, vdd / 2, 0.0) * sizes.latch_p_fingers)
-    inverter = (nfet.value("cgg_w", LOGIC_L_UM, vdd / 2, vdd / 2, 0.0) * INVERTER["nfet"][1]
-                + pfet.value("cgg_w", LOGIC_L_UM, vdd / 2, vdd / 2, 0.0) * INVERTER["pfet"][1])
+    inverter = (nfet.value("cgg_w", LOGIC_L_UM, vdd / 2, vdd / 2, 0.0) * INVERTER["nfet"]
+                + pfet.value("cgg_w", LOGIC_L_UM, vdd / 2, vdd / 2, 0.0) * INVERTER["pfet"])
     node_x = drains + gates + reset + inverter
     return node_p, node_x
 
@@ -245,7 +260,7 @@ def gamma_deck(kit, corner, tail_v):
     kelvin = corner.temp + KELVIN
     return "\n".join([
         f"Input device noise factor at {corner.name}",
-        kit.lib_line(corner.process),
+        *gmid.fet_library(kit, corner.process),
         f".temp {corner.temp}",
         f"Vg g 0 dc {vdd / 2:.6g} ac 1",
         f"Vs s 0 {tail_v:.6g}",
@@ -292,12 +307,12 @@ def predict(kit, tables, sizes, corner, gamma_value, noise_target_lsb=None):
     kelvin = corner.temp + KELVIN
     noise = math.sqrt(4 * BOLTZMANN * kelvin * gamma_value / (gm_id * current * tint)) / lsb
 
-    # Offset: the input pair, and both latch pairs over the integration gain
+    # Offset: the input pair, and the NMOS latch pair over the integration gain. The PMOS pair conducts only
+    # once the outputs have parted, so its mismatch is left out.
     gain = gm_id * DROP * vdd
     pair = threshold_sigma(kit, "nfet", sizes.input_fingers * FINGER_UM, INPUT_L_UM)
     latch_n = threshold_sigma(kit, "nfet", sizes.latch_n_fingers * FINGER_UM, LATCH_N_L_UM)
-    latch_p = threshold_sigma(kit, "pfet", sizes.latch_p_fingers * FINGER_UM, LATCH_P_L_UM)
-    offset = math.sqrt(2 * pair ** 2 + 2 * (latch_n ** 2 + latch_p ** 2) / gain ** 2) / lsb
+    offset = math.sqrt(2 * pair ** 2 + 2 * latch_n ** 2 / gain ** 2) / lsb
 
     # Decision: P falls until the latch NMOS conducts, X falls until the PMOS does, then regeneration
     threshold_n = nfet.value("vth", LATCH_N_L_UM, vdd / 2, vdd / 2, 0.0)
@@ -309,8 +324,8 @@ def predict(kit, tables, sizes, corner, gamma_value, noise_target_lsb=None):
     # Regeneration starts from the input's share of the common-mode fall, gm/ID times the input
     start = gm_id * INPUT_STEP_LSB * lsb * (threshold_n + threshold_p)
     regeneration = tau * math.log(vdd / 2 / start)
-    drive = nfet.value("id_w", LOGIC_L_UM, vdd, vdd / 2, 0.0) * INVERTER["nfet"][1]
-    gates = LOGIC_STAGES * (OUTPUT_LOAD_F + GATE_SELF_LOAD_F) * vdd / 2 / drive
+    drive = nfet.value("id_w", LOGIC_L_UM, vdd, vdd / 2, 0.0) * INVERTER["nfet"]
+    gates = (OUTPUT_LOAD_F + (LOGIC_STAGES - 1) * GATE_LOAD_F) * vdd / 2 / drive
     decision = falling + regeneration + gates
 
     target = noise_target_lsb if noise_target_lsb is not None else float("nan")
@@ -394,10 +409,10 @@ def trnoise_line(name, positive, negative, sigma_v, period_s):
 # Bench on the schematic
 
 def bench_deck(kit, corner, netlist, bench):
-    """The comparator bench with the models, temperature and supply of one corner."""
+    """The comparator bench with the transistor models, temperature and supply of one corner."""
     lines = Path(bench).read_text().split("\n")
-    return "\n".join([lines[0], kit.lib_line(corner.process), f".temp {corner.temp}", f".param vdd={corner.vdd}",
-                      f'.include "{Path(netlist).resolve()}"', *lines[1:]])
+    return "\n".join([lines[0], *gmid.fet_library(kit, corner.process), f".temp {corner.temp}",
+                      f".param vdd={corner.vdd}", f'.include "{Path(netlist).resolve()}"', *lines[1:]])
 
 
 def simulate(kit, netlist, bench, folder, jobs=None):
@@ -407,8 +422,8 @@ def simulate(kit, netlist, bench, folder, jobs=None):
 
     def one(corner):
         result = ngspice.run(bench_deck(kit, corner, netlist, bench), folder / corner.name)
-        noise, decision, tint = result.need("noise_lsb", "decision_ns", "tint_ns")
-        return corner.name, {"noise_lsb": noise, "decision_ns": decision, "tint_ns": tint}
+        names = ("noise_lsb", "decision_ns", "tint_ns", "small_ns", "energy_pj", "clock_ff")
+        return corner.name, dict(zip(names, result.need(*names)))
 
     with ThreadPoolExecutor(max_workers=count) as pool:
         return dict(pool.map(one, kits.CORNERS))
@@ -433,15 +448,16 @@ def report(spec, sizes, predictions, simulated, thresholds):
         lines.append(f"| {device.name} | {device.kind} | {device.w_um:g} | {device.l_um:g} | {device.fingers} |")
     lines += ["", "| Corner | Tail (V) | ID (uA) | gm/ID (1/V) | gamma | C (fF) | Tint predicted (ns) | "
                   "Tint simulated (ns) | Noise predicted (LSB) | Noise simulated (LSB) | Offset sigma (LSB) | "
-                  "Decision predicted (ns) | Decision simulated (ns) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                  "Decision predicted (ns) | Decision simulated (ns) | Decision at 0.001 LSB (ns) | Energy a decision (pJ) | "
+              "Clock load (fF) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for each in predictions:
         run = simulated[each.corner]
         tail = f"< {each.tail_v:.3f}" if each.extra["tail_at_table_floor"] else f"{each.tail_v:.3f}"
         lines.append(f"| {each.corner} | {tail} | {each.id_ua:.1f} | {each.gm_id:.2f} | {each.gamma:.2f} | "
                      f"{each.cap_ff:.1f} | {each.tint_ns:.3f} | {run['tint_ns']:.3f} | {each.noise_lsb:.3f} | "
                      f"{run['noise_lsb']:.3f} | {each.offset_sigma_lsb:.2f} | {each.decision_ns:.2f} | "
-                     f"{run['decision_ns']:.2f} |")
+                     f"{run['decision_ns']:.2f} | {run['small_ns']:.2f} | {run['energy_pj']:.3f} | {run['clock_ff']:.2f} |")
     lines += ["", "Worst corner of each simulated figure, against the specification's rows:", "",
               reducer.table(reducer.worst(simulated, LIMITS)), "",
               "Thresholds of one 1 um finger from the gm/ID tables, at VGS = VDS = VDD/2 and VSB = 0:", "",

@@ -1,6 +1,6 @@
 # Inuvar
 
-Inuvar sizes the analog core of a 10-bit, 1 MS/s differential SAR ADC on SKY130 at 1.8 V, and the relaxation oscillator that clocks it. You give it a YAML specification and the sky130A PDK root. It fits the MIM mismatch law from its own Monte Carlo runs, sizes the capacitor DAC and plans its common-centroid array, writes the netlists, and drives the layout scripts. Each block is then signed off after extraction, so every predicted figure is checked against a simulation of the real layout.
+Inuvar sizes the analog core of a 10-bit, 1 MS/s differential SAR ADC on SKY130 at 1.8 V, and the relaxation oscillator that clocks it. You give it a YAML specification and the sky130A PDK root. It fits the MIM mismatch law from its own Monte Carlo runs, sizes the capacitor DAC and plans its common-centroid array, sweeps gm/ID tables of the kit's transistors at every corner and sizes the StrongARM comparator from them, writes the netlists, and drives the layout scripts. Each block is then signed off after extraction, so every predicted figure is checked against a simulation of the real layout.
 
 ## Requirements
 
@@ -22,7 +22,7 @@ make signoff    # runs signoff on every configuration
 build/venv/bin/inuvar size specs/sar10.yaml --pdk-root $PDK_ROOT
 ```
 
-Results go to `build/sar10/`: the array plan (`cdac_plan.json`), the DAC schematic (`cdac.sch`), its netlist (`cdac.spice`) and a short report (`report.md`). The tool draws the schematic with the kit's xschem symbols and has xschem write the netlist, which LVS and the benches read. The layout is written to `build/gds/`, and `make test` adds the 40-run Monte Carlo of the extracted array to the report. A missing, misspelled or out-of-range field stops the tool with a message that names the field, and a wrong PDK root stops it with the path that was tried. Nothing is written in either case. A failed xschem run, or a netlist that does not hold every unit of the plan on its nets, stops the tool before it writes the plan, and the message points you to xschem's log (`xschem.log`).
+Results go to `build/sar10/`: the array plan (`cdac_plan.json`), the DAC schematic (`cdac.sch`) and its netlist (`cdac.spice`), the gm/ID tables (`gmid/`), the comparator's schematic (`comparator.sch`), netlist (`comparator.spice`) and figures (`comparator.json`), and a short report (`report.md`). The tool draws the schematics with the kit's xschem symbols and has xschem write the netlists, which LVS and the benches read. It runs the comparator bench (`benches/comparator.spice`) on the schematic at every corner and puts the predicted and simulated noise and decision time side by side in the report, with the worst corner of each. Sizing takes about a minute on eight cores, most of it in the gm/ID sweeps, and the tables take about 200 MB. The layout is written to `build/gds/`, and `make test` adds the 40-run Monte Carlo of the extracted array to the report. A missing, misspelled or out-of-range field stops the tool with a message that names the field, and a wrong PDK root stops it with the path that was tried. Nothing is written in either case. A failed xschem run, or a netlist that does not hold every unit of the plan on its nets or every device of the comparator, stops the tool before it writes the plan, and the message points you to xschem's log (`xschem.log`, or `comparator.xschem.log`).
 
 ## Specification
 
@@ -33,7 +33,7 @@ Results go to `build/sar10/`: the array plan (`cdac_plan.json`), the DAC schemat
 | vref | reference in volts, at most the 1.8 V nominal supply |
 | sample_rate | conversions per second |
 | linearity_yield | share of arrays that must meet 0.5 LSB of DNL and 1 LSB of INL |
-| comparator_noise_lsb | comparator noise allowance in LSB rms |
+| comparator_noise_lsb | comparator noise allowance in LSB rms at tt; the sizer allows a third more at the other corners |
 
 ## Layout of the repository
 
