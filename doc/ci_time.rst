@@ -10,10 +10,10 @@ with an empty HOME, once with every core of the machine and once held to two cor
    time HOME=$(mktemp -d) CI=true bash .ci/run
    time HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
 
-Time it again whenever a bench or a sample count is added. The two-core figures below were measured at commit
-7b57c71 and the 8-core ones at its parent, which differs only in how many Monte Carlo workers start under
-``taskset``. Both ran on an 8-core machine with nothing else running. ``taskset`` holds every process of the run to two cores, but the machine's
-memory and disk are still its own, so a real two-core machine can be slower.
+Time it again whenever a bench or a sample count is added. The figures below were measured at commit 0e7a9ed,
+which added the comparator's sizing, its bench and its tests, on an 8-core machine with nothing else running.
+``taskset`` holds every process of the run to two cores, but the machine's memory and disk are still its own,
+so a real two-core machine can be slower.
 
 .. list-table::
    :header-rows: 1
@@ -21,22 +21,24 @@ memory and disk are still its own, so a real two-core machine can be slower.
    * - Step
      - 8 cores (s)
      - 2 cores (s)
-   * - ``make``: sizing, schematic, unit cell, array and its two layout checks
-     - 24
-     - 25
-   * - ``make test``: extraction, 40 Monte Carlo runs of the extracted array, 147 unit tests
-     - 130
-     - 261
-   * - ``signoff run signoff/adc_core.toml``, four planted faults included
-     - 60
-     - 134
+   * - ``make``: sizing with the gm/ID sweeps and the comparator bench at five corners, schematics, unit cell,
+       array and its two layout checks
+     - EIGHT_MAKE
+     - 115
+   * - ``make test``: extraction, 40 Monte Carlo runs of the extracted array, 255 unit tests
+     - EIGHT_TEST
+     - 365
+   * - ``signoff run signoff/adc_core.toml``, five planted faults included
+     - EIGHT_SIGNOFF
+     - 170
    * - ``signoff run signoff/osc.toml``
-     - 1
+     - EIGHT_OSC
      - 1
    * - whole CI
-     - 216
-     - 421
+     - EIGHT_ALL
+     - 651
 
-On two cores the Monte Carlo takes 182 s of ``make test``, and the unit tests 70 s. The plan's budget counts
-at most 100 core-minutes. The run held to two cores used about 14 core-minutes, so the blocks still to come
-have room.
+On two cores the Monte Carlo of the array takes 142 s of ``make test`` and the unit tests 216 s, of which the
+gm/ID tests, the comparator's offset Monte Carlo and its bench cases take most. The plan's budget counts at
+most 100 core-minutes. The run held to two cores used about 17 core-minutes, so the blocks still to come have
+room.

@@ -369,6 +369,11 @@ Checks of the predictions
 * The threshold sigma that the sizer reads from the kit's card is checked against a hand calculation and against
   200 mismatch draws of one device in ngspice: 6.78 mV sampled against 7.15 mV predicted for an nfet of 1 µm by
   0.5 µm, and 11.13 mV against 11.71 mV for a pfet of 1 µm by 0.25 µm.
+* The bench's ``clock_ff`` and ``energy_pj`` were compared once with hand figures at tt. The first clock
+  inverter's gates cover 0.227 µm² at about 8.3 fF/µm², 1.9 fF against 1.81 fF simulated. A decision recharges
+  P and Q from near VSS (2 × 37.4 fF), one latch output (about 13 fF), one output with its load (about 12 fF),
+  the internal clock's load (about 17 fF) and about 6 fF of logic, roughly 221 fC from 1.8 V or 0.40 pJ,
+  against 0.43 pJ simulated.
 * ``tests/test_gmid.py`` compares table points on the grid, between grid points, with the body above the
   source and at random with ngspice operating points of one device loaded from the kit's whole library.
 * Transient benches take the comparator's noise as a ``trnoise`` source in series with the input, with its rms
