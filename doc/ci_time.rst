@@ -10,8 +10,9 @@ with an empty HOME, once with every core of the machine and once held to two cor
    time HOME=$(mktemp -d) CI=true bash .ci/run
    time HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
 
-Time it again whenever a bench or a sample count is added. The figures below were measured at commit 0e7a9ed,
-which added the comparator's sizing, its bench and its tests, on an 8-core machine with nothing else running.
+Time it again whenever a bench or a sample count is added. The two-core figures below were measured at commit
+0e7a9ed, which added the comparator's sizing, its bench and its tests, and the 8-core ones at the next commit,
+which changed only documents. Both ran on an 8-core machine with nothing else running.
 ``taskset`` holds every process of the run to two cores, but the machine's memory and disk are still its own,
 so a real two-core machine can be slower.
 
@@ -23,22 +24,21 @@ so a real two-core machine can be slower.
      - 2 cores (s)
    * - ``make``: sizing with the gm/ID sweeps and the comparator bench at five corners, schematics, unit cell,
        array and its two layout checks
-     - EIGHT_MAKE
+     - 55
      - 115
    * - ``make test``: extraction, 40 Monte Carlo runs of the extracted array, 255 unit tests
-     - EIGHT_TEST
+     - 275
      - 365
    * - ``signoff run signoff/adc_core.toml``, five planted faults included
-     - EIGHT_SIGNOFF
+     - 103
      - 170
    * - ``signoff run signoff/osc.toml``
-     - EIGHT_OSC
+     - 1
      - 1
    * - whole CI
-     - EIGHT_ALL
+     - 435
      - 651
 
-On two cores the Monte Carlo of the array takes 142 s of ``make test`` and the unit tests 216 s, of which the
-gm/ID tests, the comparator's offset Monte Carlo and its bench cases take most. The plan's budget counts at
-most 100 core-minutes. The run held to two cores used about 17 core-minutes, so the blocks still to come have
-room.
+On two cores the Monte Carlo of the array takes 142 s of ``make test`` and the unit tests 216 s. The plan's
+budget counts at most 100 core-minutes. The run held to two cores used about 17 core-minutes, so the blocks
+still to come have room.

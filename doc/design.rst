@@ -254,9 +254,11 @@ integration, with the inputs at VCM and the tail carrying both input currents. T
 
 #. the input pair, in fingers of 1 µm at L = 0.5 µm, for an offset sigma of at most 2 LSB at every corner. The
    offset combines the pair's threshold mismatch from the kit's card with the NMOS latch pair's over the
-   integration gain (gm/ID)·0.3·VDD. The PMOS pair conducts only once the outputs have parted, and a
-   simulation that shifted each latch device's threshold by 10 mV moved the offset by less than the 0.2 mV
-   resolution of the run, so its mismatch is left out;
+   integration gain (gm/ID)·0.3·VDD. The PMOS pair conducts only once the outputs have parted. A
+   simulation of the cell before its clock buffer and VALID logic were changed shifted each latch device's
+   threshold by 10 mV, and the PMOS shifts moved the offset by less than the run's 0.2 mV resolution, so their
+   mismatch is left out. The same run moved the offset by 1.0 mV for 10 mV on an NMOS latch device at tt,
+   where the integration gain gives 2.6 mV, so the latch term is conservative;
 #. the tail, with the fewest fingers that hold the tail node to 50 mV at every corner;
 #. the integration capacitors, nfet gates of L = 1 µm on P and Q, with the fewest fingers that hold the
    predicted noise to the specification's allowance at tt (0.15 LSB for ``specs/sar10.yaml``) and to a third
