@@ -378,13 +378,13 @@ Checks of the predictions
   against 0.43 pJ simulated.
 * ``tests/test_gmid.py`` compares table points on the grid, between grid points, with the body above the
   source and at random with ngspice operating points of one device loaded from the kit's whole library.
-* Transient benches take the comparator's noise as a ``trnoise`` source in series with the input, with its rms
-  from the ``.noise`` result and one new value a clock period. ngspice interpolates between the values, so the
-  clock edges must fall on multiples of the period. A test builds an ideal comparator, sets its input at
-  ±0.6745 sigma, counts the decisions over 2,000 periods and finds sigma from their quartiles. It gives
-  0.544 mV against 0.489 mV, 11 % high. ngspice's first few thousand trnoise values are flatter than a Gaussian
-  (0.44 to 0.47 of them within ±0.6745 sigma instead of 0.50), so a short run reads a sigma 6 % to 16 % high,
-  depending on the seed.
+* Transient benches take the comparator's noise as a Gaussian ``trrandom`` source in series with the input,
+  with its rms from the ``.noise`` result at the corner and one new value a clock period, held for the whole
+  period. ngspice's ``trnoise`` was tried first, but it draws new values on every run whatever the seed, and
+  its first few thousand values are flatter than a Gaussian (0.44 to 0.47 of them within ±0.6745 sigma
+  instead of 0.50). A test builds an ideal comparator, sets its input at ±0.6745 sigma, counts the decisions
+  over 2,000 periods and finds sigma from their quartiles: 0.481 mV against 0.489 mV. A second test runs the
+  source twice with one seed and requires the same decisions.
 
 Worst corners
 ~~~~~~~~~~~~~

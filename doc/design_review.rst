@@ -235,15 +235,16 @@ requirement or limit was eased by any fix.
        set-up does.
      - Every run at ss_cold and ss_hot of the gm/ID sweep and the comparator bench.
    * - —
-     - ngspice's trnoise source is flatter than a Gaussian over its first few thousand values. With the rms set
-       to 1, 0.44 to 0.47 of the first 4,000 values lie within ±0.6745 instead of 0.50, while the rms holds. An
-       ideal comparator with 2,000 decisions at ±0.6745 sigma then reads a sigma 6 % to 16 % high, depending on
-       the seed (seeds 1, 2, 3, 5 and 7).
+     - ngspice's trnoise source, which the plan names for the comparator's noise in transients, does not repeat.
+       It draws new values on every run whatever ``.option seed`` or ``rndseed`` says, so a bench that uses it
+       is not fixed-seed. The test of the source failed in one of eight runs and read sigma 9 % to 14 % high in
+       the seven that passed. Its first few thousand values are also flatter than a Gaussian: with the rms set to 1,
+       0.44 to 0.47 of the first 4,000 values lie within ±0.6745 instead of 0.50.
      - low
-     - None in the tool. The transient benches that take the comparator's noise from trnoise check only the sign
-       of an error at least five times the noise, which a wider distribution does not flip.
-     - ``tests/test_comparator.py``, which holds the decision sigma within 15 % at seed 5 (11 % high). A seed
-       that reads 16 % high would fail it.
+     - The comparator's noise enters transients as a Gaussian ``trrandom`` source held for one clock period,
+       which repeats with the seed and reads 0.481 mV of sigma from 2,000 decisions against 0.489 mV set.
+     - ``tests/test_comparator.py``: the decision sigma within 15 %, and two runs with one seed giving the same
+       decisions.
    * - —
      - VALID rose while both outputs were still mid-rail at small inputs. In the first comparator, VALID came
        from a NAND of the two buffered outputs, and at 0.001 LSB at tt the outputs stood at 1.26 V and 0.88 V

@@ -352,18 +352,18 @@ def size(kit, spec, tables, folder, jobs=None):
     folder = Path(folder)
     sizes = Sizes(input_fingers=2, tail_fingers=2, latch_n_fingers=2, latch_p_fingers=2, cap_fingers=0)
 
-    # Input pair and latch for the offset target at every corner
+    # Input pair, with the tail that it needs, for the offset target at every corner
     def offset_met(count):
         sizes.input_fingers = count
-        sizes.tail_fingers = _smallest(lambda tail: _tail_met(tables, sizes, tail), 1) or MAX_FINGERS
+        sizes.tail_fingers = _smallest(lambda tail: _tail_met(tables, sizes, tail), 1)
+        if sizes.tail_fingers is None:
+            raise ComparatorError(f"no tail of up to {MAX_FINGERS} fingers holds the tail node to {TAIL_DROP_V} V "
+                                  f"under {count} input fingers")
         return all(predict(kit, tables, sizes, corner, 1.0).offset_sigma_lsb <= OFFSET_TARGET_LSB
                    for corner in kits.CORNERS)
 
     if _smallest(offset_met, 2, 2) is None:
         raise ComparatorError(f"no input pair of up to {MAX_FINGERS} fingers meets {OFFSET_TARGET_LSB} LSB of offset")
-    sizes.tail_fingers = _smallest(lambda tail: _tail_met(tables, sizes, tail), 1)
-    if sizes.tail_fingers is None:
-        raise ComparatorError(f"no tail of up to {MAX_FINGERS} fingers holds the tail node to {TAIL_DROP_V} V")
 
     # Noise factor of the input device at each corner
     count = jobs or len(os.sched_getaffinity(0))
@@ -395,15 +395,15 @@ def _tail_met(tables, sizes, count):
 
 # Comparator noise in transients
 
-def trnoise_line(name, positive, negative, sigma_v, period_s):
-    """A source in series with the input that takes one new noise value a clock period.
+def noise_line(name, positive, negative, sigma_v, period_s):
+    """A source in series with the input that holds one Gaussian value for each clock period.
 
-    ngspice interpolates between the values, so the clock edges must fall on multiples of the period
-    for every decision to see one whole value.
+    It is a trrandom source rather than trnoise, because ngspice draws trnoise's values afresh on every run
+    whatever the seed, so a bench that used it would not repeat.
     """
     if not (sigma_v > 0 and period_s > 0 and math.isfinite(sigma_v) and math.isfinite(period_s)):
-        raise ComparatorError(f"trnoise needs a positive sigma and period, not {sigma_v!r} and {period_s!r}")
-    return f"{name} {positive} {negative} dc 0 trnoise({sigma_v:.6g} {period_s:.6g} 0 0)"
+        raise ComparatorError(f"the noise source needs a positive sigma and period, not {sigma_v!r} and {period_s!r}")
+    return f"{name} {positive} {negative} dc 0 trrandom(2 {period_s:.6g} 0 {sigma_v:.6g} 0)"
 
 
 # Bench on the schematic

@@ -21,7 +21,7 @@ TABLES = ROOT / "build" / "sar10" / "gmid"
 NOISE_FACTOR = 1.5
 MISMATCH_INSTANCES = 200
 MISMATCH_TOLERANCE = 0.15
-TRNOISE_TOLERANCE = 0.15
+SOURCE_TOLERANCE = 0.15
 DECISIONS = 2000
 PERIOD_S = 77.2e-9
 
@@ -87,11 +87,11 @@ class ThresholdMismatch(unittest.TestCase):
 
 
 class TransientNoise(unittest.TestCase):
-    """The trnoise source, sized from the .noise result, against the decisions of an ideal comparator."""
+    """The transient noise source, sized from the .noise result, against the decisions of an ideal comparator."""
 
     def decisions(self, sigma, offset, folder):
         """Share of ones of an ideal comparator sampled just after every clock edge."""
-        source = comparator.trnoise_line("Vnoise", "in", "dc", sigma, PERIOD_S)
+        source = comparator.noise_line("Vnoise", "in", "dc", sigma, PERIOD_S)
         deck = "\n".join([
             "Ideal comparator with transient noise",
             f"Vdc dc 0 {offset:.6g}",
@@ -111,9 +111,8 @@ class TransientNoise(unittest.TestCase):
         return float(np.mean(np.interp(instants, data[:, 0], data[:, 1]) > 0.5))
 
     def test_sigma_from_decisions(self):
-        if not SIZED.is_file():
-            self.fail(f"no sizing results at {SIZED}; run make first")
-        sigma = json.loads(SIZED.read_text())["simulated"]["tt"]["noise_lsb"] * kit.corner("tt").lsb(comparator.RESOLUTION)
+        noise_lsb = json.loads(built(SIZED).read_text())["simulated"]["tt"]["noise_lsb"]
+        sigma = noise_lsb * kit.corner("tt").lsb(comparator.RESOLUTION)
         level = 0.6745 * sigma
         with tempfile.TemporaryDirectory() as folder:
             above = self.decisions(sigma, level, Path(folder) / "above")
@@ -124,12 +123,19 @@ class TransientNoise(unittest.TestCase):
         found = 2 * level / spread
         print(f"\ncomparator: ideal comparator over {DECISIONS} clocks: {above:.3f} and {below:.3f} ones, "
               f"sigma {found * 1e3:.4f} mV against {sigma * 1e3:.4f} mV")
-        self.assertLess(abs(found / sigma - 1), TRNOISE_TOLERANCE)
+        self.assertLess(abs(found / sigma - 1), SOURCE_TOLERANCE)
+
+    def test_repeats_with_its_seed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            first = self.decisions(0.5e-3, 0.3e-3, Path(folder) / "first")
+            second = self.decisions(0.5e-3, 0.3e-3, Path(folder) / "second")
+        print(f"\ncomparator: two runs with one seed give {first:.4f} and {second:.4f} ones")
+        self.assertEqual(first, second)
 
     def test_refused_source(self):
         for sigma, period in ((0.0, PERIOD_S), (1e-3, 0.0), (float("nan"), PERIOD_S), (1e-3, -PERIOD_S)):
             with self.assertRaises(comparator.ComparatorError):
-                comparator.trnoise_line("Vnoise", "a", "b", sigma, period)
+                comparator.noise_line("Vnoise", "a", "b", sigma, period)
 
 
 def built(path):
@@ -213,33 +219,31 @@ class Bench(unittest.TestCase):
             self.run_with(self.text.replace(ports, ".subckt comparator VDD VSS CLK INP INN OUTN OUTP"))
         print("\ncomparator: the bench refused swapped outputs")
 
+    def edited_bench(self, folder, old, new):
+        """The bench with one of its lines edited, written into folder."""
+        text = comparator.BENCH.read_text()
+        self.assertIn(old, text)
+        bench = Path(folder) / "bench.spice"
+        bench.write_text(text.replace(old, new))
+        return bench
+
     def test_short_reset(self):
         # A reset of 0.6 ns leaves the latch holding the last decision at tt
         with tempfile.TemporaryDirectory() as folder:
-            bench = Path(folder) / "bench.spice"
-            text = comparator.BENCH.read_text()
-            self.assertIn("tlow=5n", text)
-            bench.write_text(text.replace("tlow=5n", "tlow=0.6n"))
             with self.assertRaisesRegex(ngspice.NgspiceError, "decided the wrong way"):
-                self.run_with(self.text, bench)
+                self.run_with(self.text, self.edited_bench(folder, "tlow=5n", "tlow=0.6n"))
         print("\ncomparator: the bench refused a reset of 0.6 ns")
 
     def test_metastable_input(self):
         # At 1e-7 LSB the latch hangs so long that VALID rises with both outputs short of the logic levels
         with tempfile.TemporaryDirectory() as folder:
-            bench = Path(folder) / "bench.spice"
-            text = comparator.BENCH.read_text()
-            self.assertIn("small=0.001", text)
-            bench.write_text(text.replace("small=0.001", "small=1e-7"))
             with self.assertRaisesRegex(ngspice.NgspiceError, "VALID rose before the outputs had parted"):
-                self.run_with(self.text, bench)
+                self.run_with(self.text, self.edited_bench(folder, "small=0.001", "small=1e-7"))
         print("\ncomparator: the bench refused an input of 1e-7 LSB, where VALID rises before the outputs part")
 
     def test_no_figure(self):
         with tempfile.TemporaryDirectory() as folder:
-            bench = Path(folder) / "bench.spice"
-            bench.write_text(comparator.BENCH.read_text().replace("print noise_lsb", "print inoise_total"))
-            result = self.run_with(self.text, bench)
+            result = self.run_with(self.text, self.edited_bench(folder, "print noise_lsb", "print inoise_total"))
         with self.assertRaisesRegex(ngspice.NgspiceError, "no value for noise_lsb"):
             result.need("noise_lsb", "decision_ns")
 
@@ -303,9 +307,7 @@ class NoiseAgreement(unittest.TestCase):
     """The predicted noise against the bench's .noise, from the sizer's results."""
 
     def test_predicted_against_simulated(self):
-        if not SIZED.is_file():
-            self.fail(f"no sizing results at {SIZED}; run make first")
-        data = json.loads(SIZED.read_text())
+        data = json.loads(built(SIZED).read_text())
         simulated = data["simulated"]
         for each in data["predicted"]:
             ratio = simulated[each["corner"]]["noise_lsb"] / each["noise_lsb"]
