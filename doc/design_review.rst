@@ -298,3 +298,14 @@ requirement or limit was eased by any fix.
      - The trim's ladder taps must be decoupled, and its bench must drive the bodies through the taps'
        resistance.
      - Not built yet: ``plan:cell:comparator``, ``plan:bench:comparator_trim``.
+   * - —
+     - A specification that the array plan refuses (``resolution: 12``, a row pair of 128 units against 64 on
+       one net) stopped ``inuvar size`` only after the pair Monte Carlo, which left ``build/<name>/mismatch/``
+       behind, and an ngspice failure halfway left a partial folder. The user guide says that nothing is written.
+     - low
+     - The tool checks the plan's structure before any simulation runs and works in a hidden folder beside the
+       results, which replaces them only when the whole run has passed. The message quotes the end of the failed
+       tool's log.
+     - ``tests/test_spec.py``: the 12-bit case with a runner that must not be called, a runner that fails at
+       once, one that fails at the gm/ID sweep after the real pair Monte Carlo and xschem, and earlier results
+       that a failed run leaves as they were.

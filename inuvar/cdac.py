@@ -78,6 +78,11 @@ def _ruler(distance):
     return (distance & -distance).bit_length() - 1
 
 
+def check(resolution):
+    """Refuse a resolution that the array plan cannot hold, before any simulation runs."""
+    plan(resolution, kits.MIM_MIN_UM)
+
+
 def plan(resolution, unit_um):
     """Common-centroid map of one side. Row 0 is at the bottom and column 0 at the outer edge."""
     if resolution % 2:

@@ -1,13 +1,18 @@
 """Command line"""
 
 import argparse
+import re
+import shutil
 import sys
+import tempfile
 import time
 from pathlib import Path
 
 from . import cdac, comparator, gmid, mismatch, schematic, spec as specs
 from . import kit as kits
 from . import ngspice
+
+LOG_LINES = 20
 
 
 def size(arguments):
@@ -16,9 +21,31 @@ def size(arguments):
     # Check every input before anything is written
     spec = specs.load(arguments.spec)
     kit = kits.find(arguments.pdk_root, spec.kit)
-    folder = Path(arguments.build) / spec.name
+    cdac.check(spec.resolution)
+    build = Path(arguments.build)
+    folder = build / spec.name
     print(f"inuvar: {spec.path} with kit {kit.name} at {kit.root}, results in {folder}")
 
+    # Work in a hidden folder beside the results, moved into place only when every step has passed
+    created = [parent for parent in (build, *build.parents) if not parent.exists()]
+    build.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f".{spec.name}.partial-", dir=build))
+    try:
+        _size(spec, kit, work, folder)
+        _move_into_place(work, folder)
+    except Exception as error:
+        _quote_log(error, work)
+        raise
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+        for parent in created:
+            if parent.is_dir() and not any(parent.iterdir()):
+                parent.rmdir()
+    print(f"inuvar: wrote {folder / 'cdac_plan.json'} and {folder / 'report.md'} in {time.monotonic() - started:.1f} s")
+    return 0
+
+
+def _size(spec, kit, folder, final):
     # Fit the MIM mismatch law
     print(f"inuvar: pair Monte Carlo, {mismatch.PAIRS} pairs at {', '.join(f'{size:g}' for size in mismatch.SIZES_UM)} um")
     fit = mismatch.measure(kit, folder / "mismatch")
@@ -58,8 +85,41 @@ def size(arguments):
     report = folder / "report.md"
     report.write_text(cdac.report(spec, kit, fit, chosen, tried, plan, prediction)
                       + comparator.report(spec, sizes, predictions, simulated, gmid.threshold_report(tables)))
-    print(f"inuvar: wrote {folder / 'cdac_plan.json'} and {report} in {time.monotonic() - started:.1f} s")
-    return 0
+
+    # Point the netlists and decks at the final folder, since they name the one they were written in
+    for path in folder.rglob("*"):
+        if path.suffix in (".spice", ".sp", ".sch") and path.is_file():
+            text = path.read_text()
+            if str(folder.resolve()) in text:
+                path.write_text(text.replace(str(folder.resolve()), str(final.resolve())))
+
+
+def _move_into_place(work, folder):
+    """Swap the finished run in for the earlier results, which are removed."""
+    earlier = None
+    if folder.exists():
+        earlier = work.with_name(work.name + ".earlier")
+        folder.rename(earlier)
+    work.rename(folder)
+    if earlier:
+        shutil.rmtree(earlier)
+
+
+def _quote_log(error, work):
+    """Print the end of a log that the message names inside the run's folder, which is about to go."""
+    named = re.search(r"see (\S+)$", str(error))
+    if not named or not Path(named.group(1)).is_file():
+        return
+    log = Path(named.group(1))
+    if work.resolve() not in log.resolve().parents:
+        return
+    lines = log.read_text(errors="replace").splitlines()[-LOG_LINES:]
+    if not lines:
+        return
+    print(f"inuvar: the run's folder is removed, so here are the last {len(lines)} lines of "
+          f"{log.relative_to(work)}:", file=sys.stderr)
+    for line in lines:
+        print(f"inuvar:   {line}", file=sys.stderr)
 
 
 def main(argv=None):

@@ -175,7 +175,7 @@ class SchematicTest(unittest.TestCase):
         self.assertFalse((self.folder / "cdac.spice").exists())
 
     def test_size_stops(self):
-        # A failed xschem run stops inuvar size before it writes the plan, and no netlist is left
+        # A failed xschem run stops inuvar size, and nothing of the run is left
         errors = io.StringIO()
         with self.fake_xschem("exit 1"), contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()):
             status = cli.main(["size", str(CASES / "good.yaml"), "--build", str(self.folder / "build")])
@@ -183,8 +183,7 @@ class SchematicTest(unittest.TestCase):
         print(f"\nschematic: inuvar size said: {errors.getvalue().strip()}")
         self.assertEqual(status, 1)
         self.assertIn("xschem exited with 1", errors.getvalue())
-        self.assertFalse((written / "cdac_plan.json").exists())
-        self.assertFalse((written / "cdac.spice").exists())
+        self.assertFalse(written.parent.exists())
 
     def test_dropped_unit(self):
         text = self.write(self.small).replace("XCP_1_1 TOPP BP0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1\n", "")

@@ -4,12 +4,15 @@ import contextlib
 import io
 import os
 import tempfile
+import time
 import unittest
 from pathlib import Path
+from unittest import mock
 
 from inuvar import cli, kit, ngspice, spec
 
 CASES = Path(__file__).parent / "cases" / "specs"
+SIZED = Path(__file__).resolve().parent.parent / "build" / "sar10"
 
 
 class SpecTest(unittest.TestCase):
@@ -92,14 +95,15 @@ class KitTest(unittest.TestCase):
 
 
 class StopsBeforeWritingTest(unittest.TestCase):
-    """Bad input stops inuvar size with a message, and nothing is written."""
+    """Bad input or a failed step stops inuvar size with a message, and nothing is written."""
 
-    def run_size(self, *arguments):
-        with tempfile.TemporaryDirectory() as folder:
+    def run_size(self, *arguments, build=None):
+        with contextlib.ExitStack() as stack:
+            folder = build or stack.enter_context(tempfile.TemporaryDirectory())
             errors = io.StringIO()
             with contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()):
-                status = cli.main(["size", *arguments, "--build", folder])
-            return status, errors.getvalue(), list(Path(folder).iterdir())
+                status = cli.main(["size", *arguments, "--build", str(folder)])
+            return status, errors.getvalue(), sorted(path.name for path in Path(folder).iterdir())
 
     def test_bad_field(self):
         status, message, written = self.run_size(str(CASES / "yield_high.yaml"))
@@ -119,6 +123,83 @@ class StopsBeforeWritingTest(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn(root, message)
         self.assertEqual(written, [])
+
+    def test_refused_resolution(self):
+        # The plan refuses 12 bits, and it must do so before the pair Monte Carlo runs
+        started = time.monotonic()
+        with mock.patch.object(ngspice, "run", side_effect=AssertionError("ngspice ran")) as runner:
+            status, message, written = self.run_size(str(CASES / "resolution_12.yaml"))
+        print(f"\nspec: 12 bits refused in {time.monotonic() - started:.2f} s: {message.strip()}")
+        self.assertEqual(status, 1)
+        self.assertIn("resolution 12: a row pair holds 128 units, more than 64 on one net", message)
+        runner.assert_not_called()
+        self.assertEqual(written, [])
+
+    def test_build_folder_not_made(self):
+        with tempfile.TemporaryDirectory() as folder:
+            build = Path(folder) / "new" / "build"
+            with contextlib.redirect_stderr(io.StringIO()), contextlib.redirect_stdout(io.StringIO()):
+                status = cli.main(["size", str(CASES / "resolution_12.yaml"), "--build", str(build)])
+            self.assertEqual(status, 1)
+            self.assertEqual(list(Path(folder).iterdir()), [])
+
+    @staticmethod
+    def failing_run(deck, folder, seed=1):
+        """Stand-in for the runner that starts a run folder as ngspice would, then fails."""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(deck)
+        (folder / "run.log").write_text("stand-in ngspice output\nError: stand-in failure\n")
+        raise ngspice.NgspiceError(f"ngspice: Error: stand-in failure; see {folder / 'run.log'}")
+
+    def test_failed_simulation(self):
+        with mock.patch.object(ngspice, "run", side_effect=self.failing_run):
+            status, message, written = self.run_size(str(CASES / "good.yaml"))
+        print(f"\nspec: a failed ngspice run said: {message.strip()}")
+        self.assertEqual(status, 1)
+        self.assertIn("stand-in failure", message)
+        self.assertIn("last 2 lines of mismatch/run.log", message)
+        self.assertEqual(written, [])
+
+    def test_earlier_results_kept(self):
+        with tempfile.TemporaryDirectory() as folder:
+            earlier = Path(folder) / "good" / "cdac_plan.json"
+            earlier.parent.mkdir()
+            earlier.write_text("{}\n")
+            with mock.patch.object(ngspice, "run", side_effect=self.failing_run):
+                status, _, written = self.run_size(str(CASES / "good.yaml"), build=folder)
+            self.assertEqual(status, 1)
+            self.assertEqual(written, ["good"])
+            self.assertEqual([path.name for path in earlier.parent.iterdir()], ["cdac_plan.json"])
+            self.assertEqual(earlier.read_text(), "{}\n")
+
+    def test_failed_sweep_halfway(self):
+        # The real pair Monte Carlo and xschem run first, so the run's folder holds results when the sweep fails
+        real = ngspice.run
+
+        def sweep_fails(deck, folder, seed=1):
+            if "gmid" in Path(folder).parts:
+                return self.failing_run(deck, folder, seed)
+            return real(deck, folder, seed)
+
+        with mock.patch.object(ngspice, "run", side_effect=sweep_fails) as runner:
+            status, message, written = self.run_size(str(CASES / "good.yaml"))
+        self.assertEqual(status, 1)
+        self.assertIn("stand-in failure", message)
+        self.assertGreater(runner.call_count, 1)
+        self.assertEqual(written, [])
+
+    def test_sized_folder_names_itself(self):
+        # The netlists and decks of the last sizing run name build/sar10, never the hidden folder they were written in
+        self.assertTrue((SIZED / "cdac_plan.json").is_file(), f"{SIZED} holds no sizing run; run make size first")
+        checked = 0
+        for path in SIZED.rglob("*"):
+            if path.suffix in (".spice", ".sp") and path.is_file():
+                text = path.read_text()
+                self.assertNotIn(".partial-", text, path)
+                checked += "sar10" in text
+        print(f"\nspec: {checked} netlists and decks under {SIZED} name it and no hidden folder")
+        self.assertGreater(checked, 0)
 
 
 if __name__ == "__main__":
