@@ -10,7 +10,7 @@ EXTRACTED := build/extracted
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install size layout extract montecarlo test signoff clean
+.PHONY: all install size layout extract montecarlo trim test signoff clean
 .DELETE_ON_ERROR:
 
 all: install size layout
@@ -52,7 +52,13 @@ montecarlo: $(SIZED)/montecarlo.json
 $(SIZED)/montecarlo.json: $(EXTRACTED)/cdac.spice $(SIZED)/cdac_plan.json benches/cdac_montecarlo.py
 	$(RUN) benches/cdac_montecarlo.py --netlist $(EXTRACTED)/cdac.spice --sized $(SIZED)
 
-test: montecarlo
+# Trim 30 mismatch samples of the comparator's schematic at tt, and replay each in the trim model
+trim: $(SIZED)/trim_montecarlo.json
+
+$(SIZED)/trim_montecarlo.json: $(SIZED)/cdac_plan.json benches/comparator_trim_montecarlo.py inuvar/trim.py inuvar/calibration.py
+	$(RUN) benches/comparator_trim_montecarlo.py --netlist $(SIZED)/comparator.spice --sized $(SIZED)
+
+test: montecarlo trim
 	$(RUN) -m unittest discover --start-directory tests --top-level-directory . --verbose
 
 signoff:

@@ -4,7 +4,6 @@ Comparator noise and decision time
 * of each sign, and then +0.001 and -0.001 LSB, where the latch is slow to part its outputs.
 
 .param lsb={2*vdd/1024}
-.param vbody=0.1
 .param trise=100p tstart=5n thigh=72.2n tlow=5n
 .param period={thigh+tlow}
 .param small=0.001
@@ -19,9 +18,9 @@ Vd d 0 dc 0 ac 1 pwl(0 {-lsb/2} {t1} {-lsb/2} {t1+trise} {lsb/2}
 + {t1+5*period} {small*lsb} {t1+5*period+trise} {-small*lsb})
 Ep inp cm d 0 0.5
 En inn cm d 0 -0.5
-Vbody body 0 {vbody}
+* Trim codes at zero, so both bodies sit at the ladder's middle tap and no auxiliary device conducts
 Vclk clk 0 dc 0 pulse(0 {vdd} {tstart} {trise} {trise} {thigh-trise} {period})
-Xdut vdd vss clk inp inn outp outn valid body body comparator
+Xdut vdd vss clk inp inn outp outn valid vss vss vss vss vss vss vss vss vss comparator
 Cp outp 0 10f
 Cn outn 0 10f
 
@@ -35,11 +34,19 @@ Vhq hq 0 0
 Vhx hx 0 0
 Vhy hy 0 0
 
+* The trim ladder's resistors turn negative at some ten volts, which gives the operating point false roots with
+* the ladder at tens of volts, so every tap starts near the middle tap's 0.1 V at 1.8 V
+.nodeset v(xdut.lt0)={vdd/18} v(xdut.lt1)={vdd/18} v(xdut.lt2)={vdd/18} v(xdut.lt3)={vdd/18} v(xdut.lt4)={vdd/18} v(xdut.lt5)={vdd/18} v(xdut.lt6)={vdd/18} v(xdut.lt7)={vdd/18} v(xdut.lt8)={vdd/18} v(xdut.lt9)={vdd/18} v(xdut.lt10)={vdd/18} v(xdut.lt11)={vdd/18} v(xdut.lt12)={vdd/18} v(xdut.lt13)={vdd/18} v(xdut.lt14)={vdd/18} v(xdut.lt15)={vdd/18} v(xdut.lt16)={vdd/18} v(xdut.lt17)={vdd/18} v(xdut.lt18)={vdd/18} v(xdut.lt19)={vdd/18} v(xdut.lt20)={vdd/18} v(xdut.lt21)={vdd/18} v(xdut.lt22)={vdd/18} v(xdut.lt23)={vdd/18} v(xdut.lt24)={vdd/18} v(xdut.lt25)={vdd/18} v(xdut.lt26)={vdd/18} v(xdut.lt27)={vdd/18} v(xdut.lt28)={vdd/18} v(xdut.lt29)={vdd/18} v(xdut.lt30)={vdd/18}
+
+* A shunt of 1 Tohm on every node keeps the first Newton step of the operating point from a singular matrix,
+* which the trim ladder's behavioural resistors cause at ff_hot
+.option rshunt=1e12
+
 .control
 set num_threads=1
 
-* Run seven periods
-tran 10p 545n
+* Run seven periods. A largest step of 50 ps keeps a 0.5 LSB decision right at ff_cold, where 100 ps does not.
+tran 10p 545n 0 50p
 let supply = v(vdd)[0]
 let half = supply/2
 let lsb_v = 2*supply/1024

@@ -215,8 +215,9 @@ conducts and X and Y follow, and the cross-coupled PMOS pair then regenerates th
 inverter on each latch output drives OUTP or OUTN. VALID is the exclusive or of the two outputs, made from three
 NANDs and a buffer on each output, so it rises only once one output is high and the other low. Two inverters
 buffer CLK inside the cell, which keeps the load on the clock's driver below 2 fF. Each input device has its
-own body terminal, because the pair sits in an isolated p-well inside a deep n-well for the body trim. Until the
-trim is built, the bodies are ports, and the bench holds both at 0.1 V, the ladder's middle tap. The logic and
+own body terminal, because the pair sits in an isolated p-well inside a deep n-well for the body trim. The trim's
+ladder drives both bodies (see Comparator trim), and the ``comparator`` bench holds every trim code at zero, which
+puts both on the ladder's middle tap at 0.1 V. The logic and
 the reset switches use L = 0.18 µm, since a 0.15 µm pfet leaks about 0.4 µA for every 2 µm of width at ff_hot.
 
 .. list-table:: Ports of the cell ``comparator``
@@ -234,15 +235,15 @@ the reset switches use L = 0.18 µm, since a 0.15 µm pfet leaks about 0.4 µA f
      - decision, OUTP high when INP is above INN, both low during reset
    * - VALID
      - high once one output is high and the other low
-   * - BODYP, BODYN
-     - bodies of the input devices on INP and INN
+   * - CSIGN, CMAG0 to CMAG2, FDIR, FINE0 to FINE3
+     - trim codes, see Comparator trim
 
 Sizing
 ~~~~~~
 
 ``inuvar size`` sweeps nfet_01v8 and pfet_01v8 at every corner into gm/ID tables under
 ``build/sar10/gmid/``, one ngspice deck a device and corner, for a single finger 1 µm wide. The tables cover L
-from 0.15 µm to 1 µm, VGS from 0 to VDD, VDS from 10 mV to VDD and VSB from −0.2 V to 0.4 V for the nfet, so the
+from 0.15 µm to 2 µm for the nfet and to 1 µm for the pfet, VGS from 0 to VDD, VDS from 10 mV to VDD and VSB from −0.2 V to 0.4 V for the nfet, so the
 input pair can be looked up with its body above its source. The drain current is the channel's, because a
 forward-biased body adds the drain junction's current at the terminal. The kit's models are binned in L, and
 the current jumps by up to 26 % across a bin edge at the ss and ff corners, so the sweep samples both sides of
@@ -262,7 +263,8 @@ integration, with the inputs at VCM and the tail carrying both input currents. T
 #. the tail, with the fewest fingers that hold the tail node to 50 mV at every corner;
 #. the integration capacitors, nfet gates of L = 1 µm on P and Q, with the fewest fingers that hold the
    predicted noise to the specification's allowance at tt (0.15 LSB for ``specs/sar10.yaml``) and to a third
-   more at the other corners, as the noise budget allows.
+   more at the other corners, as the noise budget allows. The trim's devices load P and Q too, so the
+   capacitors are sized again for each trim candidate before it is simulated (see Comparator trim).
 
 The predicted noise is σ² = 4kTγ/(gm·Tint), with Tint the time for the input current to discharge P by
 0.3·VDD. The noise factor γ of the input device comes from an ngspice ``.noise`` run of one finger at the
@@ -272,14 +274,18 @@ latch thresholds, then regeneration from the input's share of that fall, then th
 inverter into 10 fF, its buffer and two levels of NAND.
 
 For ``specs/sar10.yaml`` the sizer picks 4 input fingers, a tail of 5 fingers at L = 0.15 µm, latch pairs of 2
-fingers at L = 0.25 µm and integration capacitors of 4 fingers. The sizing report lists every device.
+fingers at L = 0.25 µm and integration capacitors of 3 fingers. The sizing report lists every device.
 
 The bench
 ~~~~~~~~~
 
 ``benches/comparator.spice`` is a plain ngspice deck that ``signoff`` runs on the schematic until the layout
 exists. The clock is high for 72.2 ns and low for 5 ns, as at the fastest allowed clock, with 10 fF on each
-output. The input takes −0.5, +0.5, +0.5, −0.5 and −0.5 LSB in the first five periods, so each timed decision
+output. Every trim code is held at zero, so both bodies sit on the ladder's middle tap. The transient's largest
+step is 50 ps: with 100 ps a 0.5 LSB input was decided the wrong way at ff_cold. A run at ff_cold with steps of
+20 ps gave the same noise, Tint and decision time within 0.1 %, and ``small_ns`` 1.4 % longer. The deck starts
+every ladder tap near 0.1 V (``.nodeset``) and puts 1 TΩ on every node, for the reasons given under Comparator
+trim. The input takes −0.5, +0.5, +0.5, −0.5 and −0.5 LSB in the first five periods, so each timed decision
 follows one of each sign, and then ±0.001 LSB, where the latch is slow to part its outputs.
 
 * Tint runs from the buffered clock's edge in the first period until the common mode of P and Q has fallen by
@@ -287,8 +293,10 @@ follows one of each sign, and then ±0.001 LSB, where the latch is slow to part 
 * ``decision_ns`` is the longest of the four decisions at 0.5 LSB, each timed from the clock edge to VALID.
   Every decision at 0.5 LSB must have the right sign, and at every decision both outputs must sit beyond 0.3
   and 0.7 of the supply as VALID rises. Otherwise the deck prints an error, which voids the run, and no figure.
-  A reset held to 0.6 ns at tt leaves the latch holding the last decision and is refused, and so is an input of
-  1e-7 LSB, where VALID rises before the outputs have parted.
+  A reset held to 0.6 ns at tt leaves the latch holding the last decision and is refused. An input of 1e-7 LSB
+  was refused too, because VALID rose before the outputs had parted, but the cell with its trim trips at
+  +0.0035 LSB at code zero, so that input no longer holds the latch at balance. The case stays in the tests as a
+  listed miss, and this check of the bench has no case that triggers it.
 * ``noise_lsb`` comes from ``.noise`` on the static case of mid-integration. The clock is held high, the inputs
   sit at VCM, and P, Q, X and Y are held at their voltages at Tint/2 in the transient, each through a noiseless
   1 Ω resistor that is open (1 TΩ) during the transient. The same hold divides the input's signal and every
@@ -316,48 +324,49 @@ repeat.
      - Offset sigma predicted (LSB)
      - Energy a decision (pJ)
    * - tt
-     - 0.311, 0.375
-     - 0.140, 0.139
-     - 1.27, 1.40
+     - 0.295, 0.420
+     - 0.143, 0.133
+     - 1.23, 1.50
      - 1.36
-     - 0.43
+     - 0.70
    * - ss_cold
-     - 0.908, 0.934
-     - 0.100, 0.113
-     - 4.27, 3.25
+     - 0.878, 1.076
+     - 0.102, 0.108
+     - 4.16, 3.45
      - 1.34
-     - 0.33
-   * - ss_hot
-     - 0.583, 0.667
-     - 0.180, 0.178
-     - 2.25, 2.35
-     - 1.48
-     - 0.36
-   * - ff_cold
-     - 0.172, 0.215
-     - 0.115, 0.112
-     - 0.71, 0.85
-     - 1.27
      - 0.52
+   * - ss_hot
+     - 0.569, 0.770
+     - 0.182, 0.167
+     - 2.22, 2.62
+     - 1.48
+     - 0.61
+   * - ff_cold
+     - 0.159, 0.232
+     - 0.120, 0.109
+     - 0.68, 0.88
+     - 1.27
+     - 0.82
    * - ff_hot
-     - 0.193, 0.246
-     - 0.178, 0.166
-     - 0.66, 0.95
+     - 0.179, 0.268
+     - 0.185, 0.160
+     - 0.63, 1.02
      - 1.43
-     - 0.59
+     - 0.99
    * - ff, 1.62 V, 125 °C
-     - simulated 0.468
-     - simulated 0.185
-     - simulated 1.65
+     - simulated FH_TINT
+     - simulated FH_NOISE
+     - simulated FH_DECISION
      -
-     - 0.37
+     - FH_ENERGY
 
-The worst noise is 0.178 LSB at ss_hot against the row's 0.3 LSB, and the worst decision time 3.25 ns at
+The worst noise is 0.167 LSB at ss_hot against the row's 0.3 LSB, and the worst decision time 3.45 ns at
 ss_cold against 40 ns. At ss_cold the input pair is in weak inversion with the tail node below the table's
-10 mV, so the predicted decision time is 1.3 times the simulated one. Eleven decisions a conversion take
-6.5 pJ at ff_hot, above the budget's 6 pJ, most of it in charging the integration capacitors. The static case
-of the noise bench is pessimistic, because the latch keeps integrating after the 0.3·VDD drop that ends Tint,
-so the capacitors could be smaller.
+10 mV, so the predicted decision time is 1.2 times the simulated one. The energy of a period now holds the trim
+ladder's static current, 0.24 pJ at ff_hot (1.55 µA from 1.98 V for 77.2 ns). Without it eleven decisions take
+8.2 pJ a conversion at ff_hot, above the budget's 6 pJ, most of it in charging the integration capacitors and the
+trim devices on P and Q. The static case of the noise bench is pessimistic, because the latch keeps integrating
+after the 0.3·VDD drop that ends Tint, so the capacitors could be smaller.
 
 Checks of the predictions
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -365,17 +374,20 @@ Checks of the predictions
 * ``tests/test_comparator.py`` holds the predicted noise at tt within a factor of 1.5 of the bench's, and prints
   the ratio at every corner. It also checks that one capacitor finger fewer misses the noise target, that two
   input fingers fewer miss the offset target, and that an allowance of 0.01 LSB stops the sizer.
-* The predicted offset sigma at tt is held within a factor of 1.5 of 40 mismatch samples of the schematic, each
-  found by clocking the comparator every 10 ns while its input ramps through ±6 LSB. The samples give
-  1.154 LSB against 1.359 LSB predicted.
+* The predicted offset sigma at tt is held within a factor of 1.5 of the untrimmed offsets of the trim bench's
+  30 mismatch samples of the schematic (``make trim``), each found by bisection to 0.02 LSB: 1.175 LSB against
+  1.359 LSB predicted. Before the trim existed, 40 samples found by clocking the comparator while its input
+  ramped through ±6 LSB gave 1.154 LSB. That test was dropped with the trim, because on the cell with its
+  ladder it took 26 core-minutes, a quarter of the CI budget, for the figure that the trim bench now gives.
 * The threshold sigma that the sizer reads from the kit's card is checked against a hand calculation and against
   200 mismatch draws of one device in ngspice: 6.78 mV sampled against 7.15 mV predicted for an nfet of 1 µm by
   0.5 µm, and 11.13 mV against 11.71 mV for a pfet of 1 µm by 0.25 µm.
-* The bench's ``clock_ff`` and ``energy_pj`` were compared once with hand figures at tt. The first clock
-  inverter's gates cover 0.227 µm² at about 8.3 fF/µm², 1.9 fF against 1.81 fF simulated. A decision recharges
-  P and Q from near VSS (2 × 37.4 fF), one latch output (about 13 fF), one output with its load (about 12 fF),
-  the internal clock's load (about 17 fF) and about 6 fF of logic, roughly 221 fC from 1.8 V or 0.40 pJ,
-  against 0.43 pJ simulated.
+* The bench's ``clock_ff`` and ``energy_pj`` were compared once with hand figures at tt, on the cell before its
+  trim. The first clock inverter's gates cover 0.227 µm² at about 8.3 fF/µm², 1.9 fF against 1.81 fF simulated.
+  A decision recharges P and Q from near VSS (2 × 37.4 fF), one latch output (about 13 fF), one output with its
+  load (about 12 fF), the internal clock's load (about 17 fF) and about 6 fF of logic, roughly 221 fC from 1.8 V
+  or 0.40 pJ, against 0.43 pJ simulated. With the trim the bench gives 1.78 fF and 0.70 pJ, of which the
+  ladder's static current is 0.17 pJ; the rest was not worked again by hand.
 * ``tests/test_gmid.py`` compares table points on the grid, between grid points, with the body above the
   source and at random with ngspice operating points of one device loaded from the kit's whole library.
 * Transient benches take the comparator's noise as a Gaussian ``trrandom`` source in series with the input,
@@ -396,10 +408,98 @@ and a value that is not a finite number stop it. The sizing report's table of wo
 Comparator trim
 ---------------
 
-The coarse search can reach its last code without a toggle, and the fine counter then counts away from the
-offset. Only the coarse range therefore counts toward the trim range: the sizer makes the coarse range alone at
-least 1.3 times the predicted 3 sigma offset at each corner, and the ``comparator_trim`` bench prints the
-untrimmed offset over the coarse half-range.
+The comparator's offset is trimmed in two steps, as in Section III.A of the reference paper. The coarse step is a
+weight balance. Binary-weighted auxiliary input devices beside the input pair are switched at their sources onto
+the tail, on the left (gate on INP, drain on P) when CSIGN is high or on the right otherwise, by a sign and
+magnitude code. The fine step moves the bodies of the two input devices, each in its own isolated p-well, along
+a res_xhigh_po ladder: FDIR high takes BODYP up the ladder and BODYN down by the fine count, and FDIR low does
+the opposite. A positive code of either kind moves the trip point negative, so the comparator favours OUTP.
+
+.. list-table:: Trim ports of the cell ``comparator``
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - CSIGN
+     - coarse sign, high to add the enabled units to the INP side
+   * - CMAG0 to CMAG2
+     - coarse magnitude, LSB first, 1, 2 and 4 units
+   * - FDIR
+     - fine direction, high to take BODYP up and BODYN down
+   * - FINE0 to FINE3
+     - fine count, LSB first, 0 to 15 ladder steps
+
+The width of the coarse magnitude is the sizer's choice, so the ports follow it. Each unit is an nfet of
+0.42 µm by 2 µm with its own source switch (0.42 µm at L = 0.15 µm) to the tail. A disabled unit's source is
+held at its own drain by a pfet of 0.42 µm at L = 0.18 µm. A floating source was tried first, but it charges
+through the unit from the input during evaluation, which put 8.4 µA into Q at tt and moved the trip point the
+wrong way. Every device of a bit, the park switch included, scales with the bit's units. The capacitance that a
+bit takes off its side is then binary-weighted like its current, and the coarse steps stay monotonic. A local
+NOR for each side and bit decodes the sign and magnitude.
+
+The ladder runs from VDD through five resistors of 0.35 µm to the top tap, 30 equal segments of 1.41 µm between
+31 taps, and one resistor to VSS, about 1.5 MΩ in all. The middle tap sits at 0.1 V at 1.8 V and the taps span
+47 mV to 152 mV. Because the taps follow VDD and so does the LSB, the fine step in LSB depends only on the body
+effect of the input device. Two trees of nfet switches take the tap above and the tap below the middle for the
+fine count, and four switches send one to each body. Each body has 128 µm² of pfet gate to VDD, which holds it
+against the kicks of the tail node, since a tap has up to 100 kΩ behind it.
+
+Sizing
+~~~~~~
+
+The sizer first sets the tap step for a fine step of 0.47 LSB at the corner where the body moves the trip point
+most, which is ss_cold, from gmbs/gm of the input device in the tables. The ladder's mismatch (2 % a step) then
+keeps the fine step at or below 0.5 LSB at +3 sigma. It then tries coarse codes of one to four magnitude bits,
+with units of L = 2, 1.5 and 1 µm, and takes the first that meets every limit at all five corners:
+
+* the coarse range alone, at −3 sigma of the units' current mismatch, is at least 1.3 times the predicted 3 sigma
+  offset of the corner;
+* every coarse step at +3 sigma of the mismatch of the bits that it switches is below 7 LSB, and 1.25 times it is
+  within the fine reach of 15 steps at −3 sigma of the ladder's mismatch, so a search that ends one coarse step
+  past zero never runs out of fine codes;
+* the coarse steps are monotonic, the fine step at +3 sigma is at most 0.5 LSB, every tap lies between 0 V and
+  0.2 V, and the ladder draws at most 2 µA.
+
+The tables hold fingers 1 µm wide, and the kit bins the model of a 0.42 µm device apart, so the predicted steps
+can be 15 % off. A candidate that the tables accept is therefore simulated without mismatch at every corner,
+the trip point being found at every coarse magnitude and at the full fine count, and the simulated steps decide.
+The report lists every candidate with its first fault and gives the predicted and simulated steps, the range and
+the ladder at each corner.
+
+Search and bench
+~~~~~~~~~~~~~~~~
+
+The search follows Fig. 4 of the reference with the inputs shorted. The coarse code steps against the sign that
+the comparator reports until the output toggles. The fine counter then counts up from zero in the other
+direction until the output toggles back, and of the last two fine codes the one that leaves the smaller offset is
+kept. On silicon each decision is the majority of 15 comparisons and the last choice takes the code whose share
+of ones over 64 comparisons is nearer one half. A part whose offset lies beyond the coarse range is left
+untrimmed and reported so. ``inuvar/calibration.py`` models the search with the comparator's noise, and its
+Monte Carlo of 2,000 parts with 0.15 LSB of noise and a 5 % spread of the fine steps puts every part within
+0.266 LSB.
+
+The ``comparator_trim`` bench (``benches/comparator_trim.py``) plays the search on one mismatch sample in one
+ngspice run. Codes change with ``alterparam`` and ``reset``, which keeps the sample's mismatch, and the input
+moves with ``alter``. Each comparison starts from rest and stops when VALID rises, and a comparison in which
+VALID has not risen after four decision times of the corner fails the run. The bench bisects the input to
+0.02 LSB to find the untrimmed offset, the trip point at the full coarse code on the side that the search needs,
+at the code before the toggle and at the last two fine codes. It prints ``offset_lsb``, ``half_range_lsb`` (the
+coarse range alone), ``offset_over_range`` and ``residual_lsb`` in the corner's LSB, and beside them the codes,
+the measured levels and fine step, the cell's supply current at rest (``static_ua``, the ladder and leakage) and
+the end taps. A 1 TΩ shunt on every node (``.option rshunt``) keeps the first Newton step of an operating point
+from a singular matrix, which the ladder's behavioural resistors cause at ff_cold with FDIR high.
+
+Background loop
+~~~~~~~~~~~~~~~
+
+The coarse correction scales with absolute temperature while the offset stays nearly constant in volts, so a
+trim found at 27 °C drifts. During every tracking phase both top plates sit at VCM and the comparator fires
+once; every 15 decisions the fine count steps one toward removing their majority. At either end of the counter
+the coarse code moves one step and the counter restarts from the other end. The restart moves the trip point
+the wrong way by 15 fine steps less one coarse step, about 4 LSB, and the loop takes about ten steps to recover,
+which 512 conversions (34 steps) allow. The first ten samples at tt of the ``comparator_trim`` bench trim at
+27 °C, then run the loop at −40 °C and at 125 °C and print ``drift_residual_lsb`` for row ``offset_drift``. The
+bench is noise-free, so one comparison stands for the 15 of a step.
 
 Relaxation oscillator
 ---------------------

@@ -295,9 +295,10 @@ requirement or limit was eased by any fix.
        claim that the taps never forward-bias a junction does not hold. The body nodes also take ±100 µA
        capacitive kicks, and taps of 100 kΩ lengthen Tint from 0.367 ns to 0.481 ns at tt.
      - low
-     - The trim's ladder taps must be decoupled, and its bench must drive the bodies through the taps'
-       resistance.
-     - Not built yet: ``plan:cell:comparator``, ``plan:bench:comparator_trim``.
+     - Each body has 128 µm² of pfet gate to VDD, and the taps span 47 mV to 152 mV at tt and 52 mV to 168 mV at
+       ff. Both benches drive the bodies through the cell's own ladder and trees. The forward bias during
+       evaluation was not measured again with the decoupled ladder.
+     - The ``comparator`` and ``comparator_trim`` benches on the cell with its ladder, at every corner.
    * - —
      - A specification that the array plan refuses (``resolution: 12``, a row pair of 128 units against 64 on
        one net) stopped ``inuvar size`` only after the pair Monte Carlo, which left ``build/<name>/mismatch/``
@@ -309,3 +310,53 @@ requirement or limit was eased by any fix.
      - ``tests/test_spec.py``: the 12-bit case with a runner that must not be called, a runner that fails at
        once, one that fails at the gm/ID sweep after the real pair Monte Carlo and xschem, and earlier results
        that a failed run leaves as they were.
+   * - —
+     - A disabled auxiliary unit with a floating source charges that source from the input during evaluation.
+       In a development run of the schematic with one unit of 0.42 µm by 0.5 µm a side, the disabled right unit
+       put 8.4 µA into Q at tt while the left one was enabled, and the trip point moved by +1.06 LSB, where the
+       same unit with its source held moved it by −5.08 LSB.
+     - high
+     - A pfet holds a disabled unit's source at its own drain, so the unit carries no current and no node floats.
+     - The sizer's simulation of every coarse level at every corner, and ``tests/test_trim.py``, which requires
+       positive steps.
+   * - —
+     - With one park switch a bit, the capacitance that a bit takes off its side was not binary-weighted, so the
+       coarse steps at the bits' carries shrank. The step from code 3 to code 4 was 0.25 LSB at tt and −0.26 LSB
+       at ff_hot, so the coarse trim was not monotonic.
+     - high
+     - Every device of a bit scales with its units, the park switch included, and the sizer refuses steps that
+       are not positive. The carry from 3 to 4 is now 1.48 LSB at tt against 2.0 LSB elsewhere.
+     - ``tests/test_trim.py``: a step of zero fails the sizer's limits, and the chosen trim meets them at every
+       corner.
+   * - —
+     - The plan's only bound on a coarse step, 7 LSB, lets through a step that the fine counter cannot cover. The
+       fine reach is 15 steps of 0.42 LSB at ff_hot, 6.3 LSB, so a coarse step of 6.5 LSB passes and leaves every
+       part that ends one step past zero with over 0.2 LSB that no fine code removes. Two magnitude bits on units
+       of L = 1 µm give 4.95 LSB at +3 sigma at ff_hot against a reach of 6.19 LSB.
+     - medium
+     - The sizer also requires 1.25 times every coarse step at +3 sigma to lie within the fine reach at −3 sigma,
+       which chooses three magnitude bits on units of L = 2 µm.
+     - ``tests/test_trim.py``, a reach just short of and just past the margin.
+   * - —
+     - The gm/ID tables hold fingers 1 µm wide, and the kit bins the model of a 0.42 µm device apart, so the
+       coarse steps that the tables predict were 7 % to 15 % off the simulation, enough to choose a code whose
+       range falls short at ss_cold.
+     - medium
+     - The sizer simulates every candidate that the tables accept, without mismatch at every corner, and the
+       simulated steps decide.
+     - ``tests/test_trim.py``: predicted and simulated steps within a factor of 1.35 at every corner.
+   * - —
+     - The ladder's behavioural resistors make the first Newton step of an operating point singular at ff_cold
+       with FDIR high in the trim bench, and at ff_hot in the ``comparator`` bench. ngspice recovers by gmin
+       stepping, but the project's runner takes the warning as a failure.
+     - low
+     - Both benches put a 1 TΩ shunt on every node (``.option rshunt=1e12``), 1 pA at 1 V.
+     - Both benches at every corner.
+   * - —
+     - The background loop's restart at an end of the fine counter moves the trip point the wrong way by 15 fine
+       steps less one coarse step, about 4 LSB, and the loop needs about ten steps to come back. A crossing in the
+       last 150 conversions of the 512 would leave the row's residual above 0.5 LSB.
+     - low
+     - None in the circuit, since the plan asks for the restart at the other end. The drift that the bench sees
+       needs one crossing at most, early in the loop.
+     - Row ``offset_drift``, and ``tests/test_calibration.py``, which crosses each end in both directions.

@@ -70,10 +70,11 @@ def _size(spec, kit, folder, final):
     print(f"inuvar: gm/ID tables of {len(tables)} device and corner pairs in {time.monotonic() - swept:.1f} s")
 
     # Size the comparator, draw it and run its bench on the schematic at every corner
-    sizes, predictions = comparator.size(kit, spec, tables, folder / "comparator")
-    cell = schematic.write_cell("comparator", comparator.PORTS, sizes.devices(), folder, kit)
+    sizes, predictions, trim = comparator.size(kit, spec, tables, folder / "comparator")
+    comparator.check_bench(comparator.BENCH, sizes)
+    cell = schematic.write_cell("comparator", sizes.ports(), sizes.devices(), folder, kit)
     simulated = comparator.simulate(kit, cell, comparator.BENCH, folder / "comparator" / "bench")
-    comparator.write(sizes, predictions, simulated, folder)
+    comparator.write(sizes, predictions, simulated, trim, folder)
     for each in predictions:
         run = simulated[each.corner]
         print(f"inuvar:   comparator at {each.corner}: noise {each.noise_lsb:.3f} LSB predicted, "
@@ -84,7 +85,8 @@ def _size(spec, kit, folder, final):
     cdac.write(plan, folder, prediction)
     report = folder / "report.md"
     report.write_text(cdac.report(spec, kit, fit, chosen, tried, plan, prediction)
-                      + comparator.report(spec, sizes, predictions, simulated, gmid.threshold_report(tables)))
+                      + comparator.report(spec, sizes, predictions, simulated, gmid.threshold_report(tables))
+                      + comparator.trim_report(sizes, trim))
 
     # Point the netlists and decks at the final folder, since they name the one they were written in
     for path in folder.rglob("*"):

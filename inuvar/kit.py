@@ -80,6 +80,50 @@ def find(root=None, name="sky130A"):
     return kit
 
 
+# Continuous model files of the combined library, in the order that its sections include them
+MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
+
+
+def library(kit, corner, mismatch=False):
+    """Model lines of one corner, transistors and passives at their own corners, with mismatch when asked.
+
+    The combined library's sections keep the passives typical and add legacy discrete models, which hold
+    none of the project's devices and take seconds to read, so the lines are put together here.
+    """
+    folder = Path(kit.models).parent / "continuous"
+    files = [f"parameters_fet_{corner.process}", f"parameters_res_{corner.passives}",
+             f"parameters_cap_{corner.passives}", *MODEL_FILES]
+    if missing := [name for name in files if not (folder / f"{name}.spice").is_file()]:
+        raise KitError(f"{folder} lacks {missing[0]}.spice, which corner {corner.name} needs")
+    lines = [f".param MC_MM_SWITCH={int(bool(mismatch))}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    return lines + [f'.include "{folder / name}.spice"' for name in files]
+
+
+def xhigh_po_ohm(kit, w_um, l_um, passives="nom"):
+    """Resistance of one res_xhigh_po at a resistor corner from the card, without mismatch or voltage coefficient."""
+    path = Path(kit.models).parent / "continuous" / f"parameters_res_{passives}.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"cannot read {path}: {error.strerror}") from None
+    sheet = _param(text, "sw_sky130_fd_pr__res_xhigh_po_rs", path)
+    head = _param(text, "sw_poly_head_res", path)
+    width = w_um - 0.056 - 0.0672 * max(0.69 - w_um, 0.0)
+    return sheet * (l_um - 0.0592) / width + 2 * head * 188.2 / (width + 1.41)
+
+
+def xhigh_po_length(kit, w_um, ohm):
+    """Length of one res_xhigh_po of that width and resistance at the typical corner, to 0.01 um."""
+    low, high = 0.5, 1e4
+    if xhigh_po_ohm(kit, w_um, low) > ohm:
+        raise KitError(f"no res_xhigh_po {w_um} um wide is as small as {ohm:.4g} ohm")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if xhigh_po_ohm(kit, w_um, middle) < ohm else (low, middle)
+    return round((low + high) / 2, 2)
+
+
 def _param(text, name, where):
     number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
     match = re.search(rf"\b{name}\s*=\s*\{{?\s*({number})(?:\s*\+\s*corner_factor\s*\*\s*({number}))?", text)

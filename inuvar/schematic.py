@@ -218,6 +218,9 @@ CELL_SYMBOLS = {
     "nfet": Symbol("sky130_fd_pr/nfet_01v8.sym",
                    (("D", 20, -30, 20), ("G", -20, 0, -20), ("S", 20, 30, 20), ("B", 20, 0, BODY_X)),
                    MOS_ATTRIBUTES, MOS_LINE),
+    "res": Symbol("sky130_fd_pr/res_xhigh_po.sym",
+                  (("M", 0, 30, 0), ("P", 0, -30, 0), ("B", -20, 0, -20)),
+                  {"W": "w_um", "L": "l_um", "mult": "mult"}, {"W": "w_um", "L": "l_um", "m": "mult"}),
 }
 # Keys that only the simulation form writes, from expressions of the sizes, so they are not compared
 # A size is key=value, or key='expression' in the simulation form, and anything else is a word of its own
@@ -248,6 +251,10 @@ class Device:
     @classmethod
     def mos(cls, name, kind, drain, gate, source, body, w_um, l_um, fingers=1, mult=1):
         return cls(name, kind, (drain, gate, source, body), w_um, l_um, fingers, mult)
+
+    @classmethod
+    def resistor(cls, name, first, second, body, w_um, l_um, mult=1):
+        return cls(name, "res", (first, second, body), w_um, l_um, 1, mult)
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not NAME.fullmatch(self.name):
@@ -327,7 +334,7 @@ def cell_drawing(name, ports, devices):
     for index, port in enumerate(ports):
         lines.append(f"C {{{PORT}}} {-CELL_PITCH_X} {index * PORT_PITCH} 0 0 {{name=p{index + 1} lab={port}}}")
 
-    # Place each kind in its own rows, p-channel above n-channel, with the gate's label to the left
+    # Place each kind in its own rows, p-channel above n-channel and resistors last, with the gate's label to the left
     row, labels = 0, 0
     for kind, symbol in CELL_SYMBOLS.items():
         placed = [device for device in devices if device.kind == kind]

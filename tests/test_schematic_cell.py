@@ -134,8 +134,14 @@ class CellTest(unittest.TestCase):
 
 class CellInputTest(unittest.TestCase):
     def test_unknown_kind(self):
-        with self.assertRaisesRegex(SchematicError, "no cell symbol for kind 'res'"):
-            Device("RB", "res", ("P", "M", "VSS"), 0.35, 10)
+        with self.assertRaisesRegex(SchematicError, "no cell symbol for kind 'mim'"):
+            Device("CB", "mim", ("P", "M"), 2, 2)
+
+    def test_resistor(self):
+        resistor = Device.resistor("RB", "P", "M", "VSS", 0.35, 10)
+        self.assertEqual((resistor.net("M"), resistor.net("P"), resistor.net("B")), ("P", "M", "VSS"))
+        with self.assertRaisesRegex(SchematicError, "res symbol takes no fingers"):
+            Device("RB", "res", ("P", "M", "VSS"), 0.35, 10, fingers=2)
 
     def test_pins(self):
         with self.assertRaisesRegex(SchematicError, "nfet takes 4 nets"):

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Comparator trim Monte Carlo against the prediction and the trim model"""
+
+import argparse
+import json
+import os
+import statistics
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from inuvar import calibration, kit, ngspice, trim  # noqa: E402
+
+SEEDS = range(1, 31)
+SECTION = "## Comparator trim against Monte Carlo"
+
+
+def coarse_levels(magnitude, code, level, previous, first):
+    """Levels of every signed code for the model, from the two that the bench measured on the search's path.
+
+    Codes between zero, the code before the toggle and the toggle are interpolated, codes past the toggle
+    continue its last step, and the other sign, which the search never visits, mirrors them.
+    """
+    visited = {0: 0.0, code: level}
+    if abs(code) > 1:
+        visited[code + first] = previous
+    known = sorted((abs(each), abs(value)) for each, value in visited.items())
+    side = []
+    for step in range(magnitude + 1):
+        below = max((pair for pair in known if pair[0] <= step), key=lambda pair: pair[0])
+        above = [pair for pair in known if pair[0] > step]
+        if above:
+            upper = min(above, key=lambda pair: pair[0])
+            value = below[1] + (upper[1] - below[1]) * (step - below[0]) / (upper[0] - below[0])
+        else:
+            lower = known[-2] if len(known) > 1 else (0, 0.0)
+            slope = (known[-1][1] - lower[1]) / (known[-1][0] - lower[0])
+            value = known[-1][1] + slope * (step - known[-1][0])
+        side.append(value)
+
+    # A positive code moves the trip point negative
+    return [side[-code] if code < 0 else -side[code] for code in range(-magnitude, magnitude + 1)]
+
+
+def playback(figures, magnitude):
+    """The trim model's residual for one sample, played with the levels and fine step that the bench measured."""
+    code = int(round(figures["coarse_code"]))
+    if code == 0:
+        return None
+    first = -1 if code > 0 else 1
+    levels = coarse_levels(magnitude, code, figures["coarse_level_lsb"], figures["previous_level_lsb"], first)
+    fine = [step * figures["fine_step_lsb"] for step in range(calibration.FINE_TOP + 1)]
+    return calibration.playback(figures["offset_lsb"], levels, fine, fine)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="30 trimmed mismatch samples of the comparator at tt")
+    parser.add_argument("--netlist", default="build/sar10/comparator.spice")
+    parser.add_argument("--sized", default="build/sar10")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    arguments = parser.parse_args()
+    sized = Path(arguments.sized)
+    found_kit = kit.find()
+    corner = kit.corner("tt")
+    bits, _, _ = trim.plan(sized / "comparator.json")
+    magnitude = 2 ** bits - 1
+
+    # Trim every sample in its own folder
+    started = time.monotonic()
+    folder = sized / "trim_montecarlo"
+
+    def one(seed):
+        figures = trim.run_sample(found_kit, corner, seed, arguments.netlist, sized / "comparator.json",
+                                  folder / f"seed_{seed}")
+        print(f"comparator_trim_montecarlo: seed {seed}: offset {figures['offset_lsb']:+.3f} LSB, codes "
+              f"{figures['coarse_code']:+.0f} {figures['fine_direction']:+.0f} {figures['fine_code']:.0f}, residual "
+              f"{figures['residual_lsb']:.3f} LSB", flush=True)
+        return figures
+
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        samples = dict(zip(SEEDS, pool.map(one, SEEDS)))
+
+    # Replay each sample in the trim model
+    rows = []
+    for seed, figures in samples.items():
+        model = playback(figures, magnitude)
+        rows.append({"seed": seed, **figures, "model_residual_lsb": abs(model.residual_lsb) if model else None,
+                     "model_codes": list(model.codes) if model else None, "model_status": model.status if model else None})
+    offsets = [row["offset_lsb"] for row in rows]
+    predicted = next(each for each in json.loads((sized / "comparator.json").read_text())["predicted"]
+                     if each["corner"] == "tt")["offset_sigma_lsb"]
+    summary = {"seeds": [SEEDS[0], SEEDS[-1]], "netlist": arguments.netlist, "sampled_sigma_lsb": statistics.stdev(offsets),
+               "mean_lsb": statistics.mean(offsets), "predicted_sigma_lsb": predicted,
+               "worst_residual_lsb": max(row["residual_lsb"] for row in rows), "samples": rows,
+               "seconds": time.monotonic() - started}
+    (sized / "trim_montecarlo.json").write_text(json.dumps(summary, indent=1) + "\n")
+    print(f"comparator_trim_montecarlo: offset sigma {summary['sampled_sigma_lsb']:.3f} LSB over {len(rows)} samples, "
+          f"predicted {predicted:.3f} LSB; worst residual {summary['worst_residual_lsb']:.3f} LSB; "
+          f"{summary['seconds']:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (trim.TrimBenchError, ngspice.NgspiceError, kit.KitError, calibration.CalibrationError) as error:
+        print(f"comparator_trim_montecarlo: error: {error}", file=sys.stderr)
+        sys.exit(1)

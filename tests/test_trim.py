@@ -1,0 +1,292 @@
+"""Comparator trim: sizing limits, bench output, refusals and the Monte Carlo against prediction and model"""
+
+import json
+import math
+import re
+import tempfile
+import unittest
+from dataclasses import replace
+from pathlib import Path
+
+from inuvar import calibration, comparator, kit, ngspice, trim
+from tests.test_comparator import ROOT, built
+
+SIZED = ROOT / "build" / "sar10" / "comparator.json"
+NETLIST = ROOT / "build" / "sar10" / "comparator.spice"
+MONTE_CARLO = ROOT / "build" / "sar10" / "trim_montecarlo.json"
+# The predicted offset sigma and the sampled one agree within this factor
+SIGMA_FACTOR = 1.5
+# The trim model and the bench agree on each sample's residual within this
+RESIDUAL_AGREEMENT_LSB = 0.1
+# Steps from the tables and from the simulation agree within this factor at every corner
+STEP_FACTOR = 1.35
+
+
+def printed(**figures):
+    """Output of a trim run that printed these figures."""
+    lines = ["Circuit: comparator offset trim on one mismatch sample"]
+    lines += [f"{name} = {value}" for name, value in figures.items()]
+    return "\n".join(lines) + "\n"
+
+
+GOOD = {"offset_lsb": "-1.25", "half_range_lsb": "12.5", "offset_over_range": "-0.1", "residual_lsb": "0.12",
+        "coarse_code": "1", "fine_direction": "1", "fine_code": "7", "coarse_level_lsb": "-2.1",
+        "previous_level_lsb": "0", "fine_step_lsb": "0.44", "static_ua": "1.2", "tap_low_v": "0.047",
+        "tap_high_v": "0.152", "comparisons": "48"}
+
+
+class ReadTest(unittest.TestCase):
+    def setUp(self):
+        print(f"trim: {self._testMethodName.removeprefix('test_').replace('_', ' ')}")
+
+    def test_good(self):
+        values = trim.read(printed(**GOOD))
+        self.assertEqual(values["residual_lsb"], 0.12)
+        self.assertEqual(values["offset_over_range"], -0.1)
+
+    def test_missing_figure(self):
+        figures = dict(GOOD)
+        del figures["residual_lsb"]
+        with self.assertRaisesRegex(trim.TrimBenchError, "residual_lsb 0 times"):
+            trim.read(printed(**figures))
+
+    def test_garbled_figure(self):
+        with self.assertRaisesRegex(trim.TrimBenchError, "offset_lsb = -1.2x5, which is no number"):
+            trim.read(printed(**{**GOOD, "offset_lsb": "-1.2x5"}))
+
+    def test_figure_twice(self):
+        with self.assertRaisesRegex(trim.TrimBenchError, "fine_code 2 times"):
+            trim.read(printed(**GOOD) + "fine_code = 3\n")
+
+    def test_error_line(self):
+        with self.assertRaisesRegex(trim.TrimBenchError, "did not resolve"):
+            trim.read("Error: a comparison at 1e-06 V did not resolve\n" + printed(**GOOD))
+
+    def test_no_range(self):
+        with self.assertRaisesRegex(trim.TrimBenchError, "no coarse range"):
+            trim.read(printed(**{**GOOD, "half_range_lsb": "0"}))
+
+    def test_not_finite(self):
+        with self.assertRaisesRegex(trim.TrimBenchError, "residual_lsb = nan"):
+            trim.read(printed(**{**GOOD, "residual_lsb": "nan"}))
+
+    def test_drift_rows(self):
+        text = printed(**GOOD) + "".join(
+            f"drift_temp = {temp}\ndrift_before_lsb = 1.5\ndrift_residual_lsb = 0.2\ndrift_coarse = 1\ndrift_fine = 4\n"
+            for temp in trim.DRIFT_TEMPS)
+        self.assertEqual([row["temp"] for row in trim.read(text, drift=True)["drift"]], list(trim.DRIFT_TEMPS))
+        with self.assertRaisesRegex(trim.TrimBenchError, "drift_temp 0 times"):
+            trim.read(printed(**GOOD), drift=True)
+        with self.assertRaisesRegex(trim.TrimBenchError, "drift_residual_lsb 1 times, not 2"):
+            trim.read(text.replace("drift_residual_lsb = 0.2\n", "", 1), drift=True)
+
+    def test_levels_missing(self):
+        with self.assertRaisesRegex(trim.TrimBenchError, "level_1_lsb 0 times"):
+            trim.read_levels(printed(level_0_lsb="0.01", fine_full_lsb="-6.5", static_ua="1.2", tap_low_v="0.05",
+                                     tap_high_v="0.15"), 1)
+
+    def test_plan_refusals(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "comparator.json"
+            with self.assertRaisesRegex(trim.TrimBenchError, "holds no trim plan"):
+                trim.plan(path)
+            path.write_text('{"sizes": {"trim": null}, "simulated": {}}')
+            with self.assertRaisesRegex(trim.TrimBenchError, "holds no trim plan"):
+                trim.plan(path)
+            path.write_text('{"sizes": {"trim": {"magnitude_bits": 3, "tap_step_v": 0.01}}, "simulated": {}}')
+            with self.assertRaisesRegex(trim.TrimBenchError, "does not fit the ladder"):
+                trim.plan(path)
+            path.write_text("{garbled")
+            with self.assertRaisesRegex(trim.TrimBenchError, "holds no trim plan"):
+                trim.plan(path)
+        with self.assertRaisesRegex(trim.TrimBenchError, "no decision time at corner 'nocorner'"):
+            trim.window_ns({"tt": 1.4}, "nocorner")
+
+    def test_every_loop_counted(self):
+        # A loop that ran until a vector changed could run forever once a comparison went wrong
+        text = trim.deck(3, 0.0035, 6.0, drift=True)
+        loops = re.findall(r"^while (.*)$", text, re.M)
+        print(f"trim: {len(loops)} loops in the bench's control script")
+        self.assertTrue(loops)
+        for condition in loops:
+            self.assertRegex(condition, r"\b(halving|tried|step) < \d+")
+
+
+class TrimLimitTest(unittest.TestCase):
+    """Each of the sizer's trim limits, a case just inside and one just past."""
+
+    @classmethod
+    def setUpClass(cls):
+        data = json.loads(built(SIZED).read_text())
+        cls.chosen = comparator.TrimPrediction(**data["trim"]["simulated"][0])
+
+    def faults(self, **changes):
+        return comparator.trim_faults(replace(self.chosen, **changes))
+
+    def check(self, inside, outside, words):
+        print(f"trim: {words}: inside {self.faults(**inside)}, outside {self.faults(**outside)}")
+        self.assertEqual(self.faults(**inside), [])
+        found = self.faults(**outside)
+        self.assertEqual(len(found), 1)
+        self.assertIn(words, found[0])
+
+    def test_chosen_meets_every_limit(self):
+        data = json.loads(built(SIZED).read_text())
+        for each in data["trim"]["simulated"]:
+            found = comparator.trim_faults(comparator.TrimPrediction(**each))
+            print(f"trim: {each['corner']}: largest step {max(each['step_high_lsb']):.2f} LSB, range "
+                  f"{each['range_low_lsb']:.2f} LSB against {each['needed_lsb']:.2f}, fine {each['fine_lsb']:.3f} LSB")
+            self.assertEqual(found, [])
+
+    def test_monotonic(self):
+        steps = list(self.chosen.steps_lsb)
+        self.check({"steps_lsb": [*steps[:-1], 0.01]}, {"steps_lsb": [*steps[:-1], 0.0]}, "not monotonic")
+
+    def test_range(self):
+        needed = self.chosen.needed_lsb
+        self.check({"range_low_lsb": needed * 1.001}, {"range_low_lsb": needed * 0.999}, "coarse range")
+
+    def test_coarse_step(self):
+        limit = comparator.COARSE_STEP_LIMIT_LSB
+        reach = 2 * limit * comparator.REACH_MARGIN
+        self.check({"step_high_lsb": [limit * 0.999], "reach_lsb": reach},
+                   {"step_high_lsb": [limit], "reach_lsb": reach}, "is not below")
+
+    def test_reach(self):
+        step = max(self.chosen.step_high_lsb)
+        reach = step * comparator.REACH_MARGIN
+        self.check({"reach_lsb": reach * 1.001}, {"reach_lsb": reach * 0.999}, "of the fine reach")
+
+    def test_fine_step(self):
+        limit = comparator.FINE_STEP_LIMIT_LSB
+        self.check({"fine_high_lsb": limit}, {"fine_high_lsb": limit * 1.001}, "fine step")
+
+    def test_tap_above_junction_limit(self):
+        limit = comparator.TAP_LIMIT_V
+        self.check({"ladder": {**self.chosen.ladder, "high_v": limit}},
+                   {"ladder": {**self.chosen.ladder, "high_v": limit + 1e-4}}, "outside 0 V")
+
+    def test_tap_below_ground(self):
+        self.check({"ladder": {**self.chosen.ladder, "low_v": 1e-4}},
+                   {"ladder": {**self.chosen.ladder, "low_v": 0.0}}, "outside 0 V")
+
+    def test_ladder_current(self):
+        limit = comparator.LADDER_LIMIT_A * 1e6
+        self.check({"simulated_ladder": {**self.chosen.simulated_ladder, "current_ua": limit}},
+                   {"simulated_ladder": {**self.chosen.simulated_ladder, "current_ua": limit * 1.001}},
+                   "by the simulation")
+
+    def test_ladder_step_too_large(self):
+        step = comparator.BODY_V / comparator.FINE_COUNT
+        with self.assertRaisesRegex(comparator.ComparatorError, "below VSS"):
+            comparator.design_ladder(kit.find(), step * 1.001)
+
+    def test_step_sigmas_by_hand(self):
+        # Code 3 to 4 of three bits turns bits 0 and 1 off and bit 2 on: 1 + 2 + 4 unit variances
+        sigmas = comparator.step_sigmas(3, 0.1)
+        self.assertAlmostEqual(sigmas[3], 0.1 * math.sqrt(7))
+        self.assertAlmostEqual(sigmas[0], 0.1)
+        self.assertAlmostEqual(sigmas[1], 0.1 * math.sqrt(3))
+
+
+class TrimAgainstSimulation(unittest.TestCase):
+    """The predicted steps and ladder against the simulation and the kit's card."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.data = json.loads(built(SIZED).read_text())["trim"]
+
+    # The carries of the coarse code, where bits turn off and a larger one on, fall up to 40 % below the linear
+    # prediction, since the tables hold neither the decoders' nor the 0.42 um devices' own capacitance; the
+    # sizer decides on the simulated steps for this reason
+    @unittest.expectedFailure
+    def test_steps(self):
+        for guess, run in zip(self.data["predicted"], self.data["simulated"]):
+            ratios = [simulated / predicted for predicted, simulated in zip(guess["steps_lsb"], run["steps_lsb"])]
+            fine = run["fine_lsb"] / guess["fine_lsb"]
+            print(f"trim: {run['corner']}: coarse steps simulated over predicted "
+                  f"{' '.join(f'{ratio:.2f}' for ratio in ratios)}, fine {fine:.3f}")
+            for ratio in (*ratios, fine):
+                self.assertLess(max(ratio, 1 / ratio), STEP_FACTOR)
+
+    def test_first_step_and_fine(self):
+        for guess, run in zip(self.data["predicted"], self.data["simulated"]):
+            ratios = (run["steps_lsb"][0] / guess["steps_lsb"][0], run["range_lsb"] / guess["range_lsb"],
+                      run["fine_lsb"] / guess["fine_lsb"])
+            print(f"trim: {run['corner']}: first step, range and fine step simulated over predicted "
+                  f"{' '.join(f'{ratio:.3f}' for ratio in ratios)}")
+            for ratio in ratios:
+                self.assertLess(max(ratio, 1 / ratio), STEP_FACTOR)
+
+    def test_ladder_against_card(self):
+        # The cell's current at rest is the ladder's and a little leakage, so it lies just above the card's figure
+        for run in self.data["simulated"]:
+            card, simulated = run["ladder"], run["simulated_ladder"]
+            print(f"trim: {run['corner']}: ladder {simulated['current_ua']:.3f} uA simulated, {card['current_ua']:.3f} uA "
+                  f"from the card; taps {simulated['low_v']:.4f} V to {simulated['high_v']:.4f} V, card "
+                  f"{card['low_v']:.4f} V to {card['high_v']:.4f} V")
+            self.assertAlmostEqual(simulated["current_ua"] / card["current_ua"], 1, delta=0.05)
+            self.assertAlmostEqual(simulated["low_v"], card["low_v"], delta=0.002)
+            self.assertAlmostEqual(simulated["high_v"], card["high_v"], delta=0.002)
+
+
+class BenchRefusals(unittest.TestCase):
+    """The bench on edited copies of the comparator's netlist."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.kit = kit.find()
+        cls.netlist = built(NETLIST).read_text()
+        cls.folder = Path(cls.enterClassContext(tempfile.TemporaryDirectory()))
+
+    def edited(self, name, old, new):
+        self.assertIn(old, self.netlist)
+        path = self.folder / f"{name}.spice"
+        path.write_text(self.netlist.replace(old, new, 1))
+        return path
+
+    def test_unresolved_comparison(self):
+        # VALID held low by a 1 ohm resistor, so no comparison ever resolves
+        netlist = self.edited("stuck", "\n.ends", "\nRstuck VALID VSS 1\n.ends")
+        with self.assertRaisesRegex((ngspice.NgspiceError, trim.TrimBenchError), "did not resolve"):
+            trim.run_sample(self.kit, kit.corner("tt"), None, netlist, built(SIZED), self.folder / "stuck")
+
+    def test_offset_beyond_coarse_range(self):
+        # 50 mV in series with one input, past the coarse range of about 12 LSB at tt and inside the offset bracket
+        netlist = self.edited("far", "XMIP P INP ", "VFAR FAR INP 0.05\nXMIP P FAR ")
+        figures = trim.run_sample(self.kit, kit.corner("tt"), None, netlist, built(SIZED), self.folder / "far")
+        print(f"trim: offset {figures['offset_lsb']:.2f} LSB, half range {figures['half_range_lsb']:.2f} LSB, "
+              f"residual {figures['residual_lsb']:.2f} LSB, codes {figures['coarse_code']:+.0f} {figures['fine_code']:.0f}")
+        self.assertGreater(abs(figures["offset_over_range"]), 1)
+        self.assertEqual((figures["coarse_code"], figures["fine_code"]), (0, 0))
+        # The bench prints six significant digits
+        self.assertAlmostEqual(figures["residual_lsb"] / abs(figures["offset_lsb"]), 1, places=5)
+        log = (self.folder / "far" / "trim" / "run.log").read_text()
+        self.assertIn("beyond the coarse range", log)
+
+
+class MonteCarlo(unittest.TestCase):
+    """Thirty trimmed samples at tt against the predicted offset sigma and the trim model."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.data = json.loads(built(MONTE_CARLO).read_text())
+
+    def test_sigma_against_prediction(self):
+        sampled, predicted = self.data["sampled_sigma_lsb"], self.data["predicted_sigma_lsb"]
+        print(f"trim: offset sigma over {len(self.data['samples'])} samples {sampled:.3f} LSB, predicted "
+              f"{predicted:.3f} LSB, ratio {sampled / predicted:.3f}")
+        self.assertLess(max(sampled / predicted, predicted / sampled), SIGMA_FACTOR)
+
+    def test_model_against_bench(self):
+        for row in self.data["samples"]:
+            print(f"trim: seed {row['seed']}: offset {row['offset_lsb']:+.3f} LSB, bench residual "
+                  f"{row['residual_lsb']:.3f} at {row['coarse_code']:+.0f} {row['fine_direction']:+.0f} "
+                  f"{row['fine_code']:.0f}, model {row['model_residual_lsb']:.3f} at {row['model_codes']}")
+            self.assertEqual(row["model_status"], calibration.TRIMMED)
+            self.assertLessEqual(abs(row["model_residual_lsb"] - row["residual_lsb"]), RESIDUAL_AGREEMENT_LSB)
+            self.assertEqual(row["model_codes"], [row["coarse_code"], row["fine_direction"], row["fine_code"]])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,6 +1,6 @@
 # Inuvar
 
-Inuvar sizes the analog core of a 10-bit, 1 MS/s differential SAR ADC on SKY130 at 1.8 V, and the relaxation oscillator that clocks it. You give it a YAML specification and the sky130A PDK root. It fits the MIM mismatch law from its own Monte Carlo runs, sizes the capacitor DAC and plans its common-centroid array, sweeps gm/ID tables of the kit's transistors at every corner and sizes the StrongARM comparator from them, writes the netlists, and drives the layout scripts. Each block is then signed off after extraction, so every predicted figure is checked against a simulation of the real layout.
+Inuvar sizes the analog core of a 10-bit, 1 MS/s differential SAR ADC on SKY130 at 1.8 V, and the relaxation oscillator that clocks it. You give it a YAML specification and the sky130A PDK root. It fits the MIM mismatch law from its own Monte Carlo runs, sizes the capacitor DAC and plans its common-centroid array, sweeps gm/ID tables of the kit's transistors at every corner and sizes the StrongARM comparator and its two-step offset trim from them, writes the netlists, and drives the layout scripts. Each block is then signed off after extraction, so every predicted figure is checked against a simulation of the real layout.
 
 ## Requirements
 
@@ -12,7 +12,7 @@ Sign-off uses the `signoff` command, which the project does not ship. A block is
 
 ```
 make            # installs the package, sizes specs/sar10.yaml, builds every netlist and layout, checks the array
-make test       # extracts the array, compares its Monte Carlo with the prediction, and runs the unit tests
+make test       # extracts the array, compares its Monte Carlo with the prediction, trims 30 comparator samples, and runs the unit tests
 make signoff    # runs signoff on every configuration
 ```
 
@@ -22,7 +22,7 @@ make signoff    # runs signoff on every configuration
 build/venv/bin/inuvar size specs/sar10.yaml --pdk-root $PDK_ROOT
 ```
 
-Results go to `build/sar10/`: the array plan (`cdac_plan.json`), the DAC schematic (`cdac.sch`) and its netlist (`cdac.spice`), the gm/ID tables (`gmid/`), the comparator's schematic (`comparator.sch`), netlist (`comparator.spice`) and figures (`comparator.json`), and a short report (`report.md`). The tool draws the schematics with the kit's xschem symbols and has xschem write the netlists, which LVS and the benches read. It runs the comparator bench (`benches/comparator.spice`) on the schematic at every corner and puts the predicted and simulated noise and decision time side by side in the report, with the worst corner of each. Sizing takes about a minute on eight cores, most of it in the gm/ID sweeps, and the tables take about 270 MB. The layout is written to `build/gds/`, and `make test` adds the 40-run Monte Carlo of the extracted array to the report. A missing, misspelled or out-of-range field stops the tool with a message that names the field, a resolution that the array plan cannot hold stops it before any simulation runs, and a wrong PDK root stops it with the path that was tried. Nothing is written in any of these cases. The tool works in a hidden folder beside `build/sar10/` and moves it into place only when the whole run has passed. A failed ngspice or xschem run, or a netlist that does not hold every unit of the plan on its nets or every device of the comparator, therefore stops the tool with nothing partial written and the earlier results as they were. The message quotes the last lines of the failed tool's log, because the folder that held it is removed.
+Results go to `build/sar10/`: the array plan (`cdac_plan.json`), the DAC schematic (`cdac.sch`) and its netlist (`cdac.spice`), the gm/ID tables (`gmid/`), the comparator's schematic (`comparator.sch`), netlist (`comparator.spice`) and figures (`comparator.json`), and a short report (`report.md`). The tool draws the schematics with the kit's xschem symbols and has xschem write the netlists, which LVS and the benches read. It runs the comparator bench (`benches/comparator.spice`) on the schematic at every corner and puts the predicted and simulated noise and decision time side by side in the report, with the worst corner of each. It chooses the comparator's coarse trim code and fine ladder from the tables, simulates the chosen trim's steps without mismatch at every corner, and reports both. Sizing takes about three minutes on eight cores, most of it in the gm/ID sweeps and these simulations, and the tables take about 300 MB. The layout is written to `build/gds/`. `make test` adds the 40-run Monte Carlo of the extracted array to the report, and `make trim` (part of `make test`) plays the trim bench (`benches/comparator_trim.py`) on 30 mismatch samples of the comparator at tt and writes `build/sar10/trim_montecarlo.json`. A missing, misspelled or out-of-range field stops the tool with a message that names the field, a resolution that the array plan cannot hold stops it before any simulation runs, and a wrong PDK root stops it with the path that was tried. Nothing is written in any of these cases. The tool works in a hidden folder beside `build/sar10/` and moves it into place only when the whole run has passed. A failed ngspice or xschem run, or a netlist that does not hold every unit of the plan on its nets or every device of the comparator, therefore stops the tool with nothing partial written and the earlier results as they were. The message quotes the last lines of the failed tool's log, because the folder that held it is removed.
 
 ## Specification
 
