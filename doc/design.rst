@@ -310,9 +310,10 @@ Results
 ~~~~~~~
 
 The predicted figures come from ``inuvar size``, and the simulated ones from its run of the bench on the
-schematic at each corner, which ``signoff run`` repeats with the same figures. The last row is one run of
-``signoff sim signoff/adc_core.toml comparator --schematic --corner ff_hot --at vdd=1.62``, which CI does not
-repeat.
+schematic at each corner, which ``signoff run`` repeats with the same figures. The fast and hot crossing at low
+supply was run once with ``signoff sim signoff/adc_core.toml comparator --schematic --corner ff_hot --at
+vdd=1.62`` on the cell before its trim, which gave Tint 0.468 ns, 0.185 LSB of noise, 1.65 ns of decision time
+and 0.37 pJ. It has not been run again on the cell with its trim.
 
 .. list-table::
    :header-rows: 1
@@ -353,12 +354,6 @@ repeat.
      - 0.63, 1.02
      - 1.43
      - 0.99
-   * - ff, 1.62 V, 125 °C
-     - simulated FH_TINT
-     - simulated FH_NOISE
-     - simulated FH_DECISION
-     -
-     - FH_ENERGY
 
 The worst noise is 0.167 LSB at ss_hot against the row's 0.3 LSB, and the worst decision time 3.45 ns at
 ss_cold against 40 ns. At ss_cold the input pair is in weak inversion with the tail node below the table's
@@ -487,7 +482,82 @@ at the code before the toggle and at the last two fine codes. It prints ``offset
 coarse range alone), ``offset_over_range`` and ``residual_lsb`` in the corner's LSB, and beside them the codes,
 the measured levels and fine step, the cell's supply current at rest (``static_ua``, the ladder and leakage) and
 the end taps. A 1 TΩ shunt on every node (``.option rshunt``) keeps the first Newton step of an operating point
-from a singular matrix, which the ladder's behavioural resistors cause at ff_cold with FDIR high.
+from a singular matrix, which the ladder's behavioural resistors cause at ff_cold with FDIR high. Every tap starts
+from its design voltage (``.nodeset``), because the resistors' voltage coefficient turns their resistance
+negative at some ten volts: without it one operating point of a mismatch sample put a tap at 66 V, and that
+comparison went the wrong way. A comparison runs with steps of at most 200 ps. At ff_cold that moved trip points
+by up to 0.05 LSB against steps of 20 ps, so the fast corners take a tighter truncation error (``trtol=1``), which
+matched the 20 ps run. At tt and ss_hot the 200 ps steps agreed with 20 ps within 0.02 LSB without it.
+
+Results
+~~~~~~~
+
+For ``specs/sar10.yaml`` the sizer takes three magnitude bits on units of L = 2 µm, after the tables turn down
+every code of one or two bits. The steps below come from the sizer's simulation without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Coarse steps simulated (LSB)
+     - Coarse range (LSB)
+     - Needed range (LSB)
+     - Fine step predicted, simulated (LSB)
+     - Ladder (µA)
+     - Taps (V)
+   * - tt
+     - 1.64 to 2.11
+     - 13.3
+     - 5.30
+     - 0.445, 0.437
+     - 1.20
+     - 0.047 to 0.152
+   * - ss_cold
+     - 1.30 to 1.46
+     - 9.65
+     - 5.24
+     - 0.469, 0.460
+     - 0.94
+     - 0.043 to 0.137
+   * - ss_hot
+     - 1.84 to 2.18
+     - 14.0
+     - 5.78
+     - 0.439, 0.424
+     - 1.27
+     - 0.043 to 0.137
+   * - ff_cold
+     - 1.53 to 2.15
+     - 13.2
+     - 4.95
+     - 0.431, 0.427
+     - 1.15
+     - 0.052 to 0.168
+   * - ff_hot
+     - 1.95 to 2.78
+     - 17.2
+     - 5.57
+     - 0.432, 0.419
+     - 1.55
+     - 0.052 to 0.168
+
+The coarse range is the simulated sum of the steps; the sizer holds it at −3 sigma of the units' mismatch
+against the needed range. The carries of the code (1 to 2, 3 to 4, 5 to 6) are the smallest steps, up to 30 %
+below the others, but the steps stay monotonic. One ``signoff run`` of the schematic before the commit that
+added this section gave these figures for the rows, every one met:
+
+* ``residual_offset``: at most 0.195 LSB over 30 samples at tt;
+* ``residual_offset_extremes``: at most 0.211 LSB over ten samples at each extreme corner (ss_cold sample 7);
+* ``trim_range``: mean and 3 sigma of the offset over the coarse range from −0.255 to 0.270;
+* ``offset_drift``: at most 0.445 LSB after 512 conversions of the background loop (tt sample 9 at −40 °C).
+  Before the loop the ten samples were at most 0.54 LSB off at either temperature, far less than the plan's
+  2.6 LSB for a part at 3 sigma, because none of them needed more than two coarse steps. The loop ends on one
+  of the two fine codes around zero, so its residual can be up to a whole fine step, which is the row's
+  narrowest margin.
+
+``make trim`` gives an untrimmed offset sigma of 1.175 LSB over its 30 samples at tt against 1.359 LSB
+predicted, and the trim model, played with each sample's measured levels and fine step, chooses the bench's
+codes and residual for all 30. A search takes about 42 comparisons a sample.
 
 Background loop
 ~~~~~~~~~~~~~~~

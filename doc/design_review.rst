@@ -325,7 +325,8 @@ requirement or limit was eased by any fix.
        at ff_hot, so the coarse trim was not monotonic.
      - high
      - Every device of a bit scales with its units, the park switch included, and the sizer refuses steps that
-       are not positive. The carry from 3 to 4 is now 1.48 LSB at tt against 2.0 LSB elsewhere.
+       are not positive. The carry from 3 to 4 is now 1.64 LSB at tt, against 1.8 LSB to 2.1 LSB for the other
+       steps.
      - ``tests/test_trim.py``: a step of zero fails the sizer's limits, and the chosen trim meets them at every
        corner.
    * - —
@@ -360,3 +361,21 @@ requirement or limit was eased by any fix.
      - None in the circuit, since the plan asks for the restart at the other end. The drift that the bench sees
        needs one crossing at most, early in the loop.
      - Row ``offset_drift``, and ``tests/test_calibration.py``, which crosses each end in both directions.
+   * - —
+     - The ladder's resistors have a voltage coefficient that turns their resistance negative at some ten volts,
+       so an operating point has false roots with the ladder at tens of volts. One comparison of a mismatch sample
+       at tt started from such a root (a tap at 66 V), decided the wrong way, and left that sample 0.34 LSB off
+       where 0.09 LSB was reachable.
+     - medium
+     - Both benches start every tap near its design voltage (``.nodeset``), and the trim bench fails a comparison
+       whose operating point puts the ladder outside 0 V to 0.2 V.
+     - The ``comparator_trim`` bench's check at every comparison; ``make trim``, whose 30 samples agree with the
+       trim model's choice.
+   * - —
+     - A decision hangs on a millivolt between two nodes near 1.5 V, under the default truncation error of a
+       transient. With steps of up to 100 ps the ``comparator`` bench decided a 0.5 LSB input the wrong way at
+       ff_cold, and steps of 200 ps moved the trim bench's trip points by up to 0.05 LSB there.
+     - medium
+     - The ``comparator`` bench takes steps of at most 50 ps, which at ff_cold agree with 20 ps within 1.4 %.
+       The trim bench takes ``trtol=1`` at the fast corners, which matched 20 ps steps.
+     - Runs at ff_cold against steps of 20 ps, recorded in the design description.

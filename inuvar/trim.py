@@ -19,6 +19,9 @@ MARGIN_LSB = 0.5
 # Each comparison starts from the reset state and evaluates for this many decision times of the corner
 WINDOW_DECISIONS = 4.0
 WINDOW_MIN_NS = 3.0
+# Below this window the corner is fast, and its transients take a tighter truncation error; at tt and ss the trip
+# points of 200 ps steps agree with those of 20 ps steps within 0.02 LSB without it
+FAST_WINDOW_NS = 5.0
 CLOCK_EDGE_NS = 1.0
 TIME_STEP_PS = 200
 MAX_HALVINGS = 16
@@ -138,7 +141,7 @@ def _codes(bits):
     return ["csign", *(f"cmag{bit}" for bit in range(bits)), "fdir", *(f"fine{bit}" for bit in range(comparator.FINE_BITS))]
 
 
-def _circuit(title, bits, step, header, netlist):
+def _circuit(title, bits, step, stop_ns, header, netlist):
     codes = _codes(bits)
     lines = [title]
     if header:
@@ -163,9 +166,9 @@ def _circuit(title, bits, step, header, netlist):
         "* A shunt of 1 Tohm on every node keeps the first Newton step of an operating point from a singular matrix,",
         "* which the ladder's behavioural resistors cause at ff_cold with the fine direction high",
         ".option rshunt=1e12",
-        "* A decision hangs on a millivolt between two nodes near 1.5 V, which the default truncation error allows",
-        "* to drift at the fast corners with steps of 200 ps; trtol=1 holds the trip points of a 20 ps run",
-        ".option trtol=1",
+        *(["* A decision hangs on a millivolt between two nodes near 1.5 V, which the default truncation error",
+           "* lets drift by 0.05 LSB at the fast corners with steps of 200 ps; trtol=1 holds the trip points of a",
+           "* 20 ps run there", ".option trtol=1"] if stop_ns < FAST_WINDOW_NS else []),
         "* The resistors' voltage coefficient turns their resistance negative at some ten volts, which gives the",
         "* operating point false roots with the ladder at tens of volts, so every tap starts from its design value",
         *(f".nodeset v(xdut.lt{tap})={{({comparator.BODY_V}{(tap - comparator.FINE_COUNT) * step:+.6g})*vdd/"
@@ -182,7 +185,7 @@ def _start(script):
 
 def levels_deck(bits, step, stop_ns, header="", netlist=""):
     """Trip points without mismatch at every coarse magnitude with the sign high, and at the full fine count."""
-    lines = _circuit("Comparator trim levels", bits, step, header, netlist)
+    lines = _circuit("Comparator trim levels", bits, step, stop_ns, header, netlist)
     script = Script(bits, stop_ns)
     _start(script)
     names = []
@@ -222,7 +225,7 @@ def read_levels(text, bits):
 
 def deck(bits, step, stop_ns, drift=False, header="", netlist=""):
     """The trim bench: offset, the search of the reference's Fig. 4, residual, and the background loop when asked."""
-    lines = _circuit("Comparator offset trim on one mismatch sample", bits, step, header, netlist)
+    lines = _circuit("Comparator offset trim on one mismatch sample", bits, step, stop_ns, header, netlist)
     script = Script(bits, stop_ns, temperature=False)
     magnitude = 2 ** bits - 1
 

@@ -5,6 +5,7 @@ import math
 import statistics
 import tempfile
 import unittest
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -204,37 +205,61 @@ class Sizing(unittest.TestCase):
 class Bench(unittest.TestCase):
     """The comparator bench refuses a comparator that decides the wrong way or prints no figure."""
 
+    PORTS = ".subckt comparator VDD VSS CLK INP INN OUTP OUTN"
+
     @classmethod
     def setUpClass(cls):
         cls.kit = kit.find()
         cls.text = built(NETLIST).read_text()
+        cls.folder = Path(cls.enterClassContext(tempfile.TemporaryDirectory()))
+        cases = {
+            "swapped": (cls.text.replace(cls.PORTS, ".subckt comparator VDD VSS CLK INP INN OUTN OUTP"),
+                        comparator.BENCH),
+            "short_reset": (cls.text, cls.edited_bench("short_reset", "tlow=5n", "tlow=0.6n")),
+            "metastable": (cls.text, cls.edited_bench("metastable", "small=0.001", "small=1e-7")),
+            "no_figure": (cls.text, cls.edited_bench("no_figure", "print noise_lsb", "print inoise_total")),
+        }
 
-    def run_with(self, netlist, bench=comparator.BENCH):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "comparator.spice"
-            path.write_text(netlist)
-            return ngspice.run(comparator.bench_deck(self.kit, kit.corner("tt"), path, bench), Path(folder) / "run")
+        # Run the edited benches at once, since each is a long transient of its own
+        with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+            cls.outcomes = dict(zip(cases, pool.map(lambda item: cls.attempt(item[0], *item[1]), cases.items())))
 
-    def test_swapped_outputs(self):
-        ports = ".subckt comparator VDD VSS CLK INP INN OUTP OUTN"
-        self.assertIn(ports, self.text)
-        with self.assertRaisesRegex(ngspice.NgspiceError, "decided the wrong way"):
-            self.run_with(self.text.replace(ports, ".subckt comparator VDD VSS CLK INP INN OUTN OUTP"))
-        print("\ncomparator: the bench refused swapped outputs")
-
-    def edited_bench(self, folder, old, new):
-        """The bench with one of its lines edited, written into folder."""
+    @classmethod
+    def edited_bench(cls, name, old, new):
+        """The bench with one of its lines edited, written into the class's folder."""
         text = comparator.BENCH.read_text()
-        self.assertIn(old, text)
-        bench = Path(folder) / "bench.spice"
+        if old not in text:
+            raise AssertionError(f"the bench holds no '{old}' to edit")
+        bench = cls.folder / f"{name}.spice"
         bench.write_text(text.replace(old, new))
         return bench
 
+    @classmethod
+    def attempt(cls, name, netlist, bench):
+        """The run's result, or the error that stopped it."""
+        path = cls.folder / f"{name}_comparator.spice"
+        path.write_text(netlist)
+        try:
+            return ngspice.run(comparator.bench_deck(cls.kit, kit.corner("tt"), path, bench), cls.folder / name)
+        except ngspice.NgspiceError as error:
+            return error
+
+    def outcome(self, name):
+        found = self.outcomes[name]
+        if isinstance(found, Exception):
+            raise found
+        return found
+
+    def test_swapped_outputs(self):
+        self.assertIn(self.PORTS, self.text)
+        with self.assertRaisesRegex(ngspice.NgspiceError, "decided the wrong way"):
+            self.outcome("swapped")
+        print("\ncomparator: the bench refused swapped outputs")
+
     def test_short_reset(self):
         # A reset of 0.6 ns leaves the latch holding the last decision at tt
-        with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaisesRegex(ngspice.NgspiceError, "decided the wrong way"):
-                self.run_with(self.text, self.edited_bench(folder, "tlow=5n", "tlow=0.6n"))
+        with self.assertRaisesRegex(ngspice.NgspiceError, "decided the wrong way"):
+            self.outcome("short_reset")
         print("\ncomparator: the bench refused a reset of 0.6 ns")
 
     # The cell with its trim trips at +0.0035 LSB at code zero (12 uV, an asymmetry not traced yet), so an
@@ -243,14 +268,12 @@ class Bench(unittest.TestCase):
     @unittest.expectedFailure
     def test_metastable_input(self):
         # At 1e-7 LSB the latch hangs so long that VALID rises with both outputs short of the logic levels
-        with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaisesRegex(ngspice.NgspiceError, "VALID rose before the outputs had parted"):
-                self.run_with(self.text, self.edited_bench(folder, "small=0.001", "small=1e-7"))
+        with self.assertRaisesRegex(ngspice.NgspiceError, "VALID rose before the outputs had parted"):
+            self.outcome("metastable")
         print("\ncomparator: the bench refused an input of 1e-7 LSB, where VALID rises before the outputs part")
 
     def test_no_figure(self):
-        with tempfile.TemporaryDirectory() as folder:
-            result = self.run_with(self.text, self.edited_bench(folder, "print noise_lsb", "print inoise_total"))
+        result = self.outcome("no_figure")
         with self.assertRaisesRegex(ngspice.NgspiceError, "no value for noise_lsb"):
             result.need("noise_lsb", "decision_ns")
 
