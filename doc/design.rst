@@ -370,8 +370,8 @@ Checks of the predictions
   the ratio at every corner. It also checks that one capacitor finger fewer misses the noise target, that two
   input fingers fewer miss the offset target, and that an allowance of 0.01 LSB stops the sizer.
 * The predicted offset sigma at tt is held within a factor of 1.5 of the untrimmed offsets of the trim bench's
-  30 mismatch samples of the schematic (``make trim``), each found by bisection to 0.02 LSB: 1.175 LSB against
-  1.359 LSB predicted. Before the trim existed, 40 samples found by clocking the comparator while its input
+  30 mismatch samples of the schematic (``make trim``), each found by bisection to 0.02 LSB: 1.174 LSB against
+  1.359 LSB predicted in CI at commit dbe167f. Before the trim existed, 40 samples found by clocking the comparator while its input
   ramped through ±6 LSB gave 1.154 LSB. That test was dropped with the trim, because on the cell with its
   ladder it took 26 core-minutes, a quarter of the CI budget, for the figure that the trim bench now gives.
 * The threshold sigma that the sizer reads from the kit's card is checked against a hand calculation and against
@@ -543,21 +543,22 @@ every code of one or two bits. The steps below come from the sizer's simulation 
 
 The coarse range is the simulated sum of the steps; the sizer holds it at −3 sigma of the units' mismatch
 against the needed range. The carries of the code (1 to 2, 3 to 4, 5 to 6) are the smallest steps, up to 30 %
-below the others, but the steps stay monotonic. One ``signoff run`` of the schematic before the commit that
-added this section gave these figures for the rows, every one met:
+below the others, but the steps stay monotonic. The ``signoff run`` of CI at commit dbe167f gave these figures
+for the rows on the schematic, every one met:
 
-* ``residual_offset``: at most 0.195 LSB over 30 samples at tt;
-* ``residual_offset_extremes``: at most 0.211 LSB over ten samples at each extreme corner (ss_cold sample 7);
-* ``trim_range``: mean and 3 sigma of the offset over the coarse range from −0.255 to 0.270;
+* ``residual_offset``: at most 0.211 LSB over 30 samples at tt (sample 25);
+* ``residual_offset_extremes``: at most 0.211 LSB over ten samples at each extreme corner (ff_cold sample 8);
+* ``trim_range``: mean and 3 sigma of the offset over the coarse range from −0.254 to 0.269;
 * ``offset_drift``: at most 0.445 LSB after 512 conversions of the background loop (tt sample 9 at −40 °C).
   Before the loop the ten samples were at most 0.54 LSB off at either temperature, far less than the plan's
   2.6 LSB for a part at 3 sigma, because none of them needed more than two coarse steps. The loop ends on one
   of the two fine codes around zero, so its residual can be up to a whole fine step, which is the row's
   narrowest margin.
 
-``make trim`` gives an untrimmed offset sigma of 1.175 LSB over its 30 samples at tt against 1.359 LSB
-predicted, and the trim model, played with each sample's measured levels and fine step, chooses the bench's
-codes and residual for all 30. A search takes about 42 comparisons a sample.
+``make trim`` in the same CI run gives an untrimmed offset sigma of 1.174 LSB over its 30 samples at tt against
+1.359 LSB predicted, and a worst residual of 0.211 LSB. The trim model, played with each sample's measured
+levels and fine step, chooses the bench's codes and residual for all 30. A search takes about 42 comparisons a
+sample.
 
 Background loop
 ~~~~~~~~~~~~~~~
@@ -570,6 +571,11 @@ the wrong way by 15 fine steps less one coarse step, about 4 LSB, and the loop t
 which 512 conversions (34 steps) allow. The first ten samples at tt of the ``comparator_trim`` bench trim at
 27 °C, then run the loop at −40 °C and at 125 °C and print ``drift_residual_lsb`` for row ``offset_drift``. The
 bench is noise-free, so one comparison stands for the 15 of a step.
+
+The loop as planned never holds a code. It keeps stepping between the two fine codes around zero, and a review
+of the changed trim, with behavioural models only, found that this dither costs about 1.8 dB of SNDR at 0.2 LSB
+of comparator noise, and that the restart at the other end of the counter can jump by about 5 LSB at −40 °C. The
+review table gives the figures and the fixes, which are not built yet.
 
 Relaxation oscillator
 ---------------------

@@ -379,3 +379,48 @@ requirement or limit was eased by any fix.
      - The ``comparator`` bench takes steps of at most 50 ps, which at ff_cold agree with 20 ps within 1.4 %.
        The trim bench takes ``trtol=1`` at the fast corners, which matched 20 ps steps.
      - Runs at ff_cold against steps of 20 ps, recorded in the design description.
+   * - —
+     - The background loop never holds a code: it steps every 15 decisions, so the offset keeps switching between
+       the two fine codes around zero, 0.42 LSB to 0.46 LSB apart. A behavioural model of an ideal 10-bit SAR
+       with that dither and 0.2 LSB of comparator noise reads 57.96 dB of SNDR on average (worst 57.25 dB)
+       against 59.76 dB with a fixed offset, below the row's 58 dB, and puts a spur near −64.5 dBc, short of
+       the stretch row's 68 dB. No row sees it, because ``offset_drift`` reads one final value and the ``adc``
+       bench does not run the loop. Found by a review of the changed trim with Python models, not by a
+       transistor-level run.
+     - high
+     - Not made yet. After a reversal the loop should keep the better of the two codes, by the share of ones
+       over 64 comparisons, and hold it for some 64 steps before it tests again, which the same model puts at
+       59.4 dB. The SNDR budget must count the dither that remains.
+     - Not built yet: ``adc_core:spec:sndr``, and a test of the loop in ``tests/test_calibration.py`` that a
+       constant offset holds a constant code (``plan:module:calibration``).
+   * - —
+     - The restart at the other end of the fine counter jumps by 15 fine steps less one coarse step, 4.6 LSB to
+       5 LSB at −40 °C, where the coarse step shrinks to about 0.87 of its value at 27 °C. A review model puts
+       8 % of parts through such a jump on cooling and 47 % of parts spread over ±3 sigma of the plan's drift,
+       and a 4,096-point record that holds one jump reads 51.9 dB to 53.3 dB. ``offset_drift`` still passes,
+       because every walk ends within 34 steps, and none of its ten samples drifted far enough to jump.
+     - medium
+     - Not made yet. The count should pass through zero by turning the direction bit over, wrap only at ±15,
+       and restart at the count that keeps the correction continuous. The plan and the trim model change with it.
+     - Not built yet (``plan:module:calibration``); cases at 3 sigma for ``offset_drift``.
+   * - —
+     - The ladder's top resistors are 0.35 µm wide, where sign-off's library reads res_xhigh_po 28 % above the
+       kit's ngspice library at 27 °C (147.3 kΩ against 114.8 kΩ for 0.35 µm by 20 µm). On the kit's library
+       the ladder would draw about 2.25 µA and 4.5 µW at ff_hot, past the 2 µA of the plan and the budget's
+       4 µW; at 1.41 µm the two libraries agree within 4 %.
+     - medium
+     - Not made yet: the top resistors should take 1.41 µm, as the oscillator's do, and the ladder's current be
+       checked on the kit's library with its temperature coefficients.
+     - Not built yet (``plan:cell:comparator``).
+   * - —
+     - The bodies remember the last decision. Each body's 0.95 pF of decoupling sits behind 38 kΩ to 116 kΩ of
+       taps, a time constant of 36 ns to 110 ns against a period of 77 ns, and the losing side's drain kicks its
+       body as it falls. The review estimates 0.03 LSB to 0.05 LSB of memory from the input device alone, and
+       0.1 LSB to 0.2 LSB if the auxiliary units share its p-well. The trim bench starts every comparison from
+       rest and cannot see it. The decoupling to VDD also moves the bodies with the supply, which the review puts
+       at 0.07 LSB for 10 mV of VDD at a full fine count.
+     - medium
+     - Not made yet. The auxiliary units can sit outside the input devices' wells and the decoupling can go to
+       VSS; a bench must clock the extracted comparator eight times of each sign at both end codes and compare the
+       offsets.
+     - Not built yet (``plan:cell:comparator``, the layout of issue 9).
