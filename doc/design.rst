@@ -382,7 +382,8 @@ Checks of the predictions
   A decision recharges P and Q from near VSS (2 × 37.4 fF), one latch output (about 13 fF), one output with its
   load (about 12 fF), the internal clock's load (about 17 fF) and about 6 fF of logic, roughly 221 fC from 1.8 V
   or 0.40 pJ, against 0.43 pJ simulated. With the trim the bench gives 1.78 fF and 0.70 pJ, of which the
-  ladder's static current is 0.17 pJ; the rest was not worked again by hand.
+  ladder's static current is 0.17 pJ. The rest was not worked again by hand, because the trim spreads its
+  capacitance over many small nodes, which a hand sum would only guess.
 * ``tests/test_gmid.py`` compares table points on the grid, between grid points, with the body above the
   source and at random with ngspice operating points of one device loaded from the kit's whole library.
 * Transient benches take the comparator's noise as a Gaussian ``trrandom`` source in series with the input,

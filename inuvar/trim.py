@@ -203,20 +203,28 @@ def levels_deck(bits, step, stop_ns, header="", netlist=""):
     return "\n".join(lines + [".control", *script.declared(), *script.lines, ".endc", ".end", ""])
 
 
-def read_levels(text, bits):
-    """Levels from the untrimmed trip point, the fine step, and the ladder figures of a levels run."""
+def _printed(text, run, names):
+    """Each name printed once as a finite number; an error line, a missing or garbled figure fails."""
     if found := ngspice.errors(text):
-        raise TrimBenchError(f"the levels run failed: {found[0]}")
+        raise TrimBenchError(f"the {run} run failed: {found[0]}")
     values = {}
-    for name in (*(f"level_{magnitude}_lsb" for magnitude in range(2 ** bits)), "fine_full_lsb", "static_ua",
-                 "tap_low_v", "tap_high_v"):
+    for name in names:
         matches = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
         if len(matches) != 1:
-            raise TrimBenchError(f"the levels run printed {name} {len(matches)} times, not once")
+            raise TrimBenchError(f"the {run} run printed {name} {len(matches)} times, not once")
         try:
             values[name] = float(matches[0])
         except ValueError:
-            raise TrimBenchError(f"the levels run printed {name} = {matches[0]}, which is no number") from None
+            raise TrimBenchError(f"the {run} run printed {name} = {matches[0]}, which is no number") from None
+        if not math.isfinite(values[name]):
+            raise TrimBenchError(f"the {run} run printed {name} = {matches[0]}")
+    return values
+
+
+def read_levels(text, bits):
+    """Levels from the untrimmed trip point, the fine step, and the ladder figures of a levels run."""
+    values = _printed(text, "levels", (*(f"level_{magnitude}_lsb" for magnitude in range(2 ** bits)),
+                                        "fine_full_lsb", "static_ua", "tap_low_v", "tap_high_v"))
     base = values["level_0_lsb"]
     return {"levels_lsb": [values[f"level_{magnitude}_lsb"] - base for magnitude in range(2 ** bits)],
             "fine_lsb": (base - values["fine_full_lsb"]) / comparator.FINE_COUNT,
@@ -341,19 +349,7 @@ def figures(result):
 
 def read(text, drift=False):
     """Figures of one run from its output; a missing or garbled figure, or an error line, fails."""
-    if found := ngspice.errors(text):
-        raise TrimBenchError(f"the trim run failed: {found[0]}")
-    values = {}
-    for name in (*FIGURES, *DETAILS):
-        matches = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(matches) != 1:
-            raise TrimBenchError(f"the trim run printed {name} {len(matches)} times, not once")
-        try:
-            values[name] = float(matches[0])
-        except ValueError:
-            raise TrimBenchError(f"the trim run printed {name} = {matches[0]}, which is no number") from None
-        if not math.isfinite(values[name]):
-            raise TrimBenchError(f"the trim run printed {name} = {matches[0]}")
+    values = _printed(text, "trim", (*FIGURES, *DETAILS))
     if values["half_range_lsb"] <= 0:
         raise TrimBenchError("the trim run measured no coarse range")
     if drift:

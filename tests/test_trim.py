@@ -85,6 +85,11 @@ class ReadTest(unittest.TestCase):
             trim.read_levels(printed(level_0_lsb="0.01", fine_full_lsb="-6.5", static_ua="1.2", tap_low_v="0.05",
                                      tap_high_v="0.15"), 1)
 
+    def test_levels_not_finite(self):
+        with self.assertRaisesRegex(trim.TrimBenchError, "fine_full_lsb = nan"):
+            trim.read_levels(printed(level_0_lsb="0.01", level_1_lsb="-2.1", fine_full_lsb="nan", static_ua="1.2",
+                                     tap_low_v="0.05", tap_high_v="0.15"), 1)
+
     def test_plan_refusals(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "comparator.json"
