@@ -3,7 +3,9 @@ Comparator noise and decision time
 * The input takes -0.5, +0.5, +0.5, -0.5 and -0.5 LSB in the first five periods, so a timed decision follows one
 * of each sign, and then +0.001 and -0.001 LSB, where the latch is slow to part its outputs.
 
-.param lsb={2*vdd/1024}
+* vref and bits come from the sizer's reference.spice, which the simulator's header includes
+.param lsb={2*vref/2**bits}
+.csparam lsb_volts={lsb}
 .param trise=100p tstart=5n thigh=72.2n tlow=5n
 .param period={thigh+tlow}
 .param small=0.001
@@ -49,7 +51,7 @@ set num_threads=1
 tran 10p 545n 0 50p
 let supply = v(vdd)[0]
 let half = supply/2
-let lsb_v = 2*supply/1024
+let lsb_v = lsb_volts
 
 * Take the integration time from the first period, from the buffered clock's edge to a fall of the
 * integration nodes' common mode by 0.3 of the supply

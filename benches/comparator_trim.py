@@ -44,7 +44,7 @@ def main():
     if not netlist.is_file():
         raise trim.TrimBenchError(f"no netlist at '{netlist}'")
     folder.mkdir(parents=True, exist_ok=True)
-    bits, step, decisions = trim.plan(arguments.sized)
+    bits, step, decisions, reference = trim.plan(arguments.sized)
 
     # Take the corner from signoff, or write one
     if os.environ.get("SIGNOFF_HEADER"):
@@ -56,7 +56,7 @@ def main():
         drift = sampled and corner in corners and 1 <= seed <= samples
     else:
         named = kit.corner(arguments.corner or "tt")
-        header_path = trim.header(kit.find(), named, arguments.seed, folder / "header.spice")
+        header_path = trim.header(kit.find(), named, arguments.seed, reference, folder / "header.spice")
         corner, seed, drift = named.name, arguments.seed, arguments.drift
     print(f"comparator_trim bench: corner {corner}, seed {seed or 'none'}, background loop {'on' if drift else 'off'}, "
           f"netlist {netlist}")

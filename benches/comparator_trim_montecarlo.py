@@ -65,7 +65,7 @@ def main():
     sized = Path(arguments.sized)
     found_kit = kit.find()
     corner = kit.corner("tt")
-    bits, _, _ = trim.plan(sized / "comparator.json")
+    bits, _, _, _ = trim.plan(sized / "comparator.json")
     magnitude = 2 ** bits - 1
 
     # Trim every sample in its own folder

@@ -3,15 +3,54 @@ Design of the ADC core
 
 The core is a 10-bit differential charge-redistribution SAR ADC with bottom-plate sampling and conventional
 switching. The P array takes the code and the N array its complement, so the differential DAC output is
-VREF·(2D − 1023)/1024. VREF follows VDD at every corner, and an LSB is 2·VDD/1024 of its own corner.
+VREF·(2D − 1023)/1024. For ``specs/sar10.yaml`` VREF follows VDD at every corner, and an LSB is 2·VDD/1024 of
+its own corner.
+
+Reference and LSB
+-----------------
+
+The specification gives VREF and the resolution N, and every figure in LSB, the array's, the comparator's and
+the trim's included, is taken in 2·VREF/2^N at its own corner. A VREF equal to the nominal supply (1.8 V)
+follows the supply, so the ADC is ratiometric. A lower VREF is held fixed at every corner. The tool refuses a
+VREF above the nominal supply, and a fixed VREF above the lowest corner's supply (1.62 V). The top plates swing
+up to VCM + VREF/2 during a conversion, with VCM = VDD/2, so such a VREF would take the comparator's inputs and
+the top-plate switches above VDD at the 1.62 V corners.
+
+.. list-table:: LSB at each corner
+   :header-rows: 1
+
+   * - Specification
+     - tt (mV)
+     - ss_cold, ss_hot (mV)
+     - ff_cold, ff_hot (mV)
+   * - ``specs/sar10.yaml``, 10 bits, VREF follows VDD
+     - 3.5156
+     - 3.1641
+     - 3.8672
+   * - 10 bits, VREF held at 1.2 V
+     - 2.3438
+     - 2.3438
+     - 2.3438
+   * - 8 bits, VREF follows VDD
+     - 14.0625
+     - 12.6562
+     - 15.4688
+
+``inuvar size`` writes ``reference.spice`` beside the netlists. It holds ``.param vref`` (``{vdd}`` when VREF
+follows the supply) and ``.param bits``, and every bench takes its LSB from them as ``2*vref/2**bits``. The
+tool's own runs put these lines after the supply in each deck's header, and ``signoff/adc_core.toml`` gives the
+file to ``signoff`` under ``[spice] include``, so the benches that ``signoff run`` plays take the same LSB. The
+sizer also records VREF and the resolution in ``comparator.json``, which the trim bench reads for its runs
+outside ``signoff``.
 
 Capacitor DAC
 -------------
 
 Each side holds 1024 units of cap_mim_m3_1: bits 9 to 0 hold 512 to 1 units and one terminating unit (T)
 makes up the total. ``inuvar size`` picks the smallest square unit that meets the linearity yield of the
-specification and 0.05 LSB rms of kT/C noise at 125 °C with the low cap corner. It fits the pair mismatch law
-from its own Monte Carlo of the kit's model first, so the unit follows the kit. For ``specs/sar10.yaml`` the
+specification and 0.05 LSB rms of kT/C noise at ss_hot, which has the hottest die, the low cap corner and the
+smallest LSB. It fits the pair mismatch law from its own Monte Carlo of the kit's model first, so the unit
+follows the kit. For ``specs/sar10.yaml`` the
 unit is the kit's smallest, 2 µm square. The sizing report in ``build/sar10/report.md`` gives the fit, each
 candidate and the predicted sigma of DNL and INL.
 
@@ -243,8 +282,9 @@ Sizing
 
 ``inuvar size`` sweeps nfet_01v8 and pfet_01v8 at every corner into gm/ID tables under
 ``build/sar10/gmid/``, one ngspice deck a device and corner, for a single finger 1 µm wide. The tables cover L
-from 0.15 µm to 2 µm for the nfet and to 1 µm for the pfet, VGS from 0 to VDD, VDS from 10 mV to VDD and VSB from −0.2 V to 0.4 V for the nfet, so the
-input pair can be looked up with its body above its source. The drain current is the channel's, because a
+from 0.15 µm to 4 µm for the nfet, for the long auxiliary units of the trim, and to 1 µm for the pfet, VGS from
+0 to VDD, VDS from 10 mV to VDD and VSB from −0.2 V to 0.4 V for the nfet, so the input pair can be looked up
+with its body above its source. The drain current is the channel's, because a
 forward-biased body adds the drain junction's current at the terminal. The kit's models are binned in L, and
 the current jumps by up to 26 % across a bin edge at the ss and ff corners, so the sweep samples both sides of
 every edge and never interpolates across one. A look-up outside the table stops the tool with the axis, the
@@ -276,6 +316,37 @@ inverter into 10 fF, its buffer and two levels of NAND.
 For ``specs/sar10.yaml`` the sizer picks 4 input fingers, a tail of 5 fingers at L = 0.15 µm, latch pairs of 2
 fingers at L = 0.25 µm and integration capacitors of 3 fingers. The sizing report lists every device.
 
+The same allowance in another LSB gives another comparator. ``tests/test_reference.py`` sizes two specifications
+of ``tests/cases/specs/`` with the gm/ID tables of ``specs/sar10.yaml``, and the figures below come from that
+test, whose runs repeat them, since every deck has a fixed seed. Noise is predicted at tt, and simulated with the
+bench at tt for the 1.2 V case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Specification
+     - LSB at tt (mV)
+     - Input fingers
+     - Integration capacitors
+     - Noise at tt, predicted and simulated (LSB)
+   * - ``specs/sar10.yaml``, VREF follows VDD
+     - 3.5156
+     - 4
+     - 3 fingers, 35.5 fF
+     - 0.143, 0.133
+   * - ``vref_1v2.yaml``, VREF held at 1.2 V
+     - 2.3438
+     - 10
+     - 9 fingers, 87.9 fF
+     - 0.136, 0.130
+   * - ``resolution_8.yaml``, 8 bits
+     - 14.0625
+     - 2
+     - none
+     - 0.111, not simulated
+
+At 8 bits the sizer finds no trim, so ``inuvar size`` stops there (see Comparator trim).
+
 The bench
 ~~~~~~~~~
 
@@ -302,7 +373,7 @@ follows one of each sign, and then ±0.001 LSB, where the latch is slow to part 
   1 Ω resistor that is open (1 TΩ) during the transient. The same hold divides the input's signal and every
   noise current on those nodes, so the input-referred noise does not depend on it. The input-referred noise is
   integrated over six decades that end exactly at 1/(2·Tint), from about 1 kHz, and divided by the corner's
-  LSB.
+  LSB from ``reference.spice``.
 * The deck also prints the energy of one period from the supply and the clock (``energy_pj``) and the clock's
   load (``clock_ff``).
 
@@ -435,18 +506,25 @@ NOR for each side and bit decodes the sign and magnitude.
 
 The ladder runs from VDD through five resistors of 0.35 µm to the top tap, 30 equal segments of 1.41 µm between
 31 taps, and one resistor to VSS, about 1.5 MΩ in all. The middle tap sits at 0.1 V at 1.8 V and the taps span
-47 mV to 152 mV. Because the taps follow VDD and so does the LSB, the fine step in LSB depends only on the body
-effect of the input device. Two trees of nfet switches take the tap above and the tap below the middle for the
-fine count, and four switches send one to each body. Each body has 128 µm² of pfet gate to VDD, which holds it
-against the kicks of the tail node, since a tap has up to 100 kΩ behind it.
+47 mV to 152 mV. When VREF follows the supply, the taps and the LSB both follow VDD, so the fine step in LSB
+depends only on the body effect of the input device. With a fixed VREF the fine step in LSB grows with the
+supply, and it is largest at the 1.98 V corners. Two trees of nfet switches take the tap above and the tap
+below the middle for the fine count, and four switches send one to each body. Each body has 128 µm² of pfet
+gate to VDD, which holds it against the kicks of the tail node, since a tap has up to 100 kΩ behind it.
 
 Sizing
 ~~~~~~
 
 The sizer first sets the tap step for a fine step of 0.47 LSB at the corner where the body moves the trip point
-most, which is ss_cold, from gmbs/gm of the input device in the tables. The ladder's mismatch (2 % a step) then
-keeps the fine step at or below 0.5 LSB at +3 sigma. It then tries coarse codes of one to four magnitude bits,
-with units of L = 2, 1.5 and 1 µm, and takes the first that meets every limit at all five corners:
+most, from gmbs/gm of the input device in the tables (ss_cold for ``specs/sar10.yaml``). The ladder's mismatch
+(2 % a step for ``specs/sar10.yaml``) then keeps the fine step at or below 0.5 LSB at +3 sigma. A smaller tap
+step has shorter segments and more mismatch, so where the fine step at +3 sigma would pass 0.5 LSB the sizer
+shortens the tap step until it does not (2.28 mV against 2.31 mV for a VREF held at 1.2 V). A coarse LSB asks
+for more tap step than the ladder holds, so the step is capped at 4.85 mV, where the top tap comes within 5 % of
+0.2 V at 1.98 V, and the fine step then falls below its target. The sizer then tries coarse codes of one to four
+magnitude bits, with units of L = 2, 1.5 and 1 µm, then 3 and 4 µm, and takes the first that meets every limit
+at all five corners. The long units come last, because only a coarse LSB with its short fine reach needs them,
+and they take the most area. The limits are:
 
 * the coarse range alone, at −3 sigma of the units' current mismatch, is at least 1.3 times the predicted 3 sigma
   offset of the corner;
@@ -459,6 +537,14 @@ with units of L = 2, 1.5 and 1 µm, and takes the first that meets every limit a
 The tables hold fingers 1 µm wide, and the kit bins the model of a 0.42 µm device apart, so the predicted steps
 can be 15 % off. A candidate that the tables accept is therefore simulated without mismatch at every corner,
 the trip point being found at every coarse magnitude and at the full fine count, and the simulated steps decide.
+Each comparison of that simulation may take four decision times of the candidate, predicted with its own
+devices on P and Q, and the integration capacitors sized again for them.
+
+At 8 bits no candidate meets the limits, and ``inuvar size`` stops there. The capped ladder gives a fine step of
+about 0.15 LSB and a reach of about 2.1 LSB. The first candidate that the tables accept, three magnitude bits of
+4 µm units, steps by 0.25 LSB to 1.76 LSB at tt in simulation, because its range reaches 70 mV, where the input
+pair of two fingers is far from linear, and 1.25 times its largest step is beyond the reach. The case stays in
+``tests/test_reference.py`` as a listed miss and in ``signoff/pending``.
 The report lists every candidate with its first fault and gives the predicted and simulated steps, the range and
 the ladder at each corner.
 

@@ -7,7 +7,8 @@ for none, and the test or run that covers it. A case whose covering part is not 
 worked each case with the kit's model cards and short calculations. Cases 11 to 15 came from a second reading of
 the plan, and 16 to 20 from a third review that centred on the changes the second one caused. The first case
 after them was found in the array's layout. The others came from the comparator's design and from a review of
-it that worked each case from the plan, the limits and the design description with short ngspice runs. No
+it that worked each case from the plan, the limits and the design description with short ngspice runs. The
+last seven came from trying the tool on a specification with VREF held at 1.2 V and on one of 8 bits. No
 requirement or limit was eased by any fix.
 
 .. list-table::
@@ -424,3 +425,65 @@ requirement or limit was eased by any fix.
        VSS; a bench must clock the extracted comparator eight times of each sign at both end codes and compare the
        offsets.
      - Not built yet (``plan:cell:comparator``, the layout of issue 9).
+   * - —
+     - The comparator, its trim and their benches took the LSB as 2·VDD/1024 whatever the specification gave.
+       With VREF held at 1.2 V the sizer wrote the same comparator as at 1.8 V and reported 0.133 LSB of noise
+       at tt, which is 0.199 LSB of 2·1.2 V/1024. At 8 bits it sized the comparator four times too finely and
+       printed its figures in LSB of 10 bits.
+     - high
+     - One definition of the LSB at each corner, 2·VREF/2^N with VREF following the supply only when the
+       specification gives it at the nominal supply. The sizer writes ``reference.spice`` and every bench takes
+       ``vref`` and ``bits`` from it, through ``[spice] include`` under ``signoff``. The report gives the LSB of
+       each corner.
+     - ``tests/test_reference.py``: the comparator of ``specs/sar10.yaml`` keeps its sizes and figures of
+       a78be27, and with VREF at 1.2 V the noise at tt is 0.136 LSB predicted and 0.130 LSB simulated against
+       0.15 LSB, with 9 capacitor fingers against 3. ``tests/test_comparator.py`` runs the bench on one cell
+       with both references and finds the noise 1.5000 times larger at 1.2 V.
+   * - —
+     - The array's kT/C was taken against a VREF scaled with the supply, 1.08 V at ss_hot for a VREF of 1.2 V
+       that is held fixed, which overstated it in LSB by 11 %.
+     - low
+     - The same definition of the LSB, at ss_hot.
+     - ``tests/test_cdac.py``, with VREF held at 1.2 V.
+   * - —
+     - A fixed VREF above the lowest corner's supply (1.62 V) was accepted, although the top plates swing up to
+       VCM + VREF/2 and would leave the supply at the 1.62 V corners.
+     - medium
+     - The specification reader refuses it with both values in the message.
+     - ``tests/test_spec.py``: 1.7 V and 1.621 V are refused, 1.62 V is accepted.
+   * - —
+     - The ladder was designed for a fine step of 0.47 LSB whatever its segments' mismatch. With VREF held at
+       1.2 V the tap step is 2.31 mV, the segments 1.26 µm long and the fine step 0.5003 LSB at +3 sigma at
+       ff_hot, so every candidate failed. At 8 bits the target asked for 14 mV taps, which the ladder cannot
+       hold, and the sizer stopped at its first step.
+     - medium
+     - The tap step is capped where the top tap comes within 5 % of 0.2 V at 1.98 V, and shortened until the
+       fine step at +3 sigma is within 0.5 LSB at every corner (2.28 mV at 1.2 V). ``specs/sar10.yaml`` keeps
+       its 3.50 mV.
+     - ``tests/test_reference.py``: the tap step at 1.2 V holds the fine step within 0.5 LSB and one 1 % longer
+       does not, the step at 8 bits keeps every tap between 0 V and 0.2 V, and the 1.2 V trim meets every limit
+       of the sizer.
+   * - —
+     - A trim candidate's levels were simulated with comparison windows from the decision times of the cell
+       without the trim's devices. At 8 bits a comparison of 30 mV at ss_cold did not resolve inside the window.
+     - low
+     - Each candidate's window comes from its own predicted decision time with its devices and capacitors.
+       For ``specs/sar10.yaml`` five of the 40 coarse levels at tt moved by one or two bisection steps
+       (0.012 LSB or 0.024 LSB), and the choice and every bench figure stayed as they were.
+     - ``tests/test_reference.py`` (the sizer's levels at 1.2 V and at 8 bits).
+   * - —
+     - At 8 bits the noise allowance needs no integration capacitor, and a device of zero fingers stopped the
+       schematic writer.
+     - low
+     - A comparator with no integration capacitor leaves the device out.
+     - ``tests/test_reference.py``, which draws the 8-bit cell with a trim candidate.
+   * - —
+     - No comparator trim is found at 8 bits. The fine reach is about 2.1 LSB, because the ladder caps the tap
+       step, and the first candidate that the tables accept (three bits of 0.42 µm by 4 µm units) steps by
+       0.25 LSB to 1.76 LSB at tt in simulation, since its range reaches 70 mV, where the two-finger input
+       pair is far from linear. 1.25 times its largest step exceeds the reach. A pair of four fingers, tried
+       once outside the sizer, gave steps of 0.51 LSB to 1.77 LSB at ff_hot with two bits of 3 µm units and
+       missed both the range and the reach.
+     - medium
+     - Not made yet. ``inuvar size`` stops at the trim for 8 bits, and the README says so.
+     - ``tests/test_reference.py`` lists the case as a miss; ``plan:module:trim_at_8_bits``.

@@ -13,10 +13,9 @@ from . import mismatch, ngspice, sar
 
 MAX_NET_UNITS = 64
 SIDES = ("P", "N")
-# kT/C allowance, differential rms at the hottest corner and lowest supply (VREF follows VDD)
+# kT/C allowance, differential rms at the hot corner with the low cap and the smallest LSB
 KTC_BUDGET_LSB = 0.05
-KTC_TEMP_C = 125.0
-SUPPLY_LOW = 1.62
+KTC_CORNER = "ss_hot"
 DNL_LIMIT_LSB = 0.5
 INL_LIMIT_LSB = 1.0
 YIELD_SAMPLES = 2000
@@ -204,13 +203,13 @@ def yield_estimate(resolution, sigma_unit, samples=YIELD_SAMPLES, seed=YIELD_SEE
 def size_unit(kit, spec, a_c):
     """Smallest square unit that meets the linearity yield and the kT/C allowance."""
     tried = []
+    hot = kits.corner(KTC_CORNER)
     for step in CANDIDATE_STEPS:
         unit_um = kits.MIM_MIN_UM * step
         sigma = mismatch.sigma_unit(a_c, unit_um * unit_um)
         dnl_yield, inl_yield = yield_estimate(spec.resolution, sigma)
-        low_cap = kits.mim_capacitance(kit, unit_um, unit_um, "low") * 2 ** spec.resolution
-        vref_low = spec.vref * SUPPLY_LOW / kits.SUPPLY_NOMINAL
-        ktc = mismatch.ktc_noise_lsb(low_cap, vref_low, KTC_TEMP_C, spec.resolution)
+        low_cap = kits.mim_capacitance(kit, unit_um, unit_um, hot.passives) * 2 ** spec.resolution
+        ktc = mismatch.ktc_noise_lsb(low_cap, spec.reference.volts(hot), hot.temp, spec.resolution)
         row = {"unit_um": unit_um, "sigma_unit": sigma, "dnl_yield": dnl_yield, "inl_yield": inl_yield, "ktc_lsb": ktc}
         tried.append(row)
         if dnl_yield >= spec.linearity_yield and inl_yield >= spec.linearity_yield and ktc <= KTC_BUDGET_LSB:

@@ -46,6 +46,13 @@ def size(arguments):
 
 
 def _size(spec, kit, folder, final):
+    # Write the reference and resolution that every bench includes
+    reference = spec.reference
+    (folder / "reference.spice").write_text(reference.spice(f"{spec.path.name}, written by inuvar size"))
+    rule = "follows the supply" if reference.follows_supply else f"held at {spec.vref:g} V"
+    lsbs = ", ".join(f"{reference.lsb(corner) * 1e3:.4f} mV at {corner.name}" for corner in kits.CORNERS)
+    print(f"inuvar: {spec.resolution} bits, VREF {rule}, LSB {lsbs}")
+
     # Fit the MIM mismatch law
     print(f"inuvar: pair Monte Carlo, {mismatch.PAIRS} pairs at {', '.join(f'{size:g}' for size in mismatch.SIZES_UM)} um")
     fit = mismatch.measure(kit, folder / "mismatch")
@@ -73,8 +80,8 @@ def _size(spec, kit, folder, final):
     sizes, predictions, trim = comparator.size(kit, spec, tables, folder / "comparator")
     comparator.check_bench(comparator.BENCH, sizes)
     cell = schematic.write_cell("comparator", sizes.ports(), sizes.devices(), folder, kit)
-    simulated = comparator.simulate(kit, cell, comparator.BENCH, folder / "comparator" / "bench")
-    comparator.write(sizes, predictions, simulated, trim, folder)
+    simulated = comparator.simulate(kit, cell, comparator.BENCH, reference, folder / "comparator" / "bench")
+    comparator.write(sizes, predictions, simulated, trim, reference, folder)
     for each in predictions:
         run = simulated[each.corner]
         print(f"inuvar:   comparator at {each.corner}: noise {each.noise_lsb:.3f} LSB predicted, "

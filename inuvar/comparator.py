@@ -49,14 +49,15 @@ OUTPUT_LOAD_F = 10e-15
 LOGIC_STAGES = 6
 GATE_LOAD_F = 3e-15
 INPUT_STEP_LSB = 0.5
-RESOLUTION = 10
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "comparator.spice"
 
 # Trim: a sign and magnitude coarse code on auxiliary input devices, and a direction and 4-bit fine count on the bodies
 FINE_BITS = 4
 FINE_COUNT = 2 ** FINE_BITS - 1
 AUX_W_UM = 0.42
-AUX_LENGTHS_UM = (2.0, 1.5, 1.0)
+# Lengths of the auxiliary units in the order tried. The longest come last, because they are needed only where the
+# fine reach is short (a coarse LSB) and they take the most area.
+AUX_LENGTHS_UM = (2.0, 1.5, 1.0, 3.0, 4.0)
 MAGNITUDE_WIDTHS = (1, 2, 3, 4)
 SWITCH_W_UM = 0.42
 SWITCH_L_UM = 0.15
@@ -74,6 +75,12 @@ REACH_MARGIN = 1.25
 FINE_STEP_TARGET_LSB = 0.47
 # Ladder from VDD: its middle tap sits at BODY_V at the nominal supply, and no tap may pass TAP_LIMIT_V at any corner
 TAP_LIMIT_V = 0.2
+# A coarse LSB asks for a larger tap step than the ladder can hold, so the step is capped where the top tap comes
+# within 5 % of its limit at the highest supply, since the taps follow VDD
+LARGEST_TAP_STEP_V = (0.95 * TAP_LIMIT_V * kits.SUPPLY_NOMINAL / max(corner.vdd for corner in kits.CORNERS)
+                      - BODY_V) / FINE_COUNT
+# Passes of the tap step's design against the ladder's mismatch, which grows as the segments shorten
+LADDER_PASSES = 8
 LADDER_LIMIT_A = 2e-6
 LADDER_OHM = 1.5e6
 LADDER_W_UM = 1.41
@@ -154,8 +161,10 @@ class Sizes:
         ]
         for node in ("X", "Y", "P", "Q"):
             found.append(fet(f"MR{node}", "pfet", node, "CLKI", "VDD", "VDD", self.reset_fingers, LOGIC_L_UM))
-        for node in ("P", "Q"):
-            found.append(fet(f"MC{node}", "nfet", "VSS", node, "VSS", "VSS", self.cap_fingers, CAP_L_UM))
+        # Integration capacitors, which a coarse LSB may not need
+        if self.cap_fingers:
+            for node in ("P", "Q"):
+                found.append(fet(f"MC{node}", "nfet", "VSS", node, "VSS", "VSS", self.cap_fingers, CAP_L_UM))
 
         # Output inverters and the buffers behind them
         for node, out, buffered in (("X", "OUTP", "BP"), ("Y", "OUTN", "BN")):
@@ -256,6 +265,7 @@ class Prediction:
     noise_target_lsb: float
     offset_sigma_lsb: float
     decision_ns: float
+    lsb_mv: float
     extra: dict = field(default_factory=dict)
 
 
@@ -421,14 +431,14 @@ def _tail_with(tables, corner, sizes, extra_um, aux_l_um):
     return (low + high) / 2, aux((low + high) / 2)
 
 
-def coarse_levels(tables, corner, sizes, trim):
+def coarse_levels(tables, corner, sizes, trim, reference):
     """Trip point in LSB at each coarse magnitude 0 .. M with the sign high, from the tables.
 
     An enabled unit adds its current to the left side, and the parked units of the same bits on the right
     add their capacitance there. Both move the trip point negative, by their share over gm/ID.
     """
     nfet = _table(tables, "nfet", corner)
-    vdd, lsb = corner.vdd, corner.lsb(RESOLUTION)
+    vdd, lsb = corner.vdd, reference.lsb(corner)
     mid = (1 - DROP / 2) * vdd
     base_tail = tail_voltage(tables, corner, sizes)
     node_p, _ = _capacitances(tables, corner, Sizes(**{**asdict(sizes), "trim": trim}), base_tail)
@@ -506,6 +516,27 @@ def design_ladder(kit, tap_step_v):
             "top_l_um": kits.xhigh_po_length(kit, TOP_W_UM, top_v / current / top_count)}
 
 
+def ladder_for(kit, tables, sizes, reference):
+    """Ladder for the fine target at the corner where the body moves the trip point most.
+
+    The tap step is capped where the taps would leave their range, and shortened until the fine step stays within
+    its limit at +3 sigma of the ladder's mismatch, which grows as the segments shorten.
+    """
+    largest = max(body_sensitivity(tables, corner, sizes) * 2 * corner.vdd / kits.SUPPLY_NOMINAL
+                  / reference.lsb(corner) for corner in kits.CORNERS)
+    step = min(FINE_STEP_TARGET_LSB / largest, LARGEST_TAP_STEP_V)
+    for _ in range(LADDER_PASSES):
+        resistors = design_ladder(kit, step)
+        trim = Trim(0, 0.0, **resistors)
+        high = max(body_sensitivity(tables, corner, sizes) * 2 * ladder(kit, trim, corner)["step_v"]
+                   / reference.lsb(corner) for corner in kits.CORNERS) * (1 + TRIM_SIGMAS * ladder_sigma(trim))
+        if high <= FINE_STEP_LIMIT_LSB:
+            return resistors
+        step *= 0.999 * FINE_STEP_LIMIT_LSB / high
+    raise ComparatorError(f"no tap step holds the fine step within {FINE_STEP_LIMIT_LSB:g} LSB at "
+                          f"+{TRIM_SIGMAS:g} sigma after {LADDER_PASSES} passes")
+
+
 @dataclass
 class TrimPrediction:
     corner: str
@@ -525,9 +556,9 @@ class TrimPrediction:
     simulated_ladder: dict | None = None
 
 
-def predict_trim(kit, tables, sizes, trim, corner, offset_sigma_lsb, levels=None, fine=None):
+def predict_trim(kit, tables, sizes, trim, corner, reference, offset_sigma_lsb, levels=None, fine=None):
     """Steps, range and reach at a corner, from the tables or from simulated levels and fine step when given."""
-    levels = levels if levels is not None else coarse_levels(tables, corner, sizes, trim)
+    levels = levels if levels is not None else coarse_levels(tables, corner, sizes, trim, reference)
     unit = -levels[1] if len(levels) > 1 else 0.0
     unit_sigma = unit_current_sigma(kit, tables, corner, sizes, trim)
     steps = [levels[index] - levels[index + 1] for index in range(len(levels) - 1)]
@@ -535,7 +566,7 @@ def predict_trim(kit, tables, sizes, trim, corner, offset_sigma_lsb, levels=None
     spread = TRIM_SIGMAS * unit_sigma * unit * math.sqrt(trim.coarse_count)
     taps = ladder(kit, trim, corner)
     if fine is None:
-        fine = body_sensitivity(tables, corner, sizes) * 2 * taps["step_v"] / corner.lsb(RESOLUTION)
+        fine = body_sensitivity(tables, corner, sizes) * 2 * taps["step_v"] / reference.lsb(corner)
     fine_sigma = TRIM_SIGMAS * ladder_sigma(trim)
     return TrimPrediction(corner.name, levels, steps, high, -levels[-1], -levels[-1] - spread,
                           RANGE_FACTOR * 3 * offset_sigma_lsb, fine, fine * (1 - fine_sigma), fine * (1 + fine_sigma),
@@ -571,7 +602,7 @@ def trim_faults(each):
     return faults
 
 
-def size_trim(kit, tables, sizes, predictions, folder, jobs=None, capacitors=None):
+def size_trim(kit, tables, sizes, predictions, reference, folder, jobs=None, capacitors=None):
     """Coarse code width and auxiliary unit, and the ladder, for every corner; the fewest magnitude bits win.
 
     The tables hold 1 um fingers, and the auxiliary units are 0.42 um wide, in another of the kit's width bins,
@@ -580,25 +611,23 @@ def size_trim(kit, tables, sizes, predictions, folder, jobs=None, capacitors=Non
     """
     sigma = {each.corner: each.offset_sigma_lsb for each in predictions}
 
-    # Tap step for the fine target at the corner where the body moves the trip point most
-    largest = max(body_sensitivity(tables, corner, sizes) * 2 * corner.vdd / kits.SUPPLY_NOMINAL
-                  / corner.lsb(RESOLUTION) for corner in kits.CORNERS)
-    resistors = design_ladder(kit, FINE_STEP_TARGET_LSB / largest)
+    resistors = ladder_for(kit, tables, sizes, reference)
 
     tried = []
     for width in MAGNITUDE_WIDTHS:
         for length in AUX_LENGTHS_UM:
             trim = Trim(width, length, **resistors)
-            found = [predict_trim(kit, tables, sizes, trim, corner, sigma[corner.name]) for corner in kits.CORNERS]
+            found = [predict_trim(kit, tables, sizes, trim, corner, reference, sigma[corner.name])
+                     for corner in kits.CORNERS]
             if any(trim_faults(each) for each in found):
                 tried.append((width, length, "tables", [f"{each.corner}: {fault}" for each in found
                                                          for fault in trim_faults(each)]))
                 continue
-            if capacitors:
-                capacitors(trim)
-            simulated = simulate_levels(kit, Sizes(**{**asdict(sizes), "trim": trim}), predictions,
+            # Time each comparison from the candidate's own decision time, which its devices slow
+            loaded = capacitors(trim) if capacitors else predictions
+            simulated = simulate_levels(kit, Sizes(**{**asdict(sizes), "trim": trim}), loaded, reference,
                                         Path(folder) / f"trim_{width}_{length:g}", jobs)
-            checked = [predict_trim(kit, tables, sizes, trim, corner, sigma[corner.name],
+            checked = [predict_trim(kit, tables, sizes, trim, corner, reference, sigma[corner.name],
                                     simulated[corner.name]["levels_lsb"], simulated[corner.name]["fine_lsb"])
                        for corner in kits.CORNERS]
             for each in checked:
@@ -614,7 +643,7 @@ def size_trim(kit, tables, sizes, predictions, folder, jobs=None, capacitors=Non
                           f"with {last[0]} bits and L = {last[1]:g} um, by {last[2]}: {last[3][0]}")
 
 
-def simulate_levels(kit, sizes, predictions, folder, jobs=None):
+def simulate_levels(kit, sizes, predictions, reference, folder, jobs=None):
     """Trip points at every coarse magnitude and the fine step, without mismatch, at every corner."""
     # The bench module reads this one's constants, so it is imported here
     from . import trim as bench
@@ -628,7 +657,7 @@ def simulate_levels(kit, sizes, predictions, folder, jobs=None):
         run.mkdir(parents=True, exist_ok=True)
         header = run / "header.spice"
         header.write_text("\n".join([*kits.library(kit, corner), f".temp {corner.temp:g}",
-                                      f".param vdd={corner.vdd:g}", ""]))
+                                      f".param vdd={corner.vdd:g}", reference.spice("the specification")]))
         text = bench.levels_deck(sizes.trim.magnitude_bits, sizes.trim.tap_step_v, bench.window_ns(decisions, corner.name),
                                  header.resolve(), netlist.resolve())
         return corner.name, bench.read_levels(bench.figures(ngspice.run(text, run / "levels", seed=1)),
@@ -679,10 +708,10 @@ def gamma(kit, corner, tail_v, folder):
 
 # Predictions
 
-def predict(kit, tables, sizes, corner, gamma_value, noise_target_lsb=None):
-    """Noise, offset and decision time of one corner from the tables."""
+def predict(kit, tables, sizes, corner, reference, gamma_value, noise_target_lsb=None):
+    """Noise, offset and decision time of one corner from the tables, in the reference's LSB."""
     nfet, pfet = _table(tables, "nfet", corner), _table(tables, "pfet", corner)
-    vdd, lsb = corner.vdd, corner.lsb(RESOLUTION)
+    vdd, lsb = corner.vdd, reference.lsb(corner)
     tail_v = tail_voltage(tables, corner, sizes)
     mid = (1 - DROP / 2) * vdd
     vgs, vds, vsb = vdd / 2 - tail_v, mid - tail_v, tail_v - BODY_V
@@ -718,7 +747,7 @@ def predict(kit, tables, sizes, corner, gamma_value, noise_target_lsb=None):
 
     target = noise_target_lsb if noise_target_lsb is not None else float("nan")
     return Prediction(corner.name, tail_v, current * 1e6, gm_id, gamma_value, node_p * 1e15, tint * 1e9, noise,
-                      target, offset, decision * 1e9,
+                      target, offset, decision * 1e9, lsb * 1e3,
                       {"tail_at_table_floor": bool(tail_v <= nfet.axes["vds"][0]), "node_x_ff": node_x * 1e15,
                        "tau_ps": tau * 1e12, "falling_ns": falling * 1e9, "regeneration_ns": regeneration * 1e9,
                        "gain": gain})
@@ -736,8 +765,21 @@ def _smallest(check, start, step=1):
 
 
 def size(kit, spec, tables, folder, jobs=None):
-    """Sizes and per-corner predictions of the StrongARM for the specification's noise allowance."""
+    """Sizes and per-corner predictions of the StrongARM and its trim for the specification's noise allowance."""
+    sizes, predictions, capacitors = size_core(kit, spec, tables, folder, jobs)
+
+    # Trim for the predicted offset. Its devices load the integration nodes, so each candidate gets its own
+    # capacitors before it is simulated.
+    sizes.trim, predicted, simulated, tried = size_trim(kit, tables, sizes, predictions, spec.reference,
+                                                        Path(folder) / "trim", jobs, capacitors)
+    return sizes, capacitors(sizes.trim), TrimChoice(predicted, simulated, tried)
+
+
+def size_core(kit, spec, tables, folder, jobs=None):
+    """Input pair, tail and integration capacitors without the trim, their predictions, and the function that
+    sizes the capacitors again for a trim."""
     folder = Path(folder)
+    reference = spec.reference
     sizes = Sizes(input_fingers=2, tail_fingers=2, latch_n_fingers=2, latch_p_fingers=2, cap_fingers=0)
 
     # Input pair, with the tail that it needs, for the offset target at every corner
@@ -747,7 +789,7 @@ def size(kit, spec, tables, folder, jobs=None):
         if sizes.tail_fingers is None:
             raise ComparatorError(f"no tail of up to {MAX_FINGERS} fingers holds the tail node to {TAIL_DROP_V} V "
                                   f"under {count} input fingers")
-        return all(predict(kit, tables, sizes, corner, 1.0).offset_sigma_lsb <= OFFSET_TARGET_LSB
+        return all(predict(kit, tables, sizes, corner, reference, 1.0).offset_sigma_lsb <= OFFSET_TARGET_LSB
                    for corner in kits.CORNERS)
 
     if _smallest(offset_met, 2, 2) is None:
@@ -763,22 +805,17 @@ def size(kit, spec, tables, folder, jobs=None):
     # Integration capacitors for the noise target at every corner, with whatever trim the cell holds
     def noise_met(count):
         sizes.cap_fingers = count
-        return all(predict(kit, tables, sizes, corner, factors[corner.name]).noise_lsb <= noise_target(spec, corner)
-                   for corner in kits.CORNERS)
+        return all(predict(kit, tables, sizes, corner, reference, factors[corner.name]).noise_lsb
+                   <= noise_target(spec, corner) for corner in kits.CORNERS)
 
     def capacitors(trim):
         sizes.trim = trim
         if _smallest(noise_met, 0) is None:
             raise ComparatorError(f"no integration capacitor of up to {MAX_FINGERS} fingers meets the noise allowance")
-        return [predict(kit, tables, sizes, corner, factors[corner.name], noise_target(spec, corner))
+        return [predict(kit, tables, sizes, corner, reference, factors[corner.name], noise_target(spec, corner))
                 for corner in kits.CORNERS]
 
-    # Trim for the predicted offset. Its devices load the integration nodes, so each candidate gets its own
-    # capacitors before it is simulated.
-    predictions = capacitors(None)
-    sizes.trim, predicted, simulated, tried = size_trim(kit, tables, sizes, predictions, folder / "trim", jobs,
-                                                        capacitors)
-    return sizes, capacitors(sizes.trim), TrimChoice(predicted, simulated, tried)
+    return sizes, capacitors(None), capacitors
 
 
 @dataclass
@@ -811,11 +848,12 @@ def noise_line(name, positive, negative, sigma_v, period_s):
 
 # Bench on the schematic
 
-def bench_deck(kit, corner, netlist, bench):
-    """The comparator bench with the transistor models, temperature and supply of one corner."""
+def bench_deck(kit, corner, netlist, bench, reference):
+    """The comparator bench with the transistor models, temperature, supply and reference of one corner."""
     lines = Path(bench).read_text().split("\n")
     return "\n".join([lines[0], *kits.library(kit, corner), f".temp {corner.temp}",
-                      f".param vdd={corner.vdd}", f'.include "{Path(netlist).resolve()}"', *lines[1:]])
+                      f".param vdd={corner.vdd}", reference.spice("the specification"),
+                      f'.include "{Path(netlist).resolve()}"', *lines[1:]])
 
 
 def check_bench(bench, sizes):
@@ -833,13 +871,13 @@ def check_bench(bench, sizes):
                               f"{' '.join(sizes.ports())}")
 
 
-def simulate(kit, netlist, bench, folder, jobs=None):
+def simulate(kit, netlist, bench, reference, folder, jobs=None):
     """Run the bench at every corner and return {corner: {figure: value}}."""
     folder = Path(folder)
     count = jobs or len(os.sched_getaffinity(0))
 
     def one(corner):
-        result = ngspice.run(bench_deck(kit, corner, netlist, bench), folder / corner.name)
+        result = ngspice.run(bench_deck(kit, corner, netlist, bench, reference), folder / corner.name)
         names = ("noise_lsb", "decision_ns", "tint_ns", "small_ns", "energy_pj", "clock_ff")
         return corner.name, dict(zip(names, result.need(*names)))
 
@@ -850,8 +888,9 @@ def simulate(kit, netlist, bench, folder, jobs=None):
 LIMITS = {"noise_lsb": reducer.Limit(max=0.3, unit="LSB"), "decision_ns": reducer.Limit(max=40.0, unit="ns")}
 
 
-def write(sizes, predictions, simulated, trim, folder):
-    data = {"sizes": asdict(sizes), "predicted": [asdict(each) for each in predictions], "simulated": simulated,
+def write(sizes, predictions, simulated, trim, reference, folder):
+    data = {"reference": reference.to_json(), "sizes": asdict(sizes),
+            "predicted": [asdict(each) for each in predictions], "simulated": simulated,
             "trim": {"predicted": [asdict(each) for each in trim.predicted],
                      "simulated": [asdict(each) for each in trim.simulated],
                      "tried": [{"magnitude_bits": width, "aux_l_um": length, "by": by, "faults": faults}
@@ -893,18 +932,20 @@ def report(spec, sizes, predictions, simulated, thresholds):
              f"L = {INPUT_L_UM:g} um, sized for {spec.comparator_noise_lsb:g} LSB of noise at tt and "
              f"{spec.comparator_noise_lsb * CORNER_NOISE_FACTOR:.3g} LSB at the other corners, and an offset sigma of "
              f"at most {OFFSET_TARGET_LSB:g} LSB.", "",
+             f"Every figure in LSB is in the LSB of its own corner, 2 VREF / {2 ** spec.resolution}, where VREF "
+             + ("follows the supply." if spec.reference.follows_supply else f"is held at {spec.vref:g} V."), "",
              "| Device | Type | W (um) | L (um) | Fingers |", "|---|---|---|---|---|"]
     for device in sizes.devices():
         lines.append(f"| {device.name} | {device.kind} | {device.w_um:g} | {device.l_um:g} | {device.fingers} |")
-    lines += ["", "| Corner | Tail (V) | ID (uA) | gm/ID (1/V) | gamma | C (fF) | Tint predicted (ns) | "
+    lines += ["", "| Corner | LSB (mV) | Tail (V) | ID (uA) | gm/ID (1/V) | gamma | C (fF) | Tint predicted (ns) | "
                   "Tint simulated (ns) | Noise predicted (LSB) | Noise simulated (LSB) | Offset sigma (LSB) | "
                   "Decision predicted (ns) | Decision simulated (ns) | Decision at 0.001 LSB (ns) | Energy a decision (pJ) | "
               "Clock load (fF) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for each in predictions:
         run = simulated[each.corner]
         tail = f"< {each.tail_v:.3f}" if each.extra["tail_at_table_floor"] else f"{each.tail_v:.3f}"
-        lines.append(f"| {each.corner} | {tail} | {each.id_ua:.1f} | {each.gm_id:.2f} | {each.gamma:.2f} | "
+        lines.append(f"| {each.corner} | {each.lsb_mv:.4f} | {tail} | {each.id_ua:.1f} | {each.gm_id:.2f} | {each.gamma:.2f} | "
                      f"{each.cap_ff:.1f} | {each.tint_ns:.3f} | {run['tint_ns']:.3f} | {each.noise_lsb:.3f} | "
                      f"{run['noise_lsb']:.3f} | {each.offset_sigma_lsb:.2f} | {each.decision_ns:.2f} | "
                      f"{run['decision_ns']:.2f} | {run['small_ns']:.2f} | {run['energy_pj']:.3f} | {run['clock_ff']:.2f} |")

@@ -14,14 +14,14 @@ from . import ngspice
 GENERATOR = "inuvar.gmid"
 FORMAT = 1
 DEVICE_KEYS = ("nfet", "pfet")
-# The kit's models are binned in L at 0.18, 0.25, 0.5, 1 and 2 um for a 1 um finger, and a bin holds
+# The kit's models are binned in L at 0.18, 0.25, 0.5, 1, 2 and 4 um for a 1 um finger, and a bin holds
 # from its lower edge. ID is not continuous across an edge at the ss and ff corners (25 % for the
 # pfet at 0.25 um at ss_cold), so every edge is sampled on both sides, 0.1 nm apart, and no
 # interpolation spans two bins. The threshold bends within a bin, more for the pfet, which is
 # why the pfet takes more lengths.
 LENGTHS_UM = {
     "nfet": (0.15, 0.165, 0.1799, 0.18, 0.215, 0.2499, 0.25, 0.28, 0.315, 0.35, 0.39, 0.44, 0.4999,
-             0.5, 0.57, 0.65, 0.75, 0.87, 0.9999, 1.0, 1.25, 1.5, 1.75, 1.9999, 2.0),
+             0.5, 0.57, 0.65, 0.75, 0.87, 0.9999, 1.0, 1.25, 1.5, 1.75, 1.9999, 2.0, 2.5, 3.0, 3.5, 3.9999, 4.0),
     "pfet": (0.15, 0.1575, 0.165, 0.1725, 0.1799, 0.18, 0.19, 0.2, 0.215, 0.23, 0.24, 0.2499, 0.25, 0.27, 0.29,
              0.315, 0.35, 0.38, 0.41, 0.445, 0.47, 0.4999, 0.5, 0.53, 0.56, 0.63, 0.75, 0.87, 0.9999, 1.0),
 }

@@ -26,10 +26,6 @@ class Corner:
     temp: float
     passives: str
 
-    def lsb(self, resolution):
-        """LSB in volts at this corner, since the reference follows the supply"""
-        return 2 * self.vdd / 2 ** resolution
-
 
 # The specification's corners, in the order of the limits file
 CORNERS = (
@@ -39,6 +35,39 @@ CORNERS = (
     Corner("ff_cold", "ff", 1.98, -40, "high"),
     Corner("ff_hot", "ff", 1.98, 125, "low"),
 )
+
+LOWEST_SUPPLY = min(each.vdd for each in CORNERS)
+
+
+@dataclass(frozen=True)
+class Reference:
+    """VREF and resolution of a specification. VREF follows the supply when it is given at the nominal supply,
+    and is held fixed otherwise."""
+
+    vref: float
+    resolution: int
+
+    @property
+    def follows_supply(self):
+        return abs(self.vref - SUPPLY_NOMINAL) < 1e-9
+
+    def volts(self, corner):
+        return corner.vdd if self.follows_supply else self.vref
+
+    def lsb(self, corner):
+        """LSB in volts at a corner: 2 VREF / 2^N with the corner's VREF"""
+        return 2 * self.volts(corner) / 2 ** self.resolution
+
+    def spice(self, source):
+        """Parameter lines for a bench, which must come after the supply's .param vdd"""
+        vref = "{vdd}" if self.follows_supply else f"{self.vref:.6g}"
+        rule = "follows the supply" if self.follows_supply else "is held fixed at every corner"
+        return "\n".join([f"* Reference and resolution of {source}",
+                          f"* VREF {rule}, and an LSB is 2*vref/2**bits",
+                          f".param vref={vref} bits={self.resolution}", ""])
+
+    def to_json(self):
+        return {"vref": self.vref, "resolution": self.resolution, "follows_supply": self.follows_supply}
 
 
 def corner(name):

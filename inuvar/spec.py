@@ -38,8 +38,13 @@ class Spec:
         return self.path.stem
 
     @property
+    def reference(self):
+        return kits.Reference(self.vref, self.resolution)
+
+    @property
     def lsb(self):
-        return 2 * self.vref / 2 ** self.resolution
+        """LSB at the nominal supply"""
+        return self.reference.lsb(kits.corner("tt"))
 
     @property
     def clock_target(self):
@@ -95,6 +100,12 @@ def load(path):
     vref = _number(data, "vref", 0.0, 1e9, low_open=True)
     if vref > kits.SUPPLY_NOMINAL:
         raise SpecError(f"field 'vref' = {vref} V is above the nominal supply of {kits.SUPPLY_NOMINAL} V")
+
+    # A VREF below the nominal supply is held fixed, so it must fit under the lowest corner's supply too
+    if not kits.Reference(vref, resolution).follows_supply and vref > kits.LOWEST_SUPPLY:
+        raise SpecError(f"field 'vref' = {vref} V is held fixed at every corner, since it is below the nominal supply "
+                        f"of {kits.SUPPLY_NOMINAL} V, and lies above the lowest corner's supply of "
+                        f"{kits.LOWEST_SUPPLY} V")
     return Spec(
         path=path,
         kit=data["kit"],

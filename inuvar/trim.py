@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import comparator, ngspice
 from . import kit as kits
+from .spec import RESOLUTIONS
 
 RESOLUTION_LSB = 0.02
 # Brackets of the bisections, in LSB: the untrimmed offset, a trimmed code, and the drifted offset
@@ -41,21 +42,26 @@ class TrimBenchError(Exception):
 
 
 def plan(sized):
-    """The coarse code's width, the tap step at the nominal supply, and the decision times by corner, from the
-    sizer's comparator.json."""
+    """The coarse code's width, the tap step at the nominal supply, the decision times by corner and the
+    specification's reference, from the sizer's comparator.json."""
     try:
         data = json.loads(Path(sized).read_text())
         trim = data["sizes"]["trim"]
         decisions = {corner: run["decision_ns"] for corner, run in data["simulated"].items()}
         bits = int(trim["magnitude_bits"])
         step = float(trim["tap_step_v"])
+        reference = kits.Reference(float(data["reference"]["vref"]), int(data["reference"]["resolution"]))
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise TrimBenchError(f"{sized} holds no trim plan: {type(error).__name__}: {error}") from None
     if not 1 <= bits <= 8:
         raise TrimBenchError(f"{sized}: {bits} magnitude bits is not a coarse code")
     if not 0 < step * comparator.FINE_COUNT < comparator.BODY_V:
         raise TrimBenchError(f"{sized}: a tap step of {step} V does not fit the ladder")
-    return bits, step, decisions
+    if not (0 < reference.vref <= kits.SUPPLY_NOMINAL and math.isfinite(reference.vref)):
+        raise TrimBenchError(f"{sized}: a reference of {reference.vref} V is not one that the sizer accepts")
+    if reference.resolution not in RESOLUTIONS:
+        raise TrimBenchError(f"{sized}: a resolution of {reference.resolution} bits is not one that the sizer accepts")
+    return bits, step, decisions, reference
 
 
 def window_ns(decisions, corner):
@@ -150,6 +156,8 @@ def _circuit(title, bits, step, stop_ns, header, netlist):
         lines.append(f'.include "{netlist}"')
     return lines + [
         ".param " + " ".join(f"{code}=0" for code in codes),
+        "* vref and bits come from the header, which holds the sizer's reference",
+        ".csparam lsb_volts={2*vref/2**bits}",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "Vcm cm 0 {vdd/2}",
@@ -178,7 +186,7 @@ def _circuit(title, bits, step, stop_ns, header, netlist):
 
 def _start(script):
     """Supply current of the cell at rest, which is the ladder's and leakage, and the ladder's end taps."""
-    script.add("op", "let supply = v(vdd)", "let half_supply = supply/2", "let lsb_v = 2*supply/1024",
+    script.add("op", "let supply = v(vdd)", "let half_supply = supply/2", "let lsb_v = lsb_volts",
                "let count = 0", "let static_ua = -i(vdd)*1e6", "let tap_low_v = v(xdut.lt0)",
                f"let tap_high_v = v(xdut.lt{comparator.TAPS - 1})", "destroy all")
 
@@ -364,10 +372,11 @@ def read(text, drift=False):
     return values
 
 
-def header(kit, corner, seed, path):
-    """Models, seed, temperature and supply of a run outside signoff, with mismatch when seeded."""
+def header(kit, corner, seed, reference, path):
+    """Models, seed, temperature, supply and reference of a run outside signoff, with mismatch when seeded."""
     lines = [*kits.library(kit, corner, mismatch=seed is not None), f".option seed={seed or 1}",
-             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+             reference.spice("the specification, from the sizer's results")]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 
@@ -376,7 +385,7 @@ def run_sample(kit, corner, seed, netlist, sized, folder, drift=False):
     """One sample outside signoff, in its own folder, and its figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    bits, step, decisions = plan(sized)
-    path = header(kit, corner, seed, folder / "header.spice")
+    bits, step, decisions, reference = plan(sized)
+    path = header(kit, corner, seed, reference, folder / "header.spice")
     text = deck(bits, step, window_ns(decisions, corner.name), drift, path.resolve(), Path(netlist).resolve())
     return read(figures(ngspice.run(text, folder / "trim", seed=None)), drift)

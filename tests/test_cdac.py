@@ -250,6 +250,14 @@ class SizingTest(unittest.TestCase):
         low_side = kit.mim_capacitance(self.kit, 2.0, 2.0, "low") * 1024
         self.assertAlmostEqual(chosen["ktc_lsb"], mismatch.ktc_noise_lsb(low_side, 1.62, 125.0, 10))
 
+    def test_ktc_of_a_fixed_reference(self):
+        # A VREF held at 1.2 V keeps its LSB at ss_hot, where one following the supply would have 1.08 V
+        fixed = spec.load(CASES / "vref_1v2.yaml")
+        chosen, _ = cdac.size_unit(self.kit, fixed, 0.0064)
+        low_side = kit.mim_capacitance(self.kit, 2.0, 2.0, "low") * 1024
+        print(f"\ncdac: kT/C with VREF held at 1.2 V, {chosen['ktc_lsb']:.4f} LSB at ss_hot")
+        self.assertAlmostEqual(chosen["ktc_lsb"], mismatch.ktc_noise_lsb(low_side, 1.2, 125.0, 10))
+
 
 if __name__ == "__main__":
     unittest.main()

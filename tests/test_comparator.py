@@ -111,7 +111,7 @@ class TransientNoise(unittest.TestCase):
 
     def test_sigma_from_decisions(self):
         noise_lsb = json.loads(built(SIZED).read_text())["simulated"]["tt"]["noise_lsb"]
-        sigma = noise_lsb * kit.corner("tt").lsb(comparator.RESOLUTION)
+        sigma = noise_lsb * specs.load(ROOT / "specs" / "sar10.yaml").reference.lsb(kit.corner("tt"))
         level = 0.6745 * sigma
         with tempfile.TemporaryDirectory() as folder:
             above = self.decisions(sigma, level, Path(folder) / "above")
@@ -158,12 +158,13 @@ class Sizing(unittest.TestCase):
         data = json.loads(built(SIZED).read_text())
         cls.sizes = comparator.Sizes(**data["sizes"])
         cls.factors = {each["corner"]: each["gamma"] for each in data["predicted"]}
-        cls.predictions = [comparator.predict(cls.kit, cls.tables, cls.sizes, corner, cls.factors[corner.name],
-                                              comparator.noise_target(cls.spec, corner)) for corner in kit.CORNERS]
+        cls.predictions = [comparator.predict(cls.kit, cls.tables, cls.sizes, corner, cls.spec.reference,
+                                              cls.factors[corner.name], comparator.noise_target(cls.spec, corner))
+                           for corner in kit.CORNERS]
         print(f"\ncomparator: sized {cls.sizes}")
 
     def predicted(self, sizes):
-        return [comparator.predict(self.kit, self.tables, sizes, corner, self.factors[corner.name])
+        return [comparator.predict(self.kit, self.tables, sizes, corner, self.spec.reference, self.factors[corner.name])
                 for corner in kit.CORNERS]
 
     def test_targets_met(self):
@@ -199,7 +200,7 @@ class Sizing(unittest.TestCase):
     def test_missing_table(self):
         partial = {key: table for key, table in self.tables.items() if key != ("pfet", "ss_hot")}
         with self.assertRaisesRegex(comparator.ComparatorError, "no gm/ID table of pfet at ss_hot"):
-            comparator.predict(self.kit, partial, self.sizes, kit.corner("ss_hot"), 2.0)
+            comparator.predict(self.kit, partial, self.sizes, kit.corner("ss_hot"), self.spec.reference, 2.0)
 
 
 class Bench(unittest.TestCase):
@@ -218,6 +219,7 @@ class Bench(unittest.TestCase):
             "short_reset": (cls.text, cls.edited_bench("short_reset", "tlow=5n", "tlow=0.6n")),
             "metastable": (cls.text, cls.edited_bench("metastable", "small=0.001", "small=1e-7")),
             "no_figure": (cls.text, cls.edited_bench("no_figure", "print noise_lsb", "print inoise_total")),
+            "fixed_reference": (cls.text, comparator.BENCH, kit.Reference(1.2, 10)),
         }
 
         # Run the edited benches at once, since each is a long transient of its own
@@ -235,12 +237,13 @@ class Bench(unittest.TestCase):
         return bench
 
     @classmethod
-    def attempt(cls, name, netlist, bench):
+    def attempt(cls, name, netlist, bench, reference=kit.Reference(1.8, 10)):
         """The run's result, or the error that stopped it."""
         path = cls.folder / f"{name}_comparator.spice"
         path.write_text(netlist)
         try:
-            return ngspice.run(comparator.bench_deck(cls.kit, kit.corner("tt"), path, bench), cls.folder / name)
+            return ngspice.run(comparator.bench_deck(cls.kit, kit.corner("tt"), path, bench, reference),
+                               cls.folder / name)
         except ngspice.NgspiceError as error:
             return error
 
@@ -271,6 +274,14 @@ class Bench(unittest.TestCase):
         with self.assertRaisesRegex(ngspice.NgspiceError, "VALID rose before the outputs had parted"):
             self.outcome("metastable")
         print("\ncomparator: the bench refused an input of 1e-7 LSB, where VALID rises before the outputs part")
+
+    def test_fixed_reference(self):
+        # A second run of the bench on the same cell: the noise in volts stays, so in LSB it grows by 1.8/1.2
+        nominal = json.loads(built(SIZED).read_text())["simulated"]["tt"]["noise_lsb"]
+        fixed, = self.outcome("fixed_reference").need("noise_lsb")
+        print(f"\ncomparator: noise at tt {nominal:.4f} LSB with VREF following the supply, {fixed:.4f} LSB with "
+              f"VREF held at 1.2 V, ratio {fixed / nominal:.4f}")
+        self.assertAlmostEqual(fixed / nominal, 1.8 / 1.2, delta=0.02)
 
     def test_no_figure(self):
         result = self.outcome("no_figure")

@@ -57,6 +57,22 @@ class SpecTest(unittest.TestCase):
     def test_vref_above_supply(self):
         self.refused("vref_above_supply.yaml", "'vref' = 1.81", "nominal supply")
 
+    def test_fixed_vref_above_lowest_supply(self):
+        self.refused("vref_fixed_above_lowest_supply.yaml", "'vref' = 1.7 V", "held fixed", "1.62 V")
+
+    def test_fixed_vref_just_above_lowest_supply(self):
+        self.refused("vref_fixed_just_above_lowest_supply.yaml", "'vref' = 1.621 V", "1.62 V")
+
+    def test_fixed_vref_at_lowest_supply(self):
+        loaded = spec.load(CASES / "vref_fixed_at_lowest_supply.yaml")
+        self.assertFalse(loaded.reference.follows_supply)
+        self.assertAlmostEqual(loaded.reference.lsb(kit.corner("ff_hot")), 2 * 1.62 / 1024)
+
+    def test_fixed_vref(self):
+        loaded = spec.load(CASES / "vref_1v2.yaml")
+        self.assertAlmostEqual(loaded.lsb, 2.34375e-3)
+        self.assertEqual(loaded.reference, kit.Reference(1.2, 10))
+
 
 class KitTest(unittest.TestCase):
     def test_kit_found(self):

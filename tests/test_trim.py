@@ -98,8 +98,26 @@ class ReadTest(unittest.TestCase):
             path.write_text('{"sizes": {"trim": null}, "simulated": {}}')
             with self.assertRaisesRegex(trim.TrimBenchError, "holds no trim plan"):
                 trim.plan(path)
-            path.write_text('{"sizes": {"trim": {"magnitude_bits": 3, "tap_step_v": 0.01}}, "simulated": {}}')
+            reference = '"reference": {"vref": 1.8, "resolution": 10}'
+            path.write_text('{"sizes": {"trim": {"magnitude_bits": 3, "tap_step_v": 0.01}}, "simulated": {}, '
+                            + reference + '}')
             with self.assertRaisesRegex(trim.TrimBenchError, "does not fit the ladder"):
+                trim.plan(path)
+            good = '{"sizes": {"trim": {"magnitude_bits": 3, "tap_step_v": 0.0035}}, "simulated": {"tt": ' \
+                   '{"decision_ns": 1.5}}, ' + reference + '}'
+            path.write_text(good)
+            self.assertEqual(trim.plan(path)[3], kit.Reference(1.8, 10))
+            path.write_text(good.replace(", " + reference, ""))
+            with self.assertRaisesRegex(trim.TrimBenchError, "holds no trim plan: KeyError: 'reference'"):
+                trim.plan(path)
+            path.write_text(good.replace('"vref": 1.8', '"vref": "high"'))
+            with self.assertRaisesRegex(trim.TrimBenchError, "holds no trim plan: ValueError"):
+                trim.plan(path)
+            path.write_text(good.replace('"vref": 1.8', '"vref": 1.81'))
+            with self.assertRaisesRegex(trim.TrimBenchError, "reference of 1.81 V"):
+                trim.plan(path)
+            path.write_text(good.replace('"resolution": 10', '"resolution": 9'))
+            with self.assertRaisesRegex(trim.TrimBenchError, "resolution of 9 bits"):
                 trim.plan(path)
             path.write_text("{garbled")
             with self.assertRaisesRegex(trim.TrimBenchError, "holds no trim plan"):

@@ -1,0 +1,217 @@
+"""Comparator sized in the LSB of each specification"""
+
+import json
+import tempfile
+import unittest
+from dataclasses import asdict
+from pathlib import Path
+
+from inuvar import comparator, gmid, kit, ngspice, schematic, trim
+from inuvar import spec as specs
+from tests.test_comparator import ROOT, built
+
+CASES = ROOT / "tests" / "cases" / "specs"
+NOMINAL = ROOT / "build" / "sar10"
+# Sizes and simulated figures of specs/sar10.yaml from inuvar size at commit a78be27, before the LSB came from
+# the specification
+SAR10_SIZES = {"input_fingers": 4, "tail_fingers": 5, "latch_n_fingers": 2, "latch_p_fingers": 2, "cap_fingers": 3,
+               "reset_fingers": 1, "trim": {"magnitude_bits": 3, "aux_l_um": 2.0, "tap_step_v": 0.003502143193116083,
+                                            "segment_l_um": 1.94, "bottom_l_um": 26.75, "top_count": 5,
+                                            "top_l_um": 37.26}}
+SAR10_SIMULATED = {"tt": (0.1326585, 1.4995), "ss_cold": (0.1078748, 3.44956), "ss_hot": (0.1674622, 2.6228),
+                   "ff_cold": (0.1086143, 0.8825), "ff_hot": (0.1601123, 1.0195)}
+# Figures of a rerun agree with the recorded ones to this share
+RERUN = 1e-4
+# Steps from the tables and from the simulation agree within this factor, as for specs/sar10.yaml
+STEP_FACTOR = 1.35
+
+
+def nominal():
+    return json.loads(built(NOMINAL / "comparator.json").read_text())
+
+
+def tables():
+    return {(device, corner.name): gmid.Table.load(gmid.table_path(built(NOMINAL / "gmid"), device, corner.name))
+            for device in gmid.DEVICE_KEYS for corner in kit.CORNERS}
+
+
+class Nominal(unittest.TestCase):
+    def test_unchanged(self):
+        data = nominal()
+        print("\nreference: the comparator of specs/sar10.yaml against its sizes and figures at a78be27")
+        self.assertEqual(data["reference"], {"vref": 1.8, "resolution": 10, "follows_supply": True})
+        self.assertEqual(data["sizes"], SAR10_SIZES)
+        for corner, (noise, decision) in SAR10_SIMULATED.items():
+            run = data["simulated"][corner]
+            print(f"reference: {corner}: noise {run['noise_lsb']:.6g} LSB, decision {run['decision_ns']:.6g} ns")
+            self.assertAlmostEqual(run["noise_lsb"] / noise, 1, delta=RERUN)
+            self.assertAlmostEqual(run["decision_ns"] / decision, 1, delta=RERUN)
+
+    def test_report_names_the_lsb(self):
+        report = built(NOMINAL / "report.md").read_text()
+        section = report.split("\n## Comparator\n")[1].split("\n## ")[0]
+        rows = {line.split("|")[1].strip(): line.split("|")[2].strip() for line in section.splitlines()
+                if line.startswith("| ") and line.count("|") > 10}
+        print(f"\nreference: LSB column of the comparator's table: {rows}")
+        self.assertEqual(rows["Corner"], "LSB (mV)")
+        self.assertEqual([rows[corner.name] for corner in kit.CORNERS],
+                         ["3.5156", "3.1641", "3.1641", "3.8672", "3.8672"])
+        self.assertIn("2 VREF / 1024, where VREF follows the supply", report)
+
+
+class LadderDesign(unittest.TestCase):
+    """The tap step against its cap and the fine step's limit, on the comparator of specs/sar10.yaml."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.kit = kit.find()
+        cls.tables = tables()
+        cls.sizes = comparator.Sizes(**{**nominal()["sizes"], "trim": None})
+
+    def fine_high(self, resistors, reference):
+        trial = comparator.Trim(1, 2.0, **resistors)
+        steps = [comparator.predict_trim(self.kit, self.tables, self.sizes, trial, corner, reference, 1.0,
+                                         levels=[0.0, -1.0]).fine_high_lsb for corner in kit.CORNERS]
+        return max(steps)
+
+    def test_nominal_step_kept(self):
+        resistors = comparator.ladder_for(self.kit, self.tables, self.sizes, kit.Reference(1.8, 10))
+        print(f"\nreference: tap step {resistors['tap_step_v'] * 1e3:.4f} mV for specs/sar10.yaml")
+        self.assertEqual(resistors["tap_step_v"], SAR10_SIZES["trim"]["tap_step_v"])
+
+    def test_shortened_for_mismatch(self):
+        reference = kit.Reference(1.2, 10)
+        resistors = comparator.ladder_for(self.kit, self.tables, self.sizes, reference)
+        first = comparator.design_ladder(self.kit, resistors["tap_step_v"] / 0.99)
+        print(f"\nreference: tap step {resistors['tap_step_v'] * 1e3:.4f} mV at 1.2 V, fine step at +3 sigma "
+              f"{self.fine_high(resistors, reference):.4f} LSB, and {self.fine_high(first, reference):.4f} LSB "
+              f"for a step 1 % longer")
+        self.assertLessEqual(self.fine_high(resistors, reference), comparator.FINE_STEP_LIMIT_LSB)
+        self.assertGreater(self.fine_high(first, reference), comparator.FINE_STEP_LIMIT_LSB)
+
+    def test_capped_for_a_coarse_lsb(self):
+        resistors = comparator.ladder_for(self.kit, self.tables, self.sizes, kit.Reference(1.8, 8))
+        trial = comparator.Trim(0, 0.0, **resistors)
+        highest = max(comparator.ladder(self.kit, trial, corner)["high_v"] for corner in kit.CORNERS)
+        lowest = min(comparator.ladder(self.kit, trial, corner)["low_v"] for corner in kit.CORNERS)
+        print(f"\nreference: tap step {resistors['tap_step_v'] * 1e3:.4f} mV at 8 bits, taps from {lowest:.4f} V "
+              f"to {highest:.4f} V over the corners")
+        self.assertEqual(resistors["tap_step_v"], comparator.LARGEST_TAP_STEP_V)
+        self.assertLess(highest, comparator.TAP_LIMIT_V)
+        self.assertGreater(lowest, 0)
+
+
+class FixedReference(unittest.TestCase):
+    """A VREF held at 1.2 V, sized with the tables of specs/sar10.yaml, and its bench at tt."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.kit = kit.find()
+        cls.spec = specs.load(CASES / "vref_1v2.yaml")
+        folder = Path(cls.enterClassContext(tempfile.TemporaryDirectory()))
+        print("\nreference: sizing the comparator and its trim for a VREF held at 1.2 V", flush=True)
+        cls.sizes, cls.predictions, cls.trim = comparator.size(cls.kit, cls.spec, tables(), folder / "comparator")
+        netlist = schematic.write_cell("comparator", cls.sizes.ports(), cls.sizes.devices(), folder, cls.kit)
+        print("reference: running the comparator bench at tt", flush=True)
+        deck = comparator.bench_deck(cls.kit, kit.corner("tt"), netlist, comparator.BENCH, cls.spec.reference)
+        cls.simulated = ngspice.run(deck, folder / "bench").need("noise_lsb", "decision_ns")
+        cls.tt = next(each for each in cls.predictions if each.corner == "tt")
+
+    def test_noise_at_tt(self):
+        print(f"\nreference: noise at tt {self.tt.noise_lsb:.4f} LSB predicted, {self.simulated[0]:.4f} LSB simulated, "
+              f"of {self.tt.lsb_mv:.4f} mV; integration capacitors of {self.sizes.cap_fingers} fingers, "
+              f"{self.tt.cap_ff:.1f} fF")
+        self.assertAlmostEqual(self.tt.lsb_mv, 2 * 1.2 / 1024 * 1e3, places=9)
+        self.assertLessEqual(self.tt.noise_lsb, self.spec.comparator_noise_lsb)
+        self.assertLessEqual(self.simulated[0], self.spec.comparator_noise_lsb)
+
+    def test_larger_capacitors(self):
+        fingers = nominal()["sizes"]["cap_fingers"]
+        print(f"\nreference: {self.sizes.cap_fingers} capacitor fingers at 1.2 V against {fingers} at 1.8 V")
+        self.assertGreater(self.sizes.cap_fingers, fingers)
+
+    def test_lsb_of_every_corner(self):
+        for each in self.predictions:
+            self.assertAlmostEqual(each.lsb_mv, 2.34375, places=9)
+
+    def test_trim_steps_against_simulation(self):
+        # A trim run that took another LSB than the sizer would put every simulated step off by that ratio
+        for guess, run in zip(self.trim.predicted, self.trim.simulated):
+            ratios = (run.steps_lsb[0] / guess.steps_lsb[0], run.fine_lsb / guess.fine_lsb)
+            print(f"\nreference: {run.corner}: first coarse step and fine step simulated over predicted "
+                  f"{ratios[0]:.3f} {ratios[1]:.3f}")
+            for ratio in ratios:
+                self.assertLess(max(ratio, 1 / ratio), STEP_FACTOR)
+
+
+class EightBits(unittest.TestCase):
+    """8 bits, with VREF following the supply: the comparator's core, and its trim, which is not found yet."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.kit = kit.find()
+        cls.spec = specs.load(CASES / "resolution_8.yaml")
+        cls.tables = tables()
+        cls.folder = Path(cls.enterClassContext(tempfile.TemporaryDirectory()))
+        print("\nreference: sizing the comparator's core for 8 bits", flush=True)
+        cls.sizes, cls.predictions, _ = comparator.size_core(cls.kit, cls.spec, cls.tables, cls.folder / "core")
+        cls.tt = next(each for each in cls.predictions if each.corner == "tt")
+
+    def test_core(self):
+        data = nominal()
+        print(f"\nreference: 8 bits: {self.sizes.input_fingers} input fingers, {self.sizes.cap_fingers} capacitor "
+              f"fingers; at tt noise {self.tt.noise_lsb:.4f} LSB and offset sigma {self.tt.offset_sigma_lsb:.3f} LSB "
+              f"of {self.tt.lsb_mv:.4f} mV")
+        self.assertAlmostEqual(self.tt.lsb_mv, 2 * 1.8 / 256 * 1e3, places=9)
+        self.assertLessEqual(self.tt.noise_lsb, self.spec.comparator_noise_lsb)
+        self.assertLess(self.sizes.input_fingers, data["sizes"]["input_fingers"])
+        self.assertLessEqual(self.sizes.cap_fingers, data["sizes"]["cap_fingers"])
+
+    def test_figures_in_the_eight_bit_lsb(self):
+        # Hand figure: noise and offset of one cell in LSB of 8 bits are a quarter of those in LSB of 10 bits
+        data = nominal()
+        sizes = comparator.Sizes(**data["sizes"])
+        factors = {each["corner"]: each["gamma"] for each in data["predicted"]}
+        for corner in kit.CORNERS:
+            ten, eight = (comparator.predict(self.kit, self.tables, sizes, corner, kit.Reference(1.8, bits),
+                                             factors[corner.name]) for bits in (10, 8))
+            self.assertAlmostEqual(eight.noise_lsb * 4, ten.noise_lsb, delta=ten.noise_lsb * 1e-12)
+            self.assertAlmostEqual(eight.offset_sigma_lsb * 4, ten.offset_sigma_lsb, delta=ten.offset_sigma_lsb * 1e-12)
+            self.assertAlmostEqual(eight.lsb_mv, ten.lsb_mv * 4, places=12)
+
+    # The first candidate that the tables accept at 8 bits, three magnitude bits of 4 um units, steps by 0.25 LSB
+    # to 1.76 LSB at tt in simulation, because the coarse range reaches 70 mV, where the input pair is far from
+    # linear, while the fine reach is about 2.2 LSB, since the ladder caps the tap step. No candidate meets the
+    # reach, so inuvar size stops at 8 bits with no trim found.
+    @unittest.expectedFailure
+    def test_first_trim_candidate_within_reach(self):
+        sigma = {each.corner: each.offset_sigma_lsb for each in self.predictions}
+        resistors = comparator.ladder_for(self.kit, self.tables, self.sizes, self.spec.reference)
+        trials = (comparator.Trim(width, length, **resistors) for width in comparator.MAGNITUDE_WIDTHS
+                  for length in comparator.AUX_LENGTHS_UM)
+        candidate = next((trial for trial in trials if not any(comparator.trim_faults(comparator.predict_trim(
+            self.kit, self.tables, self.sizes, trial, corner, self.spec.reference, sigma[corner.name]))
+            for corner in kit.CORNERS)), None)
+        self.assertIsNotNone(candidate)
+
+        # Simulate its levels at tt, as the sizer does at every corner
+        sized = comparator.Sizes(**{**asdict(self.sizes), "trim": candidate})
+        netlist = schematic.write_cell("comparator", sized.ports(), sized.devices(), self.folder / "trim", self.kit)
+        corner = kit.corner("tt")
+        header = self.folder / "trim" / "header.spice"
+        header.write_text("\n".join([*kit.library(self.kit, corner), f".temp {corner.temp:g}",
+                                     f".param vdd={corner.vdd:g}", self.spec.reference.spice("the test"), ""]))
+        loaded = comparator.predict(self.kit, self.tables, sized, corner, self.spec.reference, self.tt.gamma)
+        deck = trim.levels_deck(candidate.magnitude_bits, candidate.tap_step_v, trim.window_ns(
+            {"tt": loaded.decision_ns}, "tt"), header.resolve(), netlist.resolve())
+        levels = trim.read_levels(trim.figures(ngspice.run(deck, self.folder / "trim" / "levels", seed=1)),
+                                  candidate.magnitude_bits)
+        found = comparator.predict_trim(self.kit, self.tables, self.sizes, candidate, corner, self.spec.reference,
+                                        sigma["tt"], levels["levels_lsb"], levels["fine_lsb"])
+        print(f"\nreference: 8 bits: {candidate.magnitude_bits} bits of {candidate.aux_l_um:g} um units step by "
+              f"{' '.join(f'{step:.2f}' for step in found.steps_lsb)} LSB at tt, fine reach {found.reach_lsb:.2f} LSB")
+        self.assertEqual(comparator.trim_faults(found), [])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -22,7 +22,7 @@ make signoff    # runs signoff on every configuration
 build/venv/bin/inuvar size specs/sar10.yaml --pdk-root $PDK_ROOT
 ```
 
-Results go to `build/sar10/`: the array plan (`cdac_plan.json`), the DAC schematic (`cdac.sch`) and its netlist (`cdac.spice`), the gm/ID tables (`gmid/`), the comparator's schematic (`comparator.sch`), netlist (`comparator.spice`) and figures (`comparator.json`), and a short report (`report.md`). The tool draws the schematics with the kit's xschem symbols and has xschem write the netlists, which LVS and the benches read. It runs the comparator bench (`benches/comparator.spice`) on the schematic at every corner and puts the predicted and simulated noise and decision time side by side in the report, with the worst corner of each. It chooses the comparator's coarse trim code and fine ladder from the tables, simulates the chosen trim's steps without mismatch at every corner, and reports both. Sizing takes about three minutes on eight cores, most of it in the gm/ID sweeps and these simulations, and the tables take about 300 MB. The layout is written to `build/gds/`. `make test` adds the 40-run Monte Carlo of the extracted array to the report, and `make trim` (part of `make test`) plays the trim bench (`benches/comparator_trim.py`) on 30 mismatch samples of the comparator at tt and writes `build/sar10/trim_montecarlo.json`. A missing, misspelled or out-of-range field stops the tool with a message that names the field, a resolution that the array plan cannot hold stops it before any simulation runs, and a wrong PDK root stops it with the path that was tried. Nothing is written in any of these cases. The tool works in a hidden folder beside `build/sar10/` and moves it into place only when the whole run has passed. A failed ngspice or xschem run, or a netlist that does not hold every unit of the plan on its nets or every device of the comparator, therefore stops the tool with nothing partial written and the earlier results as they were. The message quotes the last lines of the failed tool's log, because the folder that held it is removed.
+Results go to `build/sar10/`: the reference and resolution that every bench includes (`reference.spice`), the array plan (`cdac_plan.json`), the DAC schematic (`cdac.sch`) and its netlist (`cdac.spice`), the gm/ID tables (`gmid/`), the comparator's schematic (`comparator.sch`), netlist (`comparator.spice`) and figures (`comparator.json`), and a short report (`report.md`). The tool draws the schematics with the kit's xschem symbols and has xschem write the netlists, which LVS and the benches read. It runs the comparator bench (`benches/comparator.spice`) on the schematic at every corner and puts the predicted and simulated noise and decision time side by side in the report, with the worst corner of each. It chooses the comparator's coarse trim code and fine ladder from the tables, simulates the chosen trim's steps without mismatch at every corner, and reports both. Sizing takes about three minutes on eight cores, most of it in the gm/ID sweeps and these simulations, and the tables take about 300 MB. The layout is written to `build/gds/`. `make test` adds the 40-run Monte Carlo of the extracted array to the report, and `make trim` (part of `make test`) plays the trim bench (`benches/comparator_trim.py`) on 30 mismatch samples of the comparator at tt and writes `build/sar10/trim_montecarlo.json`. A missing, misspelled or out-of-range field stops the tool with a message that names the field, a resolution that the array plan cannot hold stops it before any simulation runs, and a wrong PDK root stops it with the path that was tried. Nothing is written in any of these cases. The tool works in a hidden folder beside `build/sar10/` and moves it into place only when the whole run has passed. A failed ngspice or xschem run, or a netlist that does not hold every unit of the plan on its nets or every device of the comparator, therefore stops the tool with nothing partial written and the earlier results as they were. The message quotes the last lines of the failed tool's log, because the folder that held it is removed.
 
 ## Specification
 
@@ -30,10 +30,12 @@ Results go to `build/sar10/`: the array plan (`cdac_plan.json`), the DAC schemat
 |---|---|
 | kit | kit name under the PDK root (sky130A) |
 | resolution | bits: 8, 10 or 12 |
-| vref | reference in volts, at most the 1.8 V nominal supply |
+| vref | reference in volts: at the 1.8 V nominal supply it follows the supply at every corner, and below it it is held fixed, at most at 1.62 V, the lowest corner's supply |
 | sample_rate | conversions per second |
 | linearity_yield | share of arrays that must meet 0.5 LSB of DNL and 1 LSB of INL |
 | comparator_noise_lsb | comparator noise allowance in LSB rms at tt; the sizer allows a third more at the other corners |
+
+Every figure that the tool prints in LSB is in 2·VREF/2^N of the specification, at its own corner. At 8 bits the tool sizes the comparator's core but finds no offset trim yet, so it stops at the trim with the first fault of its last candidate.
 
 ## Layout of the repository
 
