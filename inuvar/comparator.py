@@ -643,7 +643,7 @@ def size_trim(kit, tables, sizes, predictions, reference, folder, jobs=None, cap
                           f"with {last[0]} bits and L = {last[1]:g} um, by {last[2]}: {last[3][0]}")
 
 
-def simulate_levels(kit, sizes, predictions, reference, folder, jobs=None):
+def simulate_levels(kit, sizes, predictions, reference, folder, jobs=None, corners=kits.CORNERS):
     """Trip points at every coarse magnitude and the fine step, without mismatch, at every corner."""
     # The bench module reads this one's constants, so it is imported here
     from . import trim as bench
@@ -655,16 +655,14 @@ def simulate_levels(kit, sizes, predictions, reference, folder, jobs=None):
     def one(corner):
         run = folder / corner.name
         run.mkdir(parents=True, exist_ok=True)
-        header = run / "header.spice"
-        header.write_text("\n".join([*kits.library(kit, corner), f".temp {corner.temp:g}",
-                                      f".param vdd={corner.vdd:g}", reference.spice("the specification")]))
+        header = bench.header(kit, corner, None, reference, run / "header.spice")
         text = bench.levels_deck(sizes.trim.magnitude_bits, sizes.trim.tap_step_v, bench.window_ns(decisions, corner.name),
                                  header.resolve(), netlist.resolve())
         return corner.name, bench.read_levels(bench.figures(ngspice.run(text, run / "levels", seed=1)),
                                               sizes.trim.magnitude_bits)
 
     with ThreadPoolExecutor(max_workers=count) as pool:
-        return dict(pool.map(one, kits.CORNERS))
+        return dict(pool.map(one, corners))
 
 
 # Noise factor of the input device

@@ -6,7 +6,7 @@ import unittest
 from dataclasses import asdict
 from pathlib import Path
 
-from inuvar import comparator, gmid, kit, ngspice, schematic, trim
+from inuvar import comparator, gmid, kit, ngspice, schematic
 from inuvar import spec as specs
 from tests.test_comparator import ROOT, built
 
@@ -196,16 +196,10 @@ class EightBits(unittest.TestCase):
 
         # Simulate its levels at tt, as the sizer does at every corner
         sized = comparator.Sizes(**{**asdict(self.sizes), "trim": candidate})
-        netlist = schematic.write_cell("comparator", sized.ports(), sized.devices(), self.folder / "trim", self.kit)
         corner = kit.corner("tt")
-        header = self.folder / "trim" / "header.spice"
-        header.write_text("\n".join([*kit.library(self.kit, corner), f".temp {corner.temp:g}",
-                                     f".param vdd={corner.vdd:g}", self.spec.reference.spice("the test"), ""]))
         loaded = comparator.predict(self.kit, self.tables, sized, corner, self.spec.reference, self.tt.gamma)
-        deck = trim.levels_deck(candidate.magnitude_bits, candidate.tap_step_v, trim.window_ns(
-            {"tt": loaded.decision_ns}, "tt"), header.resolve(), netlist.resolve())
-        levels = trim.read_levels(trim.figures(ngspice.run(deck, self.folder / "trim" / "levels", seed=1)),
-                                  candidate.magnitude_bits)
+        levels = comparator.simulate_levels(self.kit, sized, [loaded], self.spec.reference, self.folder / "trim",
+                                            corners=[corner])["tt"]
         found = comparator.predict_trim(self.kit, self.tables, self.sizes, candidate, corner, self.spec.reference,
                                         sigma["tt"], levels["levels_lsb"], levels["fine_lsb"])
         print(f"\nreference: 8 bits: {candidate.magnitude_bits} bits of {candidate.aux_l_um:g} um units step by "
