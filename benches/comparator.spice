@@ -1,7 +1,9 @@
-Comparator noise and decision time
+Comparator noise, decision time and memory
 * The clock is high for 72.2 ns and low for 5 ns, as at the fastest clock of the trim window.
 * The input takes -0.5, +0.5, +0.5, -0.5 and -0.5 LSB in the first five periods, so a timed decision follows one
 * of each sign, and then +0.001 and -0.001 LSB, where the latch is slow to part its outputs.
+* The memory case then finds the trip point after eight decisions of each sign, at the full fine count in each
+* direction, with its own transients.
 
 * vref and bits come from the sizer's reference.spice, which the simulator's header includes
 .param lsb={2*vref/2**bits}
@@ -11,18 +13,28 @@ Comparator noise and decision time
 .param small=0.001
 * Move the input in the middle of each reset
 .param t1={tstart+period-tlow/2}
+* The memory case's input: hist for the first periods, then test; drive turns the first case's input off
+.param drive=1 hist=0 test=0 periods=8
+.param tlast={tstart+periods*period-tlow/2}
+.csparam bench_start={tstart} bench_period={period} bench_vdd={vdd}
+* Fine code: direction and the full count on every bit, zero for the first case
+.param dir_bit=0 count_bits=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm cm 0 {vdd/2}
-Vd d 0 dc 0 ac 1 pwl(0 {-lsb/2} {t1} {-lsb/2} {t1+trise} {lsb/2}
-+ {t1+2*period} {lsb/2} {t1+2*period+trise} {-lsb/2}
-+ {t1+4*period} {-lsb/2} {t1+4*period+trise} {small*lsb}
-+ {t1+5*period} {small*lsb} {t1+5*period+trise} {-small*lsb})
+Vd d m dc 0 ac 1 pwl(0 {-drive*lsb/2} {t1} {-drive*lsb/2} {t1+trise} {drive*lsb/2}
++ {t1+2*period} {drive*lsb/2} {t1+2*period+trise} {-drive*lsb/2}
++ {t1+4*period} {-drive*lsb/2} {t1+4*period+trise} {drive*small*lsb}
++ {t1+5*period} {drive*small*lsb} {t1+5*period+trise} {-drive*small*lsb})
+Vm m 0 dc 0 pwl(0 {hist} {tlast} {hist} {tlast+trise} {test})
 Ep inp cm d 0 0.5
 En inn cm d 0 -0.5
-* Trim codes at zero, so both bodies sit at the ladder's middle tap and no auxiliary device conducts
 Vclk clk 0 dc 0 pulse(0 {vdd} {tstart} {trise} {trise} {thigh-trise} {period})
-Xdut vdd vss clk inp inn outp outn valid vss vss vss vss vss vss vss vss vss comparator
+Vfdir fdir 0 {dir_bit*vdd}
+Vfine fine 0 {count_bits*vdd}
+* The coarse code is held at zero, so no auxiliary device conducts, and at fine code zero both bodies sit at the
+* ladder's middle tap. inuvar size writes this line for the cell's ports when it runs the bench (comparator.bench_deck).
+Xdut vdd vss clk inp inn outp outn valid vss vss vss fdir fine fine fine fine comparator
 Cp outp 0 10f
 Cn outn 0 10f
 
@@ -46,6 +58,31 @@ Vhy hy 0 0
 
 .control
 set num_threads=1
+
+* Vectors of the memory case, made in the constant plot so that they outlast each transient
+let memory_lsb = 0
+let lsb_m = 0
+let direction_now = 0
+let rest_trip = 0
+let history = 0
+let trip_after = 0
+let shift_lsb = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let halving = 0
+let last_point = 0
+let decision = 0
+let stop_time = 0
+let hist_v = 0
+let check_time = 0
+let low_end = 0
+let high_end = 0
+let hist_p = 0
+let hist_n = 0
+let rest_lsb = 0
+let after_high_lsb = 0
+let after_low_lsb = 0
 
 * Run seven periods. A largest step of 50 ps keeps a 0.5 LSB decision right at ff_cold, where 100 ps does not.
 tran 10p 545n 0 50p
@@ -144,5 +181,107 @@ else
     echo "Error: comparator bench: a 0.5 LSB input was decided the wrong way or its outputs had not parted"
   end
 end
+
+* Memory: a timestep of up to 2 ns with trtol=1 gives the trip points of 200 ps steps within 0.002 LSB at tt, where
+* 1 ns steps at the default trtol moved them by 0.4 LSB. A reset drops the option, so it follows every reset.
+destroy all
+let lsb_m = lsb_volts
+foreach direction 1 0
+  alterparam dir_bit = $direction
+  alterparam count_bits = 1
+  alterparam drive = 0
+
+  * Trip point of one decision from rest, which places the histories' inputs
+  alterparam periods = 0
+  alterparam hist = 0
+  let stop_time = bench_start + 8n
+  let lo = -12*lsb_m
+  let hi = 12*lsb_m
+  let low_end = lo
+  let high_end = hi
+  let halving = 0
+  while halving < 10
+    let mid = (lo + hi)/2
+    alterparam test = $&mid
+    reset
+    option trtol=1
+    tran 20p $&stop_time 0 2n
+    let last_point = length(time) - 1
+    if v(valid)[last_point] < bench_vdd/2
+      echo "Error: comparator bench: a decision of the memory case did not resolve"
+      quit
+    end
+    let decision = v(outp)[last_point] gt v(outn)[last_point]
+    if decision
+      let hi = mid
+    else
+      let lo = mid
+    end
+    destroy all
+    let halving = halving + 1
+  end
+  let rest_trip = (lo + hi)/2
+  if rest_trip - low_end < 0.05*lsb_m | high_end - rest_trip < 0.05*lsb_m
+    echo "Error: comparator bench: the trip point at the full fine count lies outside 12 LSB"
+    quit
+  end
+
+  * After eight decisions of each sign, 4 LSB past the trip point from rest
+  alterparam periods = 8
+  let stop_time = bench_start + 8*bench_period + 8n
+  let check_time = bench_start + 7*bench_period + 10n
+  foreach sign 1 -1
+    let hist_v = rest_trip + $sign*4*lsb_m
+    alterparam hist = $&hist_v
+    let lo = rest_trip - 0.5*lsb_m
+    let hi = rest_trip + 0.5*lsb_m
+    let low_end = lo
+    let high_end = hi
+    let halving = 0
+    while halving < 7
+      let mid = (lo + hi)/2
+      alterparam test = $&mid
+      reset
+      option trtol=1
+      tran 20p $&stop_time 0 2n
+      let last_point = length(time) - 1
+      meas tran hist_p find v(outp) at=$&check_time
+      meas tran hist_n find v(outn) at=$&check_time
+      if (hist_p gt hist_n) <> ($sign gt 0)
+        echo "Error: comparator bench: the eighth decision of the memory case's history had the wrong sign"
+        quit
+      end
+      if v(valid)[last_point] < bench_vdd/2
+        echo "Error: comparator bench: a decision of the memory case did not resolve"
+        quit
+      end
+      let decision = v(outp)[last_point] gt v(outn)[last_point]
+      if decision
+        let hi = mid
+      else
+        let lo = mid
+      end
+      destroy all
+      let halving = halving + 1
+    end
+    let trip_after = (lo + hi)/2
+    if trip_after - low_end < 0.01*lsb_m | high_end - trip_after < 0.01*lsb_m
+      echo "Error: comparator bench: the trip point after the history lies 0.5 LSB or more from the one from rest"
+      quit
+    end
+    if $sign > 0
+      let history = trip_after
+    end
+  end
+  let shift_lsb = abs(trip_after - history)/lsb_m
+  let rest_lsb = rest_trip/lsb_m
+  let after_high_lsb = history/lsb_m
+  let after_low_lsb = trip_after/lsb_m
+  echo "comparator bench: memory at fine direction $direction: trip $&rest_lsb LSB from rest, $&after_high_lsb LSB after high decisions, $&after_low_lsb LSB after low ones"
+  if shift_lsb > memory_lsb
+    let memory_lsb = shift_lsb
+  end
+end
+print memory_lsb
 .endc
 .end

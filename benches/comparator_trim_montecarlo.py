@@ -46,12 +46,18 @@ def coarse_levels(magnitude, code, level, previous, first):
 
 
 def playback(figures, magnitude):
-    """The trim model's residual for one sample, played with the levels and fine step that the bench measured."""
-    code = int(round(figures["coarse_code"]))
+    """The trim model's residual for one sample, played with the levels and fine step that the bench measured.
+
+    Without a step back the toggle code's level is the one that the fine step implies at the final codes, as the
+    model's fine steps are equal. After a step back the toggle code's level is the measured one, since the
+    final codes lie one code nearer zero.
+    """
+    code = int(round(figures["toggle_code"]))
     if code == 0:
         return None
     first = -1 if code > 0 else 1
-    levels = coarse_levels(magnitude, code, figures["coarse_level_lsb"], figures["previous_level_lsb"], first)
+    level = figures["toggle_level_lsb"] if figures["stepped_back"] else figures["coarse_level_lsb"]
+    levels = coarse_levels(magnitude, code, level, figures["previous_level_lsb"], first)
     fine = [step * figures["fine_step_lsb"] for step in range(calibration.FINE_TOP + 1)]
     return calibration.playback(figures["offset_lsb"], levels, fine, fine)
 
@@ -76,8 +82,9 @@ def main():
         figures = trim.run_sample(found_kit, corner, seed, arguments.netlist, sized / "comparator.json",
                                   folder / f"seed_{seed}")
         print(f"comparator_trim_montecarlo: seed {seed}: offset {figures['offset_lsb']:+.3f} LSB, codes "
-              f"{figures['coarse_code']:+.0f} {figures['fine_direction']:+.0f} {figures['fine_code']:.0f}, residual "
-              f"{figures['residual_lsb']:.3f} LSB", flush=True)
+              f"{figures['coarse_code']:+.0f} {figures['fine_direction']:+.0f} {figures['fine_code']:.0f}"
+              f"{', stepped back' if figures['stepped_back'] else ''}, residual {figures['residual_lsb']:.3f} LSB",
+              flush=True)
         return figures
 
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:

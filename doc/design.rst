@@ -274,7 +274,7 @@ the reset switches use L = 0.18 µm, since a 0.15 µm pfet leaks about 0.4 µA f
      - decision, OUTP high when INP is above INN, both low during reset
    * - VALID
      - high once one output is high and the other low
-   * - CSIGN, CMAG0 to CMAG2, FDIR, FINE0 to FINE3
+   * - CSIGN, CMAG0, CMAG1, FDIR, FINE0 to FINE3
      - trim codes, see Comparator trim
 
 Sizing
@@ -332,8 +332,8 @@ bench at tt for the 1.2 V case.
    * - ``specs/sar10.yaml``, VREF follows VDD
      - 3.5156
      - 4
-     - 3 fingers, 35.5 fF
-     - 0.143, 0.133
+     - 3 fingers, 32.8 fF
+     - 0.149, 0.140
    * - ``vref_1v2.yaml``, VREF held at 1.2 V
      - 2.3438
      - 10
@@ -352,7 +352,7 @@ The bench
 
 ``benches/comparator.spice`` is a plain ngspice deck that ``signoff`` runs on the schematic until the layout
 exists. The clock is high for 72.2 ns and low for 5 ns, as at the fastest allowed clock, with 10 fF on each
-output. Every trim code is held at zero, so both bodies sit on the ladder's middle tap. The transient's largest
+output. Every trim code is held at zero for the first case, so both bodies sit on the ladder's middle tap. The transient's largest
 step is 50 ps: with 100 ps a 0.5 LSB input was decided the wrong way at ff_cold. A run at ff_cold with steps of
 20 ps gave the same noise, Tint and decision time within 0.1 %, and ``small_ns`` 1.4 % longer. The deck starts
 every ladder tap near 0.1 V (``.nodeset``) and puts 1 TΩ on every node, for the reasons given under Comparator
@@ -376,6 +376,23 @@ follows one of each sign, and then ±0.001 LSB, where the latch is slow to part 
   LSB from ``reference.spice``.
 * The deck also prints the energy of one period from the supply and the clock (``energy_pj``) and the clock's
   load (``clock_ff``).
+* ``memory_lsb`` is the largest shift of the trip point with the history of the decisions, for row ``memory``.
+  With the fine count at 15 in each direction, the deck first finds the trip point of one decision from rest,
+  to 0.023 LSB. It then places the input 4 LSB above that point for eight periods, so the comparator decides
+  high eight times, and bisects the input of the ninth decision over ±0.5 LSB about the point from rest to
+  0.008 LSB. The same follows with the input 4 LSB below, and the difference of the two trip points is the
+  memory of that direction. The eighth decision of every history is checked for its sign, and a decision that
+  does not resolve, or a trip point at an end of its bracket, stops the run with an error. Every history is a
+  transient of nine periods with steps of up to 2 ns and ``trtol=1``. With 1 ns steps at the default truncation
+  error the two histories' trip points were 0.39 LSB apart at tt, a memory that the circuit does not have,
+  while 200 ps and 100 ps steps gave the same points within 0.002 LSB as the settings chosen. The memory case
+  takes about three minutes a corner, so ``inuvar size`` runs the bench without it and ``signoff run`` runs it
+  whole.
+
+The bench instantiates the cell with its coarse code held at zero and the four fine bits tied together. The
+coarse code's width is the sizer's choice, so ``inuvar size`` writes the bench's instance line for the cell's
+ports when it runs the bench, and a test holds the committed line to the one that the sizer writes for
+``specs/sar10.yaml``, which ``signoff`` runs.
 
 Results
 ~~~~~~~
@@ -396,41 +413,41 @@ and 0.37 pJ. It has not been run again on the cell with its trim.
      - Offset sigma predicted (LSB)
      - Energy a decision (pJ)
    * - tt
-     - 0.295, 0.420
-     - 0.143, 0.133
-     - 1.23, 1.50
+     - 0.273, 0.367
+     - 0.149, 0.140
+     - 1.16, 1.38
      - 1.36
-     - 0.70
+     - 0.62
    * - ss_cold
-     - 0.878, 1.076
-     - 0.102, 0.108
-     - 4.16, 3.45
+     - 0.808, 0.931
+     - 0.107, 0.114
+     - 3.90, 3.19
      - 1.34
-     - 0.52
+     - 0.46
    * - ss_hot
-     - 0.569, 0.770
-     - 0.182, 0.167
-     - 2.22, 2.62
+     - 0.522, 0.669
+     - 0.190, 0.178
+     - 2.08, 2.36
      - 1.48
-     - 0.61
+     - 0.54
    * - ff_cold
-     - 0.159, 0.232
-     - 0.120, 0.109
-     - 0.68, 0.88
+     - 0.148, 0.204
+     - 0.124, 0.114
+     - 0.65, 0.82
      - 1.27
-     - 0.82
+     - 0.73
    * - ff_hot
-     - 0.179, 0.268
-     - 0.185, 0.160
-     - 0.63, 1.02
+     - 0.167, 0.236
+     - 0.191, 0.169
+     - 0.60, 0.93
      - 1.43
-     - 0.99
+     - 0.86
 
-The worst noise is 0.167 LSB at ss_hot against the row's 0.3 LSB, and the worst decision time 3.45 ns at
+The worst noise is 0.178 LSB at ss_hot against the row's 0.3 LSB, and the worst decision time 3.19 ns at
 ss_cold against 40 ns. At ss_cold the input pair is in weak inversion with the tail node below the table's
-10 mV, so the predicted decision time is 1.2 times the simulated one. The energy of a period now holds the trim
+10 mV, so the predicted decision time is 1.2 times the simulated one. The energy of a period holds the trim
 ladder's static current, 0.24 pJ at ff_hot (1.55 µA from 1.98 V for 77.2 ns). Without it eleven decisions take
-8.2 pJ a conversion at ff_hot, above the budget's 6 pJ, most of it in charging the integration capacitors and the
+6.8 pJ a conversion at ff_hot, above the budget's 6 pJ, most of it in charging the integration capacitors and the
 trim devices on P and Q. The static case of the noise bench is pessimistic, because the latch keeps integrating
 after the 0.3·VDD drop that ends Tint, so the capacitors could be smaller.
 
@@ -489,28 +506,32 @@ the opposite. A positive code of either kind moves the trip point negative, so t
      - Meaning
    * - CSIGN
      - coarse sign, high to add the enabled units to the INP side
-   * - CMAG0 to CMAG2
-     - coarse magnitude, LSB first, 1, 2 and 4 units
+   * - CMAG0, CMAG1
+     - coarse magnitude, LSB first, 1 and 2 units
    * - FDIR
      - fine direction, high to take BODYP up and BODYN down
    * - FINE0 to FINE3
      - fine count, LSB first, 0 to 15 ladder steps
 
 The width of the coarse magnitude is the sizer's choice, so the ports follow it. Each unit is an nfet of
-0.42 µm by 2 µm with its own source switch (0.42 µm at L = 0.15 µm) to the tail. A disabled unit's source is
-held at its own drain by a pfet of 0.42 µm at L = 0.18 µm. A floating source was tried first, but it charges
-through the unit from the input during evaluation, which put 8.4 µA into Q at tt and moved the trip point the
-wrong way. Every device of a bit, the park switch included, scales with the bit's units. The capacitance that a
-bit takes off its side is then binary-weighted like its current, and the coarse steps stay monotonic. A local
-NOR for each side and bit decodes the sign and magnitude.
+0.62 µm by 1 µm with its own source switch (0.62 µm at L = 0.15 µm) to the tail. The units sit in the substrate
+with their bodies at VSS, outside the input devices' p-wells, so a unit's drain does not kick an input device's
+body when it falls. A disabled unit's source is held at its own drain by a pfet of 0.42 µm at L = 0.18 µm. A
+floating source was tried first, but it charges through the unit from the input during evaluation, which put
+8.4 µA into Q at tt and moved the trip point the wrong way. Every device of a bit, the park switch included,
+scales with the bit's units. The capacitance that a bit takes off its side is then binary-weighted like its
+current, and the coarse steps stay monotonic. A local NOR for each side and bit decodes the sign and magnitude.
 
-The ladder runs from VDD through five resistors of 0.35 µm to the top tap, 30 equal segments of 1.41 µm between
-31 taps, and one resistor to VSS, about 1.5 MΩ in all. The middle tap sits at 0.1 V at 1.8 V and the taps span
-47 mV to 152 mV. When VREF follows the supply, the taps and the LSB both follow VDD, so the fine step in LSB
+The ladder runs from VDD through 16 resistors of 1.41 µm by 58 µm to the top tap, 30 equal segments between
+31 taps, and one resistor to VSS, about 1.5 MΩ in all. Every resistor is 1.41 µm wide, where sign-off's models
+and the kit's own ngspice library agree within 4 % at 27 °C. The middle tap sits at 0.1 V at 1.8 V and the taps
+span 47 mV to 152 mV. When VREF follows the supply, the taps and the LSB both follow VDD, so the fine step in LSB
 depends only on the body effect of the input device. With a fixed VREF the fine step in LSB grows with the
 supply, and it is largest at the 1.98 V corners. Two trees of nfet switches take the tap above and the tap
-below the middle for the fine count, and four switches send one to each body. Each body has 128 µm² of pfet
-gate to VDD, which holds it against the kicks of the tail node, since a tap has up to 100 kΩ behind it.
+below the middle for the fine count, and four switches send one to each body. Each body is decoupled to VSS by
+a MIM capacitor 22 µm square, about 1 pF, which holds it against the kicks of the tail node, since a tap has up
+to 100 kΩ behind it. The decoupling goes to VSS, the input devices' source side, so a body follows neither VDD
+nor the last decision.
 
 Sizing
 ~~~~~~
@@ -521,131 +542,157 @@ most, from gmbs/gm of the input device in the tables (ss_cold for ``specs/sar10.
 step has shorter segments and more mismatch, so where the fine step at +3 sigma would pass 0.5 LSB the sizer
 shortens the tap step until it does not (2.28 mV against 2.31 mV for a VREF held at 1.2 V). A coarse LSB asks
 for more tap step than the ladder holds, so the step is capped at 4.85 mV, where the top tap comes within 5 % of
-0.2 V at 1.98 V, and the fine step then falls below its target. The sizer then tries coarse codes of one to four
-magnitude bits, with units of L = 2, 1.5 and 1 µm, then 3 and 4 µm, and takes the first that meets every limit
-at all five corners. The long units come last, because only a coarse LSB with its short fine reach needs them,
-and they take the most area. The limits are:
+0.2 V at 1.98 V, and the fine step then falls below its target.
+
+The coarse step aims at the specification's 4 LSB at tt, taken as the mean step over the whole code. The sizer
+tries one to four magnitude bits and, for each, units of L = 1, 1.5, 2, 3 and 4 µm, shortest first. It sets
+each candidate's width from the tables for the aimed step at tt, and takes the first candidate that meets every
+limit at all five corners. The limits are:
 
 * the coarse range alone, at −3 sigma of the units' current mismatch, is at least 1.3 times the predicted 3 sigma
   offset of the corner;
-* every coarse step at +3 sigma of the mismatch of the bits that it switches is below 7 LSB, and 1.25 times it is
-  within the fine reach of 15 steps at −3 sigma of the ladder's mismatch, so a search that ends one coarse step
-  past zero never runs out of fine codes;
+* every coarse step at +3 sigma of the mismatch of the bits that it switches is below 7 LSB;
+* 1.25 times the largest distance that the search counts on the fine code is within the fine reach of 15 steps
+  at −3 sigma of the ladder's mismatch. The search turns after eight fine steps (see Search and bench), so the
+  distance is the larger of eight fine steps at +3 sigma and the largest coarse step less eight fine steps at
+  −3 sigma;
 * the coarse steps are monotonic, the fine step at +3 sigma is at most 0.5 LSB, every tap lies between 0 V and
-  0.2 V, and the ladder draws at most 2 µA.
+  0.2 V, and the ladder draws at most 2 µA, both in sign-off's simulation of the cell and in a simulation of the
+  ladder alone on the kit's ngspice library. That library keeps res_xhigh_po's temperature coefficients, which
+  sign-off's models drop, and the sizer runs it with the kit's generic model and with its fixed 1.41 µm model and
+  takes the larger current.
 
-The tables hold fingers 1 µm wide, and the kit bins the model of a 0.42 µm device apart, so the predicted steps
-can be 15 % off. A candidate that the tables accept is therefore simulated without mismatch at every corner,
-the trip point being found at every coarse magnitude and at the full fine count, and the simulated steps decide.
-Each comparison of that simulation may take four decision times of the candidate, predicted with its own
-devices on P and Q, and the integration capacitors sized again for them.
+The tables hold fingers 1 µm wide, and the kit bins the model of a narrow device apart, so the predicted steps
+can be 15 % off. A candidate that the tables accept therefore has its levels simulated without mismatch at tt,
+and its width is scaled by the aimed step over the simulated mean until the two agree within 3 %. It is then
+simulated at every corner, the trip point being found at every coarse magnitude and at the full fine count, and
+the simulated steps decide. Each comparison of that simulation may take four decision times of the candidate,
+predicted with its own devices on P and Q, and the integration capacitors sized again for them. Where no
+candidate meets every limit at 4 LSB, the sizer tries steps 0.25 LSB smaller in turn, down to 1.5 LSB, takes the
+first that passes, and the report states the step, with the corner and the limit that kept 4 LSB out. If none
+passes, the sizer stops with that corner and limit.
 
 At 8 bits no candidate meets the limits, and ``inuvar size`` stops there. The capped ladder gives a fine step of
 about 0.15 LSB and a reach of about 2.1 LSB. The first candidate that the tables accept, three magnitude bits of
 4 µm units, steps by 0.25 LSB to 1.76 LSB at tt in simulation, because its range reaches 70 mV, where the input
 pair of two fingers is far from linear, and 1.25 times its largest step is beyond the reach. The case stays in
 ``tests/test_reference.py`` as a listed miss and in ``signoff/pending``.
-The report lists every candidate with its first fault and gives the predicted and simulated steps, the range and
-the ladder at each corner.
+The report lists every candidate with its first fault and gives the predicted and simulated steps, the range,
+the search distance and the ladder on both libraries at each corner.
 
 Search and bench
 ~~~~~~~~~~~~~~~~
 
 The search follows Fig. 4 of the reference with the inputs shorted. The coarse code steps against the sign that
 the comparator reports until the output toggles. The fine counter then counts up from zero in the other
-direction until the output toggles back, and of the last two fine codes the one that leaves the smaller offset is
-kept. On silicon each decision is the majority of 15 comparisons and the last choice takes the code whose share
-of ones over 64 comparisons is nearer one half. A part whose offset lies beyond the coarse range is left
-untrimmed and reported so. ``inuvar/calibration.py`` models the search with the comparator's noise, and its
-Monte Carlo of 2,000 parts with 0.15 LSB of noise and a 5 % spread of the fine steps puts every part within
-0.266 LSB.
+direction until the output toggles back. A 4 LSB step at tt grows to about 5.3 LSB at ff_hot and more with
+mismatch, where 15 fine steps counted from one end fall short of it with margin. When the count reaches 8 without
+a toggle, the coarse code therefore steps back by one and the count starts again from zero the other way, so a
+coarse step of up to 16 fine steps needs no more than 8 of them. Of the last two fine codes the one that leaves
+the smaller offset is kept. On silicon each decision is the majority of 15 comparisons and the last choice takes
+the code whose share of ones over 64 comparisons is nearer one half. A part whose offset lies beyond the coarse
+range is left untrimmed and reported so. ``inuvar/calibration.py`` models the search with the comparator's
+noise, and its Monte Carlo of 2,000 parts with 0.15 LSB of noise and a 5 % spread of the fine steps puts every
+part within 0.266 LSB.
 
 The ``comparator_trim`` bench (``benches/comparator_trim.py``) plays the search on one mismatch sample in one
 ngspice run. Codes change with ``alterparam`` and ``reset``, which keeps the sample's mismatch, and the input
 moves with ``alter``. Each comparison starts from rest and stops when VALID rises, and a comparison in which
 VALID has not risen after four decision times of the corner fails the run. The bench bisects the input to
 0.02 LSB to find the untrimmed offset, the trip point at the full coarse code on the side that the search needs,
-at the code before the toggle and at the last two fine codes. It prints ``offset_lsb``, ``half_range_lsb`` (the
-coarse range alone), ``offset_over_range`` and ``residual_lsb`` in the corner's LSB, and beside them the codes,
-the measured levels and fine step, the cell's supply current at rest (``static_ua``, the ladder and leakage) and
-the end taps. A 1 TΩ shunt on every node (``.option rshunt``) keeps the first Newton step of an operating point
-from a singular matrix, which the ladder's behavioural resistors cause at ff_cold with FDIR high. Every tap starts
-from its design voltage (``.nodeset``), because the resistors' voltage coefficient turns their resistance
-negative at some ten volts: without it one operating point of a mismatch sample put a tap at 66 V, and that
-comparison went the wrong way. A comparison runs with steps of at most 200 ps. At ff_cold that moved trip points
-by up to 0.05 LSB against steps of 20 ps, so the fast corners take a tighter truncation error (``trtol=1``), which
+at the code where the coarse search toggled and at the code before it, and at the last two fine codes. It prints
+``offset_lsb``, ``half_range_lsb`` (the coarse range alone), ``offset_over_range`` and ``residual_lsb`` in the
+corner's LSB, and beside them the codes, whether the search stepped back (``stepped_back``), the measured
+levels and fine step, the cell's supply current at rest (``static_ua``, the ladder and leakage) and the end taps.
+A 1 TΩ shunt on every node (``.option rshunt``) keeps the first Newton step of an operating point from a singular
+matrix, which the ladder's behavioural resistors cause at ff_cold with FDIR high. Every tap starts from its
+design voltage (``.nodeset``), because the resistors' voltage coefficient turns their resistance negative at
+some ten volts: without it one operating point of a mismatch sample put a tap at 66 V, and that comparison went
+the wrong way. A comparison runs with steps of at most 200 ps. At ff_cold that moved trip points by up to
+0.05 LSB against steps of 20 ps, so the fast corners take a tighter truncation error (``trtol=1``), which
 matched the 20 ps run. At tt and ss_hot the 200 ps steps agreed with 20 ps within 0.02 LSB without it.
 
 Results
 ~~~~~~~
 
-For ``specs/sar10.yaml`` the sizer takes three magnitude bits on units of L = 2 µm, after the tables turn down
-every code of one or two bits. The steps below come from the sizer's simulation without mismatch.
+For ``specs/sar10.yaml`` the sizer takes two magnitude bits on units of 0.62 µm by 1 µm, after the tables turn
+down every code of one bit for its range. The units' width came from the tables at 0.58 µm and was corrected
+once at tt, to a mean step of 3.94 LSB. The steps below come from the sizer's simulation without mismatch, and
+the ladder's current from sign-off's simulation of the cell and from the kit's own library.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Coarse steps simulated (LSB)
-     - Coarse range (LSB)
-     - Needed range (LSB)
+     - Largest step at +3 sigma (LSB)
+     - Coarse range at −3 sigma, needed (LSB)
      - Fine step predicted, simulated (LSB)
-     - Ladder (µA)
-     - Taps (V)
+     - Search, fine reach (LSB)
+     - Ladder, sign-off and kit (µA)
    * - tt
-     - 1.64 to 2.11
-     - 13.3
-     - 5.30
-     - 0.445, 0.437
-     - 1.20
-     - 0.047 to 0.152
+     - 4.25, 3.71, 3.88
+     - 4.82
+     - 10.8, 5.30
+     - 0.445, 0.442
+     - 3.75, 6.23
+     - 1.20, 1.24
    * - ss_cold
-     - 1.30 to 1.46
-     - 9.65
-     - 5.24
-     - 0.469, 0.460
-     - 0.94
-     - 0.043 to 0.137
+     - 2.46, 2.36, 2.23
+     - 3.48
+     - 5.92, 5.24
+     - 0.469, 0.463
+     - 3.93, 6.53
+     - 0.94, 0.99
    * - ss_hot
-     - 1.84 to 2.18
-     - 14.0
-     - 5.78
-     - 0.439, 0.424
-     - 1.27
-     - 0.043 to 0.137
+     - 4.35, 4.01, 4.00
+     - 5.12
+     - 11.3, 5.78
+     - 0.439, 0.431
+     - 3.65, 6.07
+     - 1.28, 1.44
    * - ff_cold
-     - 1.53 to 2.15
-     - 13.2
-     - 4.95
-     - 0.431, 0.427
-     - 1.15
-     - 0.052 to 0.168
+     - 4.40, 3.70, 3.98
+     - 4.92
+     - 11.2, 4.95
+     - 0.431, 0.432
+     - 3.66, 6.10
+     - 1.15, 1.20
    * - ff_hot
-     - 1.95 to 2.78
-     - 17.2
-     - 5.57
-     - 0.432, 0.419
-     - 1.55
-     - 0.052 to 0.168
+     - 6.16, 5.20, 5.62
+     - 6.68
+     - 16.1, 5.57
+     - 0.432, 0.426
+     - 3.61, 6.01
+     - 1.62, 1.76
 
-The coarse range is the simulated sum of the steps; the sizer holds it at −3 sigma of the units' mismatch
-against the needed range. The carries of the code (1 to 2, 3 to 4, 5 to 6) are the smallest steps, up to 30 %
-below the others, but the steps stay monotonic. The ``signoff run`` of CI at commit dbe167f gave these figures
-for the rows on the schematic, every one met:
+The coarse step is a current imbalance over gm, so it is smallest at ss_cold, where the input pair is in weak
+inversion, and largest at ff_hot, where its mean is 1.44 times its value at tt. The ss_cold range is the
+narrowest margin of the sizing, 5.92 LSB against 5.24 LSB. The carry from 1 to 2 is the smallest step at tt and
+at both ff corners. On
+the kit's library the ladder draws most at ff_hot, 1.76 µA with its generic model, because the body's
+temperature coefficient lowers the resistance by 12 % at 125 °C, which sign-off's models leave out. The fixed
+1.41 µm model draws more at 27 °C and at −40 °C, and the larger of the two is held to 2 µA.
 
-* ``residual_offset``: at most 0.211 LSB over 30 samples at tt (sample 25);
-* ``residual_offset_extremes``: at most 0.211 LSB over ten samples at each extreme corner (ff_cold sample 8);
-* ``trim_range``: mean and 3 sigma of the offset over the coarse range from −0.254 to 0.269;
-* ``offset_drift``: at most 0.445 LSB after 512 conversions of the background loop (tt sample 9 at −40 °C).
-  Before the loop the ten samples were at most 0.54 LSB off at either temperature, far less than the plan's
-  2.6 LSB for a part at 3 sigma, because none of them needed more than two coarse steps. The loop ends on one
-  of the two fine codes around zero, so its residual can be up to a whole fine step, which is the row's
-  narrowest margin.
+The ``signoff run`` of the change gave these figures for the rows on the schematic, every one met:
 
-``make trim`` in the same CI run gives an untrimmed offset sigma of 1.174 LSB over its 30 samples at tt against
-1.359 LSB predicted, and a worst residual of 0.211 LSB. The trim model, played with each sample's measured
-levels and fine step, chooses the bench's codes and residual for all 30. A search takes about 42 comparisons a
-sample.
+* ``residual_offset``: at most 0.227 LSB over 30 samples at tt (sample 4, an offset of −0.227 LSB that the
+  search left between two codes at equal distance);
+* ``residual_offset_extremes``: at most 0.211 LSB over ten samples at each extreme corner (ss_cold sample 1);
+* ``trim_range``: mean and 3 sigma of the offset over the coarse range from −0.267 to 0.280;
+* ``memory``: at most 0.016 LSB (ss_hot), 0 at ff_hot;
+* ``offset_drift``: at most 0.398 LSB after 512 conversions of the background loop (tt sample 4 at 125 °C),
+  where the loop ended on the fine code next to the better one, as its dither allows.
+
+The search stepped the coarse code back in 40 of the run's 70 samples, every sample whose offset lay within about
+0.5 LSB of a coarse level, since eight fine steps of 0.44 LSB cover 3.5 LSB of a 4 LSB step. ``make trim`` in
+the same build gives an untrimmed offset sigma of 1.093 LSB over its 30 samples at tt against 1.359 LSB
+predicted, and a worst residual of 0.227 LSB. The trim model, played with each sample's measured levels and fine
+step, takes every fine step as equal to the last one measured. It chooses the bench's codes and residual for
+27 of the 30 samples. Seeds 11 and 16 lie 0.027 LSB and 0.016 LSB from the step-back point in the model and
+stepped back on the bench, where the eight fine steps were a little shorter, and seed 4 is a tie between its
+last two codes. ``tests/test_trim.py`` lists the exact agreement as a miss and requires every sample on which the two differ to
+lie within 0.05 LSB of the step-back point or of a tie.
 
 Background loop
 ~~~~~~~~~~~~~~~
@@ -654,8 +701,8 @@ The coarse correction scales with absolute temperature while the offset stays ne
 trim found at 27 °C drifts. During every tracking phase both top plates sit at VCM and the comparator fires
 once; every 15 decisions the fine count steps one toward removing their majority. At either end of the counter
 the coarse code moves one step and the counter restarts from the other end. The restart moves the trip point
-the wrong way by 15 fine steps less one coarse step, about 4 LSB, and the loop takes about ten steps to recover,
-which 512 conversions (34 steps) allow. The first ten samples at tt of the ``comparator_trim`` bench trim at
+the wrong way by 15 fine steps less one coarse step, about 2.6 LSB at tt, and the loop takes about six steps to
+recover, which 512 conversions (34 steps) allow. The first ten samples at tt of the ``comparator_trim`` bench trim at
 27 °C, then run the loop at −40 °C and at 125 °C and print ``drift_residual_lsb`` for row ``offset_drift``. The
 bench is noise-free, so one comparison stands for the 15 of a step.
 

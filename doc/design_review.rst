@@ -5,11 +5,12 @@ This table holds every failing case found in the plan or the design, with its se
 for none, and the test or run that covers it. A case whose covering part is not built yet names its row in
 ``signoff/pending``. Cases 1 to 10 and the smaller corrections came from the first review of the plan, which
 worked each case with the kit's model cards and short calculations. Cases 11 to 15 came from a second reading of
-the plan, and 16 to 20 from a third review that centred on the changes the second one caused. The first case
-after them was found in the array's layout. The others came from the comparator's design and from a review of
-it that worked each case from the plan, the limits and the design description with short ngspice runs. The
-last seven came from trying the tool on a specification with VREF held at 1.2 V and on one of 8 bits. No
-requirement or limit was eased by any fix.
+the plan, 16 to 20 from a third review that centred on the changes the second one caused, and 21 to 25 from a
+later review of the trim, the background loop and the core. The first case after them was found in the array's
+layout. The others came from the comparator's design and from a review of it that worked each case from the
+plan, the limits and the design description with short ngspice runs, and the case of the coarse step from a
+comparison of the sizer's choice with the specification's description. The last seven came from trying the tool
+on a specification with VREF held at 1.2 V and on one of 8 bits. No requirement or limit was eased by any fix.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +204,56 @@ requirement or limit was eased by any fix.
      - The rows stand as sign-off measures them, and one 'tool:' row records the gap, with the own bench as a
        gate. That row still holds a release until the tool can simulate the coefficient.
      - The pending list and the own oscillator bench. Not built yet: ``plan:bench:osc``.
+   * - 21
+     - The background offset decision was taken while the input moved. During tracking the input's current
+       flows through the top-plate switch, so the comparator sees 1.45 LSB for every nanosecond of its time
+       constant on the specification's tone, and a behavioural model of the planned loop let the offset wander
+       above 0.5 LSB in 74 % of records with ±1 LSB of such error.
+     - high
+     - Not made yet. The decision should be taken after the tenth decision of a conversion, with TOPS closed
+       and the bottom plates held at the final code, and a late tenth decision should give no vote.
+     - Not built yet (``plan:module:calibration``, ``plan:bench:adc``).
+   * - 22
+     - The self-calibration as planned never changed the output. At five times the fitted unit sigma 95.2 % of
+       2,000 behavioural arrays already met DNL and INL, so a rule that picks the fewest bits picks none, and a
+       correction added to a 10-bit output changes no code while the weight error is under 0.5 LSB.
+     - medium
+     - Not made yet. The top five bits should be calibrated, the corrected output carry two fractional bits
+       and be judged by its INL and SNDR, with errors planted of both signs.
+     - Not built yet (``plan:module:calibration``, ``plan:module:sar_loop``).
+   * - 23
+     - A 4 LSB coarse step could not pass the sizer's own reach check. The coarse step grows 1.32 times from tt
+       to ff_hot, so 4 LSB at tt is 5.27 LSB at ff_hot, and 1.25 × 5.27 = 6.59 LSB exceeds the fine reach of
+       15 × 0.419 = 6.19 LSB at −3 sigma. The largest step at tt that passed was 3.76 LSB, so the sizer would
+       always have departed from the specification's 4 LSB.
+     - medium
+     - When the fine count reaches 8 without a toggle, the search steps the coarse code back by one and counts
+       from zero the other way. The sizer's check takes the largest distance that this search counts, eight of
+       the largest fine steps before the turn or the largest coarse step less eight of the smallest after it,
+       and holds 1.25 times it within the reach of 15 steps at −3 sigma. For ``specs/sar10.yaml`` that distance
+       is 3.61 LSB to 3.93 LSB against 6.01 LSB to 6.53 LSB of reach.
+     - ``tests/test_calibration.py``: parts just short of and just past the step-back point on each side of
+       zero, a step back from a larger code, and a part that still runs out of fine codes.
+       ``tests/test_trim.py``: the search distance by hand, and the check just inside and just past its limit.
+       The ``comparator_trim`` bench plays the same search (rows ``residual_offset`` and
+       ``residual_offset_extremes``).
+   * - 24
+     - Comparator memory biased the self-calibration's share of ones. With a memory of 0.1 LSB toward the last
+       decision, 64 repeated comparisons settle at a share that reads a residue of 0.1 LSB as 0.168 LSB at
+       ss_cold, or 0.44 times with memory of the other sign, against an MSB error to be measured of 0.02 LSB to
+       0.035 LSB.
+     - medium
+     - Not made yet. Four decisions of a fixed sign should precede each of the 64 comparisons, so the memory
+       left is a constant that cancels between the two sides, and the model should take the row ``memory``'s
+       limit as a decision-dependent offset. The row itself is built and met on the schematic.
+     - Row ``memory``; the rest not built yet (``plan:module:calibration``).
+   * - 25
+     - The top-plate difference was checked against a hand figure that is zero. Mirror-image routes give equal
+       hand sums, so the ratio check fails on a correct layout, while a doubling of both routes would pass.
+     - low
+     - Not made yet. Each side's route capacitance outside the array should be compared with its own hand sum
+       within a factor of 1.5, and the difference reported beside them without a hand check.
+     - Not built yet (``plan:cell:adc_core``).
    * - —
      - The first array broke capm.10, which signoff's decks do not check. Its met1 tracks and guards ran under
        every MIM of their row, 5,006 met1 edges inside a MIM, and its VSS met2 ring ran under the dummies of
@@ -410,9 +461,13 @@ requirement or limit was eased by any fix.
        the ladder would draw about 2.25 µA and 4.5 µW at ff_hot, past the 2 µA of the plan and the budget's
        4 µW; at 1.41 µm the two libraries agree within 4 %.
      - medium
-     - Not made yet: the top resistors should take 1.41 µm, as the oscillator's do, and the ladder's current be
-       checked on the kit's library with its temperature coefficients.
-     - Not built yet (``plan:cell:comparator``).
+     - Every resistor of the ladder is 1.41 µm wide, the 1.6 MΩ to the top tap in 16 resistors of 58 µm. The
+       sizer simulates the ladder alone on the kit's ngspice library at every corner, with its temperature
+       coefficients, once with the generic model and once with the kit's fixed 1.41 µm model, and holds the
+       larger current to 2 µA: 1.76 µA at ff_hot, against 1.62 µA in sign-off's simulation of the cell.
+     - ``tests/test_trim.py``: every resistor of the sized cell is 1.41 µm wide, the current on the kit's
+       library against the card's with the body's coefficients by hand at every corner (within 1 %), and the
+       current limit just inside and just past 2 µA on each library.
    * - —
      - The bodies remember the last decision. Each body's 0.95 pF of decoupling sits behind 38 kΩ to 116 kΩ of
        taps, a time constant of 36 ns to 110 ns against a period of 77 ns, and the losing side's drain kicks its
@@ -421,10 +476,28 @@ requirement or limit was eased by any fix.
        rest and cannot see it. The decoupling to VDD also moves the bodies with the supply, which the review puts
        at 0.07 LSB for 10 mV of VDD at a full fine count.
      - medium
-     - Not made yet. The auxiliary units can sit outside the input devices' wells and the decoupling can go to
-       VSS; a bench must clock the extracted comparator eight times of each sign at both end codes and compare the
-       offsets.
-     - Not built yet (``plan:cell:comparator``, the layout of issue 9).
+     - The auxiliary units sit in the substrate with their bodies at VSS, outside the input devices' wells, and
+       each body is decoupled to VSS by a MIM capacitor 22 µm square (about 1 pF) in place of the pfet gate to
+       VDD. The ``comparator`` bench finds the trip point after eight decisions of each sign at the full fine
+       count in each direction, and row ``memory`` holds the largest shift to 0.1 LSB at every corner. On the
+       cell before the change the shift was within the bench's resolution of 0.008 LSB at tt, but the trip
+       point after eight decisions lay 0.12 LSB further out than from rest. After the change ``signoff run`` gave
+       at most 0.016 LSB (ss_hot), and the trip point after eight decisions lay within 0.05 LSB of the one from
+       rest at every corner.
+     - Row ``memory``. ``tests/test_comparator.py``: a memory planted by 30 MΩ from OUTP to BODYP is found above
+       0.1 LSB, and a history placed on the wrong side of the trip point is refused. ``tests/test_trim.py``:
+       the sized cell's units have their bodies at VSS and its bodies MIM capacitors to VSS.
+   * - —
+     - The sizer took three magnitude bits with coarse steps of 1.6 LSB to 2.1 LSB at tt, against the 4 LSB
+       that the specification describes, and neither the report nor the design description said so.
+     - medium
+     - The sizer aims the mean coarse step at tt at the specification's 4 LSB. It sets the units' width from
+       the tables, corrects it by simulation at tt until the mean step is within 3 % of the aim, and only then
+       checks every corner. Where no candidate meets every check, it tries steps 0.25 LSB smaller, down to
+       1.5 LSB, and the report states the step and the corner and check that kept 4 LSB out. For
+       ``specs/sar10.yaml`` it takes two magnitude bits of 0.62 µm by 1 µm units, with a mean step of 3.94 LSB
+       at tt.
+     - ``tests/test_trim.py``: the chosen step is the specification's, its mean at tt within 3 %.
    * - —
      - The comparator, its trim and their benches took the LSB as 2·VDD/1024 whatever the specification gave.
        With VREF held at 1.2 V the sizer wrote the same comparator as at 1.8 V and reported 0.133 LSB of noise

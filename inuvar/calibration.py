@@ -7,6 +7,8 @@ from typing import NamedTuple
 import numpy as np
 
 FINE_TOP = 15
+# The fine count turns back after this many steps without a toggle, with the coarse code one step back
+STEP_BACK = 8
 VOTES = 15
 SHARE_COMPARISONS = 64
 TRIMMED = "trimmed"
@@ -142,7 +144,11 @@ class Trim:
 
 
 def trim(part, noise_lsb=0.0, generator=None, choose=None, votes=VOTES, share_comparisons=SHARE_COMPARISONS):
-    """Foreground search with the inputs shorted: coarse until a toggle, then fine until it toggles back."""
+    """Foreground search with the inputs shorted: coarse until a toggle, then fine until it toggles back.
+
+    A fine count that reaches STEP_BACK without a toggle takes the coarse code back by one and counts from zero
+    the other way, so a coarse step of up to 2 STEP_BACK fine steps needs no more than STEP_BACK of them.
+    """
     noise_lsb = _check_noise(noise_lsb, generator)
     votes = _check_votes(votes)
     if choose is None:
@@ -172,11 +178,22 @@ def trim(part, noise_lsb=0.0, generator=None, choose=None, votes=VOTES, share_co
     direction = first
     fine = 0
     status = FINE_EXHAUSTED
-    while fine < FINE_TOP:
+    while fine < STEP_BACK:
         fine += 1
         if decide(coarse, direction, fine) == first:
             status = TRIMMED
             break
+
+    # Without a toggle, step the coarse code back and count the other way until the output toggles again
+    if status != TRIMMED:
+        coarse += first
+        direction = -first
+        fine = 0
+        while fine < FINE_TOP:
+            fine += 1
+            if decide(coarse, direction, fine) == direction:
+                status = TRIMMED
+                break
 
     # Keep the better of the last two codes
     # A tie keeps the later code. Without noise both shares are 0 or 1, so "share" then always keeps it.

@@ -8,7 +8,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import cdac, comparator, gmid, mismatch, schematic, spec as specs
+from . import cdac, comparator, gmid, mismatch, offset_trim, schematic, spec as specs, trim
 from . import kit as kits
 from . import ngspice
 
@@ -77,23 +77,27 @@ def _size(spec, kit, folder, final):
     print(f"inuvar: gm/ID tables of {len(tables)} device and corner pairs in {time.monotonic() - swept:.1f} s")
 
     # Size the comparator, draw it and run its bench on the schematic at every corner
-    sizes, predictions, trim = comparator.size(kit, spec, tables, folder / "comparator")
-    comparator.check_bench(comparator.BENCH, sizes)
+    sizes, predictions, choice = offset_trim.size(kit, spec, tables, folder / "comparator", trim.simulate_levels)
+    comparator.bench_instance(comparator.BENCH)
     cell = schematic.write_cell("comparator", sizes.ports(), sizes.devices(), folder, kit)
-    simulated = comparator.simulate(kit, cell, comparator.BENCH, reference, folder / "comparator" / "bench")
-    comparator.write(sizes, predictions, simulated, trim, reference, folder)
+    print("inuvar: comparator bench at every corner, without its memory case, which signoff runs", flush=True)
+    benched = time.monotonic()
+    simulated = comparator.simulate(kit, cell, comparator.BENCH, reference, offset_trim.bench_instance(sizes.ports()),
+                                   folder / "comparator" / "bench")
+    comparator.write(sizes, predictions, simulated, offset_trim.choice_json(choice), reference, folder)
     for each in predictions:
         run = simulated[each.corner]
         print(f"inuvar:   comparator at {each.corner}: noise {each.noise_lsb:.3f} LSB predicted, "
               f"{run['noise_lsb']:.3f} simulated; decision {each.decision_ns:.2f} ns predicted, "
               f"{run['decision_ns']:.2f} simulated")
+    print(f"inuvar: comparator bench in {time.monotonic() - benched:.1f} s")
 
     # Write the plan last, since make takes it as the sign that sizing finished
     cdac.write(plan, folder, prediction)
     report = folder / "report.md"
     report.write_text(cdac.report(spec, kit, fit, chosen, tried, plan, prediction)
                       + comparator.report(spec, sizes, predictions, simulated, gmid.threshold_report(tables))
-                      + comparator.trim_report(sizes, trim))
+                      + offset_trim.report(sizes, choice))
 
     # Point the netlists and decks at the final folder, since they name the one they were written in
     for path in folder.rglob("*"):

@@ -221,11 +221,13 @@ CELL_SYMBOLS = {
     "res": Symbol("sky130_fd_pr/res_xhigh_po.sym",
                   (("M", 0, 30, 0), ("P", 0, -30, 0), ("B", -20, 0, -20)),
                   {"W": "w_um", "L": "l_um", "mult": "mult"}, {"W": "w_um", "L": "l_um", "m": "mult"}),
+    "mim": Symbol(SYMBOL, (("c0", 0, -PIN_OFFSET, 0), ("c1", 0, PIN_OFFSET, 0)),
+                  {"W": "w_um", "L": "l_um", "MF": "mult"}, {"W": "w_um", "L": "l_um", "m": "mult"}),
 }
 # Keys that only the simulation form writes, from expressions of the sizes, so they are not compared
 # A size is key=value, or key='expression' in the simulation form, and anything else is a word of its own
 SIZE_WORD = re.compile(r"\S+?='[^']*'\s|\S+\s")
-SIMULATION_KEYS = ("ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult")
+SIMULATION_KEYS = ("ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "mult", "MF")
 CELL_PITCH_X = 440
 CELL_PITCH_Y = 200
 CELL_COLUMNS = 8
@@ -255,6 +257,10 @@ class Device:
     @classmethod
     def resistor(cls, name, first, second, body, w_um, l_um, mult=1):
         return cls(name, "res", (first, second, body), w_um, l_um, 1, mult)
+
+    @classmethod
+    def capacitor(cls, name, top, bottom, w_um, l_um, mult=1):
+        return cls(name, "mim", (top, bottom), w_um, l_um, 1, mult)
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not NAME.fullmatch(self.name):
@@ -418,8 +424,9 @@ def check_cell(name, ports, devices, text):
                                      f"not {number(getattr(device, field))}")
 
         # The model scales mismatch by mult, so it must equal m
-        if "mult" in given and "m" in symbol.line and given["mult"] != number(given["m"]):
-            raise SchematicError(f"xschem wrote mult={given['mult']} for {instance}, not {number(given['m'])}")
+        for copies in ("mult", "MF"):
+            if copies in given and "m" in symbol.line and given[copies] != number(given["m"]):
+                raise SchematicError(f"xschem wrote {copies}={given[copies]} for {instance}, not {number(given['m'])}")
 
 
 def write_cell(name, ports, devices, folder, kit):

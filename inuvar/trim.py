@@ -2,11 +2,14 @@
 
 import json
 import math
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import comparator, ngspice
+from . import ngspice, schematic
 from . import kit as kits
+from .offset_trim import BODY_V, FINE_BITS, FINE_COUNT, STEP_BACK, TAP_LIMIT_V, TAPS, TrimBenchError
 from .spec import RESOLUTIONS
 
 RESOLUTION_LSB = 0.02
@@ -14,6 +17,8 @@ RESOLUTION_LSB = 0.02
 OFFSET_SPAN_LSB = 16.0
 RANGE_SPAN_LSB = 24.0
 TRIMMED_SPAN_LSB = 1.0
+# The trip point at the code where the coarse search toggled lies within one coarse step past zero
+TOGGLE_SPAN_LSB = 10.0
 DRIFT_SPAN_LSB = 4.0
 # A trip point between two known ones is sought this far past them on each side
 MARGIN_LSB = 0.5
@@ -33,12 +38,10 @@ DRIFT_TEMPS = (-40.0, 125.0)
 # ngspice prints to a file, since its log mixes standard output and standard error in mid-line
 FIGURES_FILE = "figures.txt"
 FIGURES = ("offset_lsb", "half_range_lsb", "offset_over_range", "residual_lsb")
-DETAILS = ("coarse_code", "fine_direction", "fine_code", "coarse_level_lsb", "previous_level_lsb", "fine_step_lsb",
-           "static_ua", "tap_low_v", "tap_high_v", "comparisons")
+DETAILS = ("coarse_code", "fine_direction", "fine_code", "toggle_code", "toggle_level_lsb", "previous_level_lsb",
+           "coarse_level_lsb", "fine_step_lsb", "stepped_back", "static_ua", "tap_low_v", "tap_high_v", "comparisons")
 
 
-class TrimBenchError(Exception):
-    pass
 
 
 def plan(sized):
@@ -55,7 +58,7 @@ def plan(sized):
         raise TrimBenchError(f"{sized} holds no trim plan: {type(error).__name__}: {error}") from None
     if not 1 <= bits <= 8:
         raise TrimBenchError(f"{sized}: {bits} magnitude bits is not a coarse code")
-    if not 0 < step * comparator.FINE_COUNT < comparator.BODY_V:
+    if not 0 < step * FINE_COUNT < BODY_V:
         raise TrimBenchError(f"{sized}: a tap step of {step} V does not fit the ladder")
     if not (0 < reference.vref <= kits.SUPPLY_NOMINAL and math.isfinite(reference.vref)):
         raise TrimBenchError(f"{sized}: a reference of {reference.vref} V is not one that the sizer accepts")
@@ -95,7 +98,7 @@ class Script:
         for bit in range(self.bits):
             self.add(f"let code_bit = floor(mag/{2 ** bit}) - 2*floor(mag/{2 ** (bit + 1)})",
                      f"alterparam cmag{bit} = $&code_bit")
-        for bit in range(comparator.FINE_BITS):
+        for bit in range(FINE_BITS):
             self.add(f"let code_bit = floor(f/{2 ** bit}) - 2*floor(f/{2 ** (bit + 1)})",
                      f"alterparam fine{bit} = $&code_bit")
 
@@ -117,9 +120,9 @@ class Script:
                  "  echo \"Error: a comparison at $&vin_now V did not resolve\"",
                  "  quit",
                  "end",
-                 f"if v(xdut.lt0)[0] < 0 | v(xdut.lt{comparator.TAPS - 1})[0] > {comparator.TAP_LIMIT_V}",
+                 f"if v(xdut.lt0)[0] < 0 | v(xdut.lt{TAPS - 1})[0] > {TAP_LIMIT_V}",
                  "  echo \"Error: the operating point at $&vin_now V put the ladder outside 0 V to "
-                 f"{comparator.TAP_LIMIT_V} V\"",
+                 f"{TAP_LIMIT_V} V\"",
                  "  quit",
                  "end",
                  "let dec = 2*(v(outp)[final_point] gt v(outn)[final_point]) - 1",
@@ -144,7 +147,7 @@ class Script:
 
 
 def _codes(bits):
-    return ["csign", *(f"cmag{bit}" for bit in range(bits)), "fdir", *(f"fine{bit}" for bit in range(comparator.FINE_BITS))]
+    return ["csign", *(f"cmag{bit}" for bit in range(bits)), "fdir", *(f"fine{bit}" for bit in range(FINE_BITS))]
 
 
 def _circuit(title, bits, step, stop_ns, header, netlist):
@@ -169,7 +172,7 @@ def _circuit(title, bits, step, stop_ns, header, netlist):
         "Cp outp 0 10f",
         "Cn outn 0 10f",
         "* Keep only what the search reads, since every comparison is a transient of its own",
-        f".save outp outn valid vdd vdd#branch xdut.lt0 xdut.lt{comparator.TAPS - 1}",
+        f".save outp outn valid vdd vdd#branch xdut.lt0 xdut.lt{TAPS - 1}",
         ".option noinit",
         "* A shunt of 1 Tohm on every node keeps the first Newton step of an operating point from a singular matrix,",
         "* which the ladder's behavioural resistors cause at ff_cold with the fine direction high",
@@ -179,8 +182,8 @@ def _circuit(title, bits, step, stop_ns, header, netlist):
            "* 20 ps run there", ".option trtol=1"] if stop_ns < FAST_WINDOW_NS else []),
         "* The resistors' voltage coefficient turns their resistance negative at some ten volts, which gives the",
         "* operating point false roots with the ladder at tens of volts, so every tap starts from its design value",
-        *(f".nodeset v(xdut.lt{tap})={{({comparator.BODY_V}{(tap - comparator.FINE_COUNT) * step:+.6g})*vdd/"
-          f"{kits.SUPPLY_NOMINAL}}}" for tap in range(comparator.TAPS)),
+        *(f".nodeset v(xdut.lt{tap})={{({BODY_V}{(tap - FINE_COUNT) * step:+.6g})*vdd/"
+          f"{kits.SUPPLY_NOMINAL}}}" for tap in range(TAPS)),
     ]
 
 
@@ -188,7 +191,7 @@ def _start(script):
     """Supply current of the cell at rest, which is the ladder's and leakage, and the ladder's end taps."""
     script.add("op", "let supply = v(vdd)", "let half_supply = supply/2", "let lsb_v = lsb_volts",
                "let count = 0", "let static_ua = -i(vdd)*1e6", "let tap_low_v = v(xdut.lt0)",
-               f"let tap_high_v = v(xdut.lt{comparator.TAPS - 1})", "destroy all")
+               f"let tap_high_v = v(xdut.lt{TAPS - 1})", "destroy all")
 
 
 def levels_deck(bits, step, stop_ns, header="", netlist=""):
@@ -202,7 +205,7 @@ def levels_deck(bits, step, stop_ns, header="", netlist=""):
         script.apply()
         script.bisect(f"level_{magnitude}", f"-{RANGE_SPAN_LSB}*lsb_v", f"{MARGIN_LSB}*lsb_v")
         names.append(f"level_{magnitude}")
-    script.add("let c = 0", "let s = 1", f"let f = {comparator.FINE_COUNT}")
+    script.add("let c = 0", "let s = 1", f"let f = {FINE_COUNT}")
     script.apply()
     script.bisect("fine_full", f"-{RANGE_SPAN_LSB}*lsb_v", f"{MARGIN_LSB}*lsb_v")
     script.add(*(f"let {name}_lsb = {name}/lsb_v" for name in (*names, "fine_full")))
@@ -235,7 +238,7 @@ def read_levels(text, bits):
                                         "fine_full_lsb", "static_ua", "tap_low_v", "tap_high_v"))
     base = values["level_0_lsb"]
     return {"levels_lsb": [values[f"level_{magnitude}_lsb"] - base for magnitude in range(2 ** bits)],
-            "fine_lsb": (base - values["fine_full_lsb"]) / comparator.FINE_COUNT,
+            "fine_lsb": (base - values["fine_full_lsb"]) / FINE_COUNT,
             "static_ua": values["static_ua"], "tap_low_v": values["tap_low_v"], "tap_high_v": values["tap_high_v"]}
 
 
@@ -272,23 +275,37 @@ def deck(bits, step, stop_ns, drift=False, header="", netlist=""):
     script.add("if toggled = 0",
                "  echo \"trim: the offset lies beyond the coarse range, so the part is left untrimmed\"",
                "  let c = 0", "  let f = 0", "  let residual = trip_offset", "  let coarse_level = 0",
-               "  let previous_level = 0", "  let fine_step = 0",
+               "  let toggle_code = 0", "  let toggle_level = 0", "  let previous_level = 0", "  let fine_step = 0",
+               "  let stepped_back = 0",
                "else")
 
-    # Trip point at the code before the toggle, which lies between the offset and zero
+    # Trip point at the toggle code, which lies past zero, and at the code before it, between the offset and zero
+    margin = f"{MARGIN_LSB}*lsb_v"
+    span = f"{TOGGLE_SPAN_LSB}*lsb_v"
+    script.add("let toggle_code = c")
+    script.apply()
+    script.bisect("trip_toggle", f"(first gt 0)*(-{margin}) - (first lt 0)*{span}",
+                  f"(first gt 0)*{span} + (first lt 0)*{margin}")
+    script.add("let toggle_level = trip_toggle - trip_offset")
     script.add("let previous_level = 0", "if abs(c) > 1", "let c = c + first")
     script.apply()
-    margin = f"{MARGIN_LSB}*lsb_v"
     script.bisect("trip_previous", f"(trip_offset lt 0)*(trip_offset - {margin}) - (trip_offset ge 0)*{margin}",
                   f"(trip_offset lt 0)*{margin} + (trip_offset ge 0)*(trip_offset + {margin})")
     script.add("let previous_level = trip_previous - trip_offset", "let c = c - first", "end")
 
     # Fine search: count up from zero in the other direction until the output toggles back
-    script.add("let s = first", "let tried = 0", f"while tried < {comparator.FINE_COUNT}",
-               "let tried = tried + 1", "let f = tried")
+    script.add("let s = first", "let stepped_back = 0", "let toggled_back = 0", "let tried = 0",
+               f"while tried < {STEP_BACK}", "let tried = tried + 1", "let f = tried")
     script.apply()
     script.compare("0")
-    script.add("if dec = first", "break", "end", "end")
+    script.add("if dec = first", "let toggled_back = 1", "break", "end", "end")
+
+    # Without a toggle, step the coarse code back and count from zero the other way until the output toggles again
+    script.add("if toggled_back = 0", "let stepped_back = 1", "let c = c + first", "let s = -first", "let tried = 0",
+               f"while tried < {FINE_COUNT}", "let tried = tried + 1", "let f = tried")
+    script.apply()
+    script.compare("0")
+    script.add("if dec = s", "break", "end", "end", "end")
 
     # Keep the better of the last two fine codes by their measured trip points
     script.apply()
@@ -297,7 +314,7 @@ def deck(bits, step, stop_ns, drift=False, header="", netlist=""):
     script.apply()
     script.bisect("trip_before", f"-{TRIMMED_SPAN_LSB}*lsb_v", f"{TRIMMED_SPAN_LSB}*lsb_v")
 
-    # The coarse level at the toggle follows from the fine step, since the fine steps are equal to the ladder's match
+    # The level of the final coarse code follows from the fine step, since the fine steps are equal to the ladder's match
     script.add("let fine_step = abs(trip_last - trip_before)", "let residual = trip_before",
                "let coarse_level = trip_before + s*f*fine_step - trip_offset",
                "if abs(trip_last) <= abs(trip_before)", "let f = f + 1", "let residual = trip_last", "end", "end")
@@ -306,8 +323,9 @@ def deck(bits, step, stop_ns, drift=False, header="", netlist=""):
     script.add("let offset_lsb = trip_offset/lsb_v", "let half_range_lsb = half_range/lsb_v",
                "let offset_over_range = offset_lsb/half_range_lsb", "let residual_lsb = abs(residual)/lsb_v",
                "let coarse_code = c", "let fine_direction = s", "let fine_code = f",
-               "let coarse_level_lsb = coarse_level/lsb_v", "let previous_level_lsb = previous_level/lsb_v",
-               "let fine_step_lsb = fine_step/lsb_v", "let comparisons = count")
+               "let toggle_level_lsb = toggle_level/lsb_v", "let coarse_level_lsb = coarse_level/lsb_v",
+               "let previous_level_lsb = previous_level/lsb_v", "let fine_step_lsb = fine_step/lsb_v",
+               "let comparisons = count")
     figures = " ".join([*FIGURES, *DETAILS])
     script.add(f"print {figures} > {FIGURES_FILE}")
 
@@ -330,11 +348,11 @@ def _drift(script, magnitude):
         script.apply()
         script.compare("0")
         script.add("let move = -dec*s",
-                   f"if f + move > {comparator.FINE_COUNT}",
+                   f"if f + move > {FINE_COUNT}",
                    f"  if abs(c + s) <= {magnitude}", "    let c = c + s", "    let f = 0", "  end",
                    "else",
                    "  if f + move < 0",
-                   f"    if abs(c - s) <= {magnitude}", f"      let c = c - s", f"      let f = {comparator.FINE_COUNT}",
+                   f"    if abs(c - s) <= {magnitude}", f"      let c = c - s", f"      let f = {FINE_COUNT}",
                    "    end",
                    "  else", "    let f = f + move", "  end",
                    "end",
@@ -379,6 +397,25 @@ def header(kit, corner, seed, reference, path):
              reference.spice("the specification, from the sizer's results")]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
+
+
+def simulate_levels(kit, sizes, predictions, reference, folder, jobs=None, corners=kits.CORNERS):
+    """Trip points at every coarse magnitude and the fine step of a sized cell, without mismatch, at each corner."""
+    folder = Path(folder)
+    netlist = schematic.write_cell("comparator", sizes.ports(), sizes.devices(), folder, kit)
+    decisions = {each.corner: each.decision_ns for each in predictions}
+    count = jobs or len(os.sched_getaffinity(0))
+
+    def one(corner):
+        run = folder / corner.name
+        run.mkdir(parents=True, exist_ok=True)
+        path = header(kit, corner, None, reference, run / "header.spice")
+        text = levels_deck(sizes.trim.magnitude_bits, sizes.trim.tap_step_v, window_ns(decisions, corner.name),
+                           path.resolve(), netlist.resolve())
+        return corner.name, read_levels(figures(ngspice.run(text, run / "levels", seed=1)), sizes.trim.magnitude_bits)
+
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        return dict(pool.map(one, corners))
 
 
 def run_sample(kit, corner, seed, netlist, sized, folder, drift=False):

@@ -104,10 +104,34 @@ class ForegroundTest(unittest.TestCase):
         self.check(result, Codes(2, -1, 6), 0.3)
         self.assertEqual(result.comparisons, 135 + 128)
 
+    def test_step_back_turns_a_long_count(self):
+        # Coarse step 9: c = 1 leaves -8.9, f = 8 still -4.9, so c steps back to 0 and the count turns:
+        # trip 0.1 - 0.5 f gives -0.4 at f = 1, and |0.1| at f = 0 is the better code
+        self.check(trim(simple(0.1, coarse_step=9.0)), Codes(0, 1, 0), 0.1)
+        self.check(trim(simple(-0.1, coarse_step=9.0)), Codes(0, -1, 0), -0.1)
+
+    def test_step_back_point(self):
+        # Coarse step 6 and fine step 0.5, so eight fine steps reach 4 LSB:
+        #   offset +2.1: c = 1 leaves -3.9, and f = 8 gives +0.1, just short of the step back
+        #   offset +1.9: c = 1 leaves -4.1, f = 8 gives -0.1, so c = 0 and 1.9 - 0.5 f gives -0.1 at f = 4
+        cases = [(2.1, Codes(1, -1, 8), 0.1), (1.9, Codes(0, 1, 4), -0.1),
+                 (-2.1, Codes(-1, 1, 8), -0.1), (-1.9, Codes(0, -1, 4), 0.1)]
+        for offset, codes, residual in cases:
+            with self.subTest(offset=offset):
+                result = trim(simple(offset, coarse_step=6.0))
+                self.check(result, codes, residual)
+
+    def test_step_back_from_a_larger_code(self):
+        # Offset +7.9 with coarse step 6: c = 2 leaves -4.1, f = 8 gives -0.1, so c = 1 leaves +1.9 and the count
+        # turns: 1.9 - 0.5 f gives -0.1 at f = 4
+        self.check(trim(simple(7.9, coarse_step=6.0)), Codes(1, 1, 4), -0.1)
+        self.check(trim(simple(-7.9, coarse_step=6.0)), Codes(-1, -1, 4), 0.1)
+
     def test_fine_reach_exhausted(self):
-        # Coarse step 9 against 7.5 LSB of fine reach: c = 1 leaves -8.9, and f = 15 still -1.4
-        self.check(trim(simple(0.1, coarse_step=9.0)), Codes(1, -1, 15), -1.4, calibration.FINE_EXHAUSTED)
-        self.check(trim(simple(-0.1, coarse_step=9.0)), Codes(-1, 1, 15), 1.4, calibration.FINE_EXHAUSTED)
+        # Coarse step 12: offset +7.8 leaves -4.2 at c = 1 and -0.2 at f = 8, so c = 0 and the count turns, but
+        # 7.8 - 0.5 f is still +0.3 at f = 15
+        self.check(trim(simple(7.8, coarse_step=12.0)), Codes(0, 1, 15), 0.3, calibration.FINE_EXHAUSTED)
+        self.check(trim(simple(-7.8, coarse_step=12.0)), Codes(0, -1, 15), -0.3, calibration.FINE_EXHAUSTED)
 
 
 class BackgroundTest(unittest.TestCase):
@@ -169,8 +193,9 @@ class BackgroundTest(unittest.TestCase):
         self.assertAlmostEqual(result.residual_after_lsb, 1.0)
 
     def test_temperature(self):
-        # Trim at 27 C, then scale the coarse levels with absolute temperature at -40 C and 125 C
-        nominal = stepped_part(-4.2, 4.0, 0.42, 3)
+        # Trim at 27 C, then scale the coarse levels with absolute temperature at -40 C and 125 C. An offset of
+        # -5.0 LSB ends the search at c = -2 without a step back, so the drift moves two coarse steps.
+        nominal = stepped_part(-5.0, 4.0, 0.42, 3)
         trimmed = trim(nominal, NOISE_LSB, np.random.default_rng(SEED))
         for celsius in (-40.0, 125.0):
             with self.subTest(celsius=celsius):

@@ -6,11 +6,12 @@ import statistics
 import tempfile
 import unittest
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from inuvar import comparator, gmid, kit, ngspice, spec as specs
+from inuvar import comparator, gmid, kit, ngspice, offset_trim, spec as specs
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZED = ROOT / "build" / "sar10" / "comparator.json"
@@ -23,6 +24,7 @@ MISMATCH_TOLERANCE = 0.15
 SOURCE_TOLERANCE = 0.15
 DECISIONS = 2000
 PERIOD_S = 77.2e-9
+MEMORY_LIMIT_LSB = 0.1
 
 
 def sigma_deck(model_kit, device, w_um, l_um, count):
@@ -156,7 +158,7 @@ class Sizing(unittest.TestCase):
 
         # The sizes and noise factors of the last sizing run, so the trim's simulations are not repeated here
         data = json.loads(built(SIZED).read_text())
-        cls.sizes = comparator.Sizes(**data["sizes"])
+        cls.sizes = offset_trim.load_sizes(data["sizes"])
         cls.factors = {each["corner"]: each["gamma"] for each in data["predicted"]}
         cls.predictions = [comparator.predict(cls.kit, cls.tables, cls.sizes, corner, cls.spec.reference,
                                               cls.factors[corner.name], comparator.noise_target(cls.spec, corner))
@@ -176,26 +178,26 @@ class Sizing(unittest.TestCase):
             self.assertLessEqual(each.tail_v, comparator.TAIL_DROP_V)
 
     def test_one_capacitor_finger_less_misses(self):
-        fewer = comparator.Sizes(**{**comparator.asdict(self.sizes), "cap_fingers": self.sizes.cap_fingers - 1})
+        fewer = replace(self.sizes, cap_fingers=self.sizes.cap_fingers - 1)
         missed = [each.corner for each in self.predicted(fewer) if each.noise_lsb > comparator.noise_target(
             self.spec, kit.corner(each.corner))]
         print(f"\ncomparator: {fewer.cap_fingers} capacitor fingers miss the noise target at {', '.join(missed)}")
         self.assertTrue(missed)
 
     def test_smaller_pair_misses_offset(self):
-        smaller = comparator.Sizes(**{**comparator.asdict(self.sizes), "input_fingers": self.sizes.input_fingers - 2})
+        smaller = replace(self.sizes, input_fingers=self.sizes.input_fingers - 2)
         worst = max(each.offset_sigma_lsb for each in self.predicted(smaller))
         print(f"\ncomparator: {smaller.input_fingers} input fingers give {worst:.3f} LSB of offset")
         self.assertGreater(worst, comparator.OFFSET_TARGET_LSB)
 
     def test_weaker_tail_misses(self):
-        weaker = comparator.Sizes(**{**comparator.asdict(self.sizes), "tail_fingers": self.sizes.tail_fingers - 1})
+        weaker = replace(self.sizes, tail_fingers=self.sizes.tail_fingers - 1)
         self.assertFalse(comparator._tail_met(self.tables, weaker, weaker.tail_fingers))
 
     def test_unreachable_allowance(self):
         tight = specs.Spec(**{**self.spec.__dict__, "comparator_noise_lsb": 0.01})
         with self.assertRaisesRegex(comparator.ComparatorError, "no integration capacitor"):
-            comparator.size(self.kit, tight, self.tables, self.folder / "tight")
+            comparator.size_core(self.kit, tight, self.tables, self.folder / "tight")
 
     def test_missing_table(self):
         partial = {key: table for key, table in self.tables.items() if key != ("pfet", "ss_hot")}
@@ -204,7 +206,8 @@ class Sizing(unittest.TestCase):
 
 
 class Bench(unittest.TestCase):
-    """The comparator bench refuses a comparator that decides the wrong way or prints no figure."""
+    """The comparator bench refuses a comparator that decides the wrong way or prints no figure, and finds a
+    memory planted in the cell."""
 
     PORTS = ".subckt comparator VDD VSS CLK INP INN OUTP OUTN"
 
@@ -212,14 +215,21 @@ class Bench(unittest.TestCase):
     def setUpClass(cls):
         cls.kit = kit.find()
         cls.text = built(NETLIST).read_text()
+        cls.instance = offset_trim.bench_instance(offset_trim.load_sizes(json.loads(built(SIZED).read_text())["sizes"]).ports())
         cls.folder = Path(cls.enterClassContext(tempfile.TemporaryDirectory()))
+        # 30 Mohm from OUTP to BODYP puts about 55 nA into the body while OUTP is high. Behind some 50 kohm to
+        # 100 kohm of tap that raises BODYP by 3 mV to 6 mV, which gmbs/gm of about a quarter turns into 0.2 LSB to
+        # 0.4 LSB of trip point that depends on the last decisions. 10 Mohm moved it past the bench's bracket.
+        planted = cls.text.replace("\n.ends", "\nRmemory OUTP BODYP 30meg\n.ends", 1)
         cases = {
-            "swapped": (cls.text.replace(cls.PORTS, ".subckt comparator VDD VSS CLK INP INN OUTN OUTP"),
-                        comparator.BENCH),
-            "short_reset": (cls.text, cls.edited_bench("short_reset", "tlow=5n", "tlow=0.6n")),
-            "metastable": (cls.text, cls.edited_bench("metastable", "small=0.001", "small=1e-7")),
-            "no_figure": (cls.text, cls.edited_bench("no_figure", "print noise_lsb", "print inoise_total")),
+            "swapped": (cls.text.replace(cls.PORTS, ".subckt comparator VDD VSS CLK INP INN OUTN OUTP"), comparator.BENCH),
+            "short_reset": (cls.text, cls.written("short_reset", "tlow=5n", "tlow=0.6n")),
+            "metastable": (cls.text, cls.written("metastable", "small=0.001", "small=1e-7")),
+            "no_figure": (cls.text, cls.written("no_figure", "print noise_lsb", "print inoise_total")),
             "fixed_reference": (cls.text, comparator.BENCH, kit.Reference(1.2, 10)),
+            "history_sign": (cls.text, cls.written("history_sign", "rest_trip + $sign*4*lsb_m",
+                                                   "rest_trip - $sign*4*lsb_m"), kit.Reference(1.8, 10), True),
+            "planted_memory": (planted, comparator.BENCH, kit.Reference(1.8, 10), True),
         }
 
         # Run the edited benches at once, since each is a long transient of its own
@@ -227,8 +237,8 @@ class Bench(unittest.TestCase):
             cls.outcomes = dict(zip(cases, pool.map(lambda item: cls.attempt(item[0], *item[1]), cases.items())))
 
     @classmethod
-    def edited_bench(cls, name, old, new):
-        """The bench with one of its lines edited, written into the class's folder."""
+    def written(cls, name, old, new):
+        """The bench with one piece edited, written into the class's folder."""
         text = comparator.BENCH.read_text()
         if old not in text:
             raise AssertionError(f"the bench holds no '{old}' to edit")
@@ -237,13 +247,13 @@ class Bench(unittest.TestCase):
         return bench
 
     @classmethod
-    def attempt(cls, name, netlist, bench, reference=kit.Reference(1.8, 10)):
+    def attempt(cls, name, netlist, bench, reference=kit.Reference(1.8, 10), memory=False):
         """The run's result, or the error that stopped it."""
         path = cls.folder / f"{name}_comparator.spice"
         path.write_text(netlist)
         try:
-            return ngspice.run(comparator.bench_deck(cls.kit, kit.corner("tt"), path, bench, reference),
-                               cls.folder / name)
+            deck = comparator.bench_deck(cls.kit, kit.corner("tt"), path, bench, reference, cls.instance, memory)
+            return ngspice.run(deck, cls.folder / name)
         except ngspice.NgspiceError as error:
             return error
 
@@ -287,6 +297,19 @@ class Bench(unittest.TestCase):
         result = self.outcome("no_figure")
         with self.assertRaisesRegex(ngspice.NgspiceError, "no value for noise_lsb"):
             result.need("noise_lsb", "decision_ns")
+
+    def test_history_of_the_wrong_sign(self):
+        # Histories placed on the wrong side of the trip point give decisions of the other sign, which the bench
+        # checks at the eighth decision before it trusts the trip point that follows
+        with self.assertRaisesRegex(ngspice.NgspiceError, "wrong sign"):
+            self.outcome("history_sign")
+        print("\ncomparator: the bench refused a memory case whose history had the wrong sign")
+
+    def test_planted_memory(self):
+        # The cell without the resistor is held to the same limit by signoff's row memory
+        memory, = self.outcome("planted_memory").need("memory_lsb")
+        print(f"\ncomparator: memory at tt {memory:.4f} LSB with 30 Mohm from OUTP to BODYP")
+        self.assertGreater(memory, MEMORY_LIMIT_LSB)
 
 
 class NoiseAgreement(unittest.TestCase):

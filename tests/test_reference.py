@@ -6,20 +6,20 @@ import unittest
 from dataclasses import asdict
 from pathlib import Path
 
-from inuvar import comparator, gmid, kit, ngspice, schematic
+from inuvar import comparator, gmid, kit, ngspice, offset_trim, schematic, trim
 from inuvar import spec as specs
 from tests.test_comparator import ROOT, built
 
 CASES = ROOT / "tests" / "cases" / "specs"
 NOMINAL = ROOT / "build" / "sar10"
-# Sizes and simulated figures of specs/sar10.yaml from inuvar size at commit a78be27, before the LSB came from
-# the specification
-SAR10_SIZES = {"input_fingers": 4, "tail_fingers": 5, "latch_n_fingers": 2, "latch_p_fingers": 2, "cap_fingers": 3,
-               "reset_fingers": 1, "trim": {"magnitude_bits": 3, "aux_l_um": 2.0, "tap_step_v": 0.003502143193116083,
-                                            "segment_l_um": 1.94, "bottom_l_um": 26.75, "top_count": 5,
-                                            "top_l_um": 37.26}}
-SAR10_SIMULATED = {"tt": (0.1326585, 1.4995), "ss_cold": (0.1078748, 3.44956), "ss_hot": (0.1674622, 2.6228),
-                   "ff_cold": (0.1086143, 0.8825), "ff_hot": (0.1601123, 1.0195)}
+# Core sizes of specs/sar10.yaml from inuvar size at commit a78be27, before the LSB came from the specification,
+# which the trim's redesign to 4 LSB coarse steps kept
+SAR10_CORE = {"input_fingers": 4, "tail_fingers": 5, "latch_n_fingers": 2, "latch_p_fingers": 2, "cap_fingers": 3,
+              "reset_fingers": 1}
+SAR10_TAP_STEP_V = 0.003502143193116083
+# Simulated figures of specs/sar10.yaml with the trim of 4 LSB coarse steps, from inuvar size
+SAR10_SIMULATED = {"tt": (0.140216, 1.3813), "ss_cold": (0.113923, 3.1938), "ss_hot": (0.1782887, 2.3587),
+                   "ff_cold": (0.1143253, 0.8245), "ff_hot": (0.1694202, 0.9299)}
 # Figures of a rerun agree with the recorded ones to this share
 RERUN = 1e-4
 # Steps from the tables and from the simulation agree within this factor, as for specs/sar10.yaml
@@ -38,9 +38,10 @@ def tables():
 class Nominal(unittest.TestCase):
     def test_unchanged(self):
         data = nominal()
-        print("\nreference: the comparator of specs/sar10.yaml against its sizes and figures at a78be27")
+        print("\nreference: the comparator of specs/sar10.yaml against its core at a78be27 and its recorded figures")
         self.assertEqual(data["reference"], {"vref": 1.8, "resolution": 10, "follows_supply": True})
-        self.assertEqual(data["sizes"], SAR10_SIZES)
+        self.assertEqual({key: data["sizes"][key] for key in SAR10_CORE}, SAR10_CORE)
+        self.assertEqual(data["sizes"]["trim"]["tap_step_v"], SAR10_TAP_STEP_V)
         for corner, (noise, decision) in SAR10_SIMULATED.items():
             run = data["simulated"][corner]
             print(f"reference: {corner}: noise {run['noise_lsb']:.6g} LSB, decision {run['decision_ns']:.6g} ns")
@@ -66,38 +67,38 @@ class LadderDesign(unittest.TestCase):
     def setUpClass(cls):
         cls.kit = kit.find()
         cls.tables = tables()
-        cls.sizes = comparator.Sizes(**{**nominal()["sizes"], "trim": None})
+        cls.sizes = offset_trim.load_sizes({**nominal()["sizes"], "trim": None})
 
     def fine_high(self, resistors, reference):
-        trial = comparator.Trim(1, 2.0, **resistors)
-        steps = [comparator.predict_trim(self.kit, self.tables, self.sizes, trial, corner, reference, 1.0,
+        trial = offset_trim.Trim(1, offset_trim.AUX_MIN_W_UM, 2.0, **resistors)
+        steps = [offset_trim.predict_trim(self.kit, self.tables, self.sizes, trial, corner, reference, 1.0,
                                          levels=[0.0, -1.0]).fine_high_lsb for corner in kit.CORNERS]
         return max(steps)
 
     def test_nominal_step_kept(self):
-        resistors = comparator.ladder_for(self.kit, self.tables, self.sizes, kit.Reference(1.8, 10))
+        resistors = offset_trim.ladder_for(self.kit, self.tables, self.sizes, kit.Reference(1.8, 10))
         print(f"\nreference: tap step {resistors['tap_step_v'] * 1e3:.4f} mV for specs/sar10.yaml")
-        self.assertEqual(resistors["tap_step_v"], SAR10_SIZES["trim"]["tap_step_v"])
+        self.assertEqual(resistors["tap_step_v"], SAR10_TAP_STEP_V)
 
     def test_shortened_for_mismatch(self):
         reference = kit.Reference(1.2, 10)
-        resistors = comparator.ladder_for(self.kit, self.tables, self.sizes, reference)
-        first = comparator.design_ladder(self.kit, resistors["tap_step_v"] / 0.99)
+        resistors = offset_trim.ladder_for(self.kit, self.tables, self.sizes, reference)
+        first = offset_trim.design_ladder(self.kit, resistors["tap_step_v"] / 0.99)
         print(f"\nreference: tap step {resistors['tap_step_v'] * 1e3:.4f} mV at 1.2 V, fine step at +3 sigma "
               f"{self.fine_high(resistors, reference):.4f} LSB, and {self.fine_high(first, reference):.4f} LSB "
               f"for a step 1 % longer")
-        self.assertLessEqual(self.fine_high(resistors, reference), comparator.FINE_STEP_LIMIT_LSB)
-        self.assertGreater(self.fine_high(first, reference), comparator.FINE_STEP_LIMIT_LSB)
+        self.assertLessEqual(self.fine_high(resistors, reference), offset_trim.FINE_STEP_LIMIT_LSB)
+        self.assertGreater(self.fine_high(first, reference), offset_trim.FINE_STEP_LIMIT_LSB)
 
     def test_capped_for_a_coarse_lsb(self):
-        resistors = comparator.ladder_for(self.kit, self.tables, self.sizes, kit.Reference(1.8, 8))
-        trial = comparator.Trim(0, 0.0, **resistors)
-        highest = max(comparator.ladder(self.kit, trial, corner)["high_v"] for corner in kit.CORNERS)
-        lowest = min(comparator.ladder(self.kit, trial, corner)["low_v"] for corner in kit.CORNERS)
+        resistors = offset_trim.ladder_for(self.kit, self.tables, self.sizes, kit.Reference(1.8, 8))
+        trial = offset_trim.Trim(0, offset_trim.AUX_MIN_W_UM, 1.0, **resistors)
+        highest = max(offset_trim.ladder(self.kit, trial, corner)["high_v"] for corner in kit.CORNERS)
+        lowest = min(offset_trim.ladder(self.kit, trial, corner)["low_v"] for corner in kit.CORNERS)
         print(f"\nreference: tap step {resistors['tap_step_v'] * 1e3:.4f} mV at 8 bits, taps from {lowest:.4f} V "
               f"to {highest:.4f} V over the corners")
-        self.assertEqual(resistors["tap_step_v"], comparator.LARGEST_TAP_STEP_V)
-        self.assertLess(highest, comparator.TAP_LIMIT_V)
+        self.assertEqual(resistors["tap_step_v"], offset_trim.LARGEST_TAP_STEP_V)
+        self.assertLess(highest, offset_trim.TAP_LIMIT_V)
         self.assertGreater(lowest, 0)
 
 
@@ -110,10 +111,12 @@ class FixedReference(unittest.TestCase):
         cls.spec = specs.load(CASES / "vref_1v2.yaml")
         folder = Path(cls.enterClassContext(tempfile.TemporaryDirectory()))
         print("\nreference: sizing the comparator and its trim for a VREF held at 1.2 V", flush=True)
-        cls.sizes, cls.predictions, cls.trim = comparator.size(cls.kit, cls.spec, tables(), folder / "comparator")
+        cls.sizes, cls.predictions, cls.trim = offset_trim.size(cls.kit, cls.spec, tables(), folder / "comparator",
+                                                                trim.simulate_levels)
         netlist = schematic.write_cell("comparator", cls.sizes.ports(), cls.sizes.devices(), folder, cls.kit)
-        print("reference: running the comparator bench at tt", flush=True)
-        deck = comparator.bench_deck(cls.kit, kit.corner("tt"), netlist, comparator.BENCH, cls.spec.reference)
+        print("reference: running the comparator bench at tt, without its memory case", flush=True)
+        deck = comparator.bench_deck(cls.kit, kit.corner("tt"), netlist, comparator.BENCH, cls.spec.reference,
+                                     offset_trim.bench_instance(cls.sizes.ports()), memory=False)
         cls.simulated = ngspice.run(deck, folder / "bench").need("noise_lsb", "decision_ns")
         cls.tt = next(each for each in cls.predictions if each.corner == "tt")
 
@@ -170,7 +173,7 @@ class EightBits(unittest.TestCase):
     def test_figures_in_the_eight_bit_lsb(self):
         # Hand figure: noise and offset of one cell in LSB of 8 bits are a quarter of those in LSB of 10 bits
         data = nominal()
-        sizes = comparator.Sizes(**data["sizes"])
+        sizes = offset_trim.load_sizes(data["sizes"])
         factors = {each["corner"]: each["gamma"] for each in data["predicted"]}
         for corner in kit.CORNERS:
             ten, eight = (comparator.predict(self.kit, self.tables, sizes, corner, kit.Reference(1.8, bits),
@@ -186,25 +189,37 @@ class EightBits(unittest.TestCase):
     @unittest.expectedFailure
     def test_first_trim_candidate_within_reach(self):
         sigma = {each.corner: each.offset_sigma_lsb for each in self.predictions}
-        resistors = comparator.ladder_for(self.kit, self.tables, self.sizes, self.spec.reference)
-        trials = (comparator.Trim(width, length, **resistors) for width in comparator.MAGNITUDE_WIDTHS
-                  for length in comparator.AUX_LENGTHS_UM)
-        candidate = next((trial for trial in trials if not any(comparator.trim_faults(comparator.predict_trim(
-            self.kit, self.tables, self.sizes, trial, corner, self.spec.reference, sigma[corner.name]))
-            for corner in kit.CORNERS)), None)
+        resistors = offset_trim.ladder_for(self.kit, self.tables, self.sizes, self.spec.reference)
+        candidate = None
+        for width in offset_trim.MAGNITUDE_WIDTHS:
+            for length in offset_trim.AUX_LENGTHS_UM:
+                start = offset_trim.Trim(width, offset_trim.AUX_MIN_W_UM, length, **resistors)
+                unit = offset_trim.unit_width(self.tables, self.sizes, start, self.spec.reference,
+                                              offset_trim.COARSE_STEP_TARGET_LSB)
+                if unit is None:
+                    continue
+                trial = offset_trim.Trim(width, unit, length, **resistors)
+                if not any(offset_trim.trim_faults(offset_trim.predict_trim(
+                        self.kit, self.tables, self.sizes, trial, corner, self.spec.reference, sigma[corner.name]))
+                        for corner in kit.CORNERS):
+                    candidate = trial
+                    break
+            if candidate:
+                break
         self.assertIsNotNone(candidate)
 
         # Simulate its levels at tt, as the sizer does at every corner
-        sized = comparator.Sizes(**{**asdict(self.sizes), "trim": candidate})
+        sized = offset_trim.load_sizes({**asdict(self.sizes), "trim": asdict(candidate)})
         corner = kit.corner("tt")
         loaded = comparator.predict(self.kit, self.tables, sized, corner, self.spec.reference, self.tt.gamma)
-        levels = comparator.simulate_levels(self.kit, sized, [loaded], self.spec.reference, self.folder / "trim",
-                                            corners=[corner])["tt"]
-        found = comparator.predict_trim(self.kit, self.tables, self.sizes, candidate, corner, self.spec.reference,
-                                        sigma["tt"], levels["levels_lsb"], levels["fine_lsb"])
-        print(f"\nreference: 8 bits: {candidate.magnitude_bits} bits of {candidate.aux_l_um:g} um units step by "
-              f"{' '.join(f'{step:.2f}' for step in found.steps_lsb)} LSB at tt, fine reach {found.reach_lsb:.2f} LSB")
-        self.assertEqual(comparator.trim_faults(found), [])
+        levels = trim.simulate_levels(self.kit, sized, [loaded], self.spec.reference, self.folder / "trim",
+                                      corners=[corner])["tt"]
+        found = offset_trim.predict_trim(self.kit, self.tables, self.sizes, candidate, corner, self.spec.reference,
+                                         sigma["tt"], levels["levels_lsb"], levels["fine_lsb"])
+        print(f"\nreference: 8 bits: {candidate.magnitude_bits} bits of {candidate.aux_w_um:g} um by "
+              f"{candidate.aux_l_um:g} um units step by {' '.join(f'{step:.2f}' for step in found.steps_lsb)} LSB at tt, "
+              f"search {found.search_lsb:.2f} LSB, fine reach {found.reach_lsb:.2f} LSB")
+        self.assertEqual(offset_trim.trim_faults(found), [])
 
 
 if __name__ == "__main__":

@@ -132,10 +132,45 @@ class CellTest(unittest.TestCase):
         self.refused(self.text + "* sky130_fd_pr/nfet_01v9.sym IS MISSING !!!!\n", "found no symbol")
 
 
+class CapacitorCellTest(unittest.TestCase):
+    """A cell with a MIM capacitor, as the comparator decouples its bodies."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = Path(cls.enterClassContext(tempfile.TemporaryDirectory()))
+        cls.devices = [Device.capacitor("CD", "BODY", "VSS", 22, 22),
+                       Device.mos("MS", "nfet", "BODY", "G", "TAP", "VSS", 0.42, 0.15)]
+        cls.ports = ["BODY", "G", "TAP", "VSS"]
+        cls.text = schematic.write_cell("decap", cls.ports, cls.devices, cls.folder, kit.find()).read_text()
+
+    def test_netlist(self):
+        line = next(line for line in self.text.splitlines() if line.startswith("XCD "))
+        print(f"\ncell: {line}")
+        self.assertEqual(line, "XCD BODY VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1")
+
+    def test_copies_differ(self):
+        edited = self.text.replace("MF=1 m=1", "MF=2 m=1")
+        with self.assertRaisesRegex(SchematicError, "MF=2 for XCD, not 1"):
+            schematic.check_cell("decap", self.ports, self.devices, edited)
+
+    def test_size_differs(self):
+        edited = self.text.replace("W=22 L=22", "W=22 L=11")
+        with self.assertRaisesRegex(SchematicError, "L=11 for XCD, not 22"):
+            schematic.check_cell("decap", self.ports, self.devices, edited)
+
+
 class CellInputTest(unittest.TestCase):
     def test_unknown_kind(self):
-        with self.assertRaisesRegex(SchematicError, "no cell symbol for kind 'mim'"):
-            Device("CB", "mim", ("P", "M"), 2, 2)
+        with self.assertRaisesRegex(SchematicError, "no cell symbol for kind 'inductor'"):
+            Device("LB", "inductor", ("P", "M"), 2, 2)
+
+    def test_capacitor(self):
+        capacitor = Device.capacitor("CD", "BODYP", "VSS", 22, 22)
+        self.assertEqual((capacitor.net("c0"), capacitor.net("c1")), ("BODYP", "VSS"))
+        with self.assertRaisesRegex(SchematicError, "mim symbol takes no fingers"):
+            Device("CD", "mim", ("BODYP", "VSS"), 22, 22, fingers=2)
+        with self.assertRaisesRegex(SchematicError, "mim takes 2 nets"):
+            Device("CD", "mim", ("BODYP", "VSS", "VDD"), 22, 22)
 
     def test_resistor(self):
         resistor = Device.resistor("RB", "P", "M", "VSS", 0.35, 10)
