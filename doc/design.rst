@@ -573,10 +573,13 @@ first that passes, and the report states the step, with the corner and the limit
 passes, the sizer stops with that corner and limit.
 
 At 8 bits no candidate meets the limits, and ``inuvar size`` stops there. The capped ladder gives a fine step of
-about 0.15 LSB and a reach of about 2.1 LSB. The first candidate that the tables accept, three magnitude bits of
-4 µm units, steps by 0.25 LSB to 1.76 LSB at tt in simulation, because its range reaches 70 mV, where the input
-pair of two fingers is far from linear, and 1.25 times its largest step is beyond the reach. The case stays in
-``tests/test_reference.py`` as a listed miss and in ``signoff/pending``.
+about 0.15 LSB and a reach of about 2.2 LSB. From 4 LSB down to 2.25 LSB at tt the tables turn every candidate
+down, because the fine search would count more than 1/1.25 of that reach (3.3 LSB at 4 LSB). From 2 LSB down
+the sizer simulates candidates with units 3 µm and 4 µm long, which the two-finger input pair cannot balance
+linearly. Two bits of 3 µm units at 1.75 LSB step by 1.14, 2.56 and 4.67 LSB at ff_hot, and two bits of
+1.29 µm by 4 µm units at 1.5 LSB, on target at tt with a mean step of 1.46 LSB, put code 1 at +0.42 LSB at
+ff_hot, the wrong way, because the parked units' capacitance outweighs one unit's current there.
+The case stays in ``tests/test_reference.py`` as a listed miss and in ``signoff/pending``.
 The report lists every candidate with its first fault and gives the predicted and simulated steps, the range,
 the search distance and the ladder on both libraries at each corner.
 

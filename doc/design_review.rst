@@ -551,12 +551,11 @@ on a specification with VREF held at 1.2 V and on one of 8 bits. No requirement 
      - A comparator with no integration capacitor leaves the device out.
      - ``tests/test_reference.py``, which draws the 8-bit cell with a trim candidate.
    * - —
-     - No comparator trim is found at 8 bits. The fine reach is about 2.1 LSB, because the ladder caps the tap
-       step, and the first candidate that the tables accept (three bits of 0.42 µm by 4 µm units) steps by
-       0.25 LSB to 1.76 LSB at tt in simulation, since its range reaches 70 mV, where the two-finger input
-       pair is far from linear. 1.25 times its largest step exceeds the reach. A pair of four fingers, tried
-       once outside the sizer, gave steps of 0.51 LSB to 1.77 LSB at ff_hot with two bits of 3 µm units and
-       missed both the range and the reach.
+     - No comparator trim is found at 8 bits. The fine reach is about 2.2 LSB, because the ladder caps the tap
+       step. From 4 LSB down to 2.25 LSB at tt the tables turn every candidate down, since the fine search would
+       count more than 1/1.25 of the reach. From 2 LSB to 1.5 LSB the candidates take units up to 4 µm long,
+       whose coarse levels are not monotonic: two bits of 1.29 µm by 4 µm units put code 1 at +0.42 LSB at
+       ff_hot, the wrong way, since the parked units' capacitance outweighs one unit's current there.
      - medium
      - Not made yet. ``inuvar size`` stops at the trim for 8 bits, and the README says so.
      - ``tests/test_reference.py`` lists the case as a miss; ``plan:module:trim_at_8_bits``.

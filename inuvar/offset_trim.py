@@ -520,11 +520,13 @@ def size_trim(kit, tables, sizes, predictions, reference, folder, simulate_level
                           f"{simulated:.3f} LSB at tt against {target:g}", flush=True)
                     if abs(simulated / target - 1) <= STEP_TOLERANCE:
                         break
-                    trim = Trim(**{**asdict(trim), "aux_w_um": round(trim.aux_w_um * target / simulated, 2)})
-                else:
-                    tried.append((target, width, length, trim.aux_w_um, "simulation",
-                                  [f"tt: the mean step stays {simulated:.3f} LSB after {WIDTH_CORRECTIONS} corrections"]))
-                    continue
+                    wider = round(trim.aux_w_um * target / simulated, 2)
+                    if correction == WIDTH_CORRECTIONS or not AUX_MIN_W_UM <= wider <= AUX_MAX_W_UM:
+                        run = None
+                        failed = (f"tt: the mean step stays {simulated:.3f} LSB after {correction} corrections, and the "
+                                  f"next would take the unit to {wider:g} um wide")
+                        break
+                    trim = Trim(**{**asdict(trim), "aux_w_um": wider})
                 if run is None:
                     tried.append((target, width, length, trim.aux_w_um, "simulation", [failed]))
                     continue
@@ -557,12 +559,17 @@ def size_trim(kit, tables, sizes, predictions, reference, folder, simulate_level
 
 
 def _limit(tried, step=COARSE_STEP_TARGET_LSB):
-    """The fault that kept a step out, by default the specification's: the first one at that step that is not a
-    coarse range too short for its bits, else the first one."""
-    faults = [fault for target, *_, found in tried if target == step for fault in found]
-    if not faults:
+    """The fault that kept a step out, by default the specification's: the first fault of the last candidate that
+    was simulated at that step, else the first fault from the tables that is neither a coarse range too short for
+    its bits nor a unit that cannot give the step, else the first fault."""
+    rows = [(by, faults) for target, _, _, _, by, faults in tried if target == step and faults]
+    if not rows:
         return "no candidate was tried"
-    return next((fault for fault in faults if "coarse range" not in fault), faults[0])
+    simulated = [faults[0] for by, faults in rows if by == "simulation"]
+    if simulated:
+        return simulated[-1]
+    telling = [fault for _, faults in rows for fault in faults if "coarse range" not in fault and "no unit" not in fault]
+    return telling[0] if telling else rows[0][1][0]
 
 
 def size(kit, spec, tables, folder, simulate_levels, jobs=None):

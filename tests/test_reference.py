@@ -182,10 +182,9 @@ class EightBits(unittest.TestCase):
             self.assertAlmostEqual(eight.offset_sigma_lsb * 4, ten.offset_sigma_lsb, delta=ten.offset_sigma_lsb * 1e-12)
             self.assertAlmostEqual(eight.lsb_mv, ten.lsb_mv * 4, places=12)
 
-    # The first candidate that the tables accept at 8 bits, three magnitude bits of 4 um units, steps by 0.25 LSB
-    # to 1.76 LSB at tt in simulation, because the coarse range reaches 70 mV, where the input pair is far from
-    # linear, while the fine reach is about 2.2 LSB, since the ladder caps the tap step. No candidate meets the
-    # reach, so inuvar size stops at 8 bits with no trim found.
+    # At 8 bits the ladder caps the tap step, so the fine reach is about 2.2 LSB, and at the specification's 4 LSB
+    # the tables turn every candidate down because the fine search would count 3.3 LSB or more, past 1/1.25 of the
+    # reach. The sizer's smaller steps fail too, so inuvar size stops at 8 bits with no trim found.
     @unittest.expectedFailure
     def test_first_trim_candidate_within_reach(self):
         sigma = {each.corner: each.offset_sigma_lsb for each in self.predictions}

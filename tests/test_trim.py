@@ -328,6 +328,32 @@ class TrimCell(unittest.TestCase):
         self.assertEqual(line, offset_trim.bench_instance(self.sizes.ports()))
 
 
+class LimitingFault(unittest.TestCase):
+    """The fault that the report names for a step that no candidate met."""
+
+    RANGE = (4.0, 1, 1.0, 0.5, "tables", ["tt: coarse range 3.4 LSB at -3 sigma is short"])
+    NO_UNIT = (4.0, 2, 1.0, None, "tables", ["tt: no unit 1 um long steps by 4 LSB"])
+    STEP = (4.0, 2, 1.5, 0.7, "tables", ["ff_hot: a coarse step of 6.0 LSB at +3 sigma is not below 5 LSB"])
+    FIRST_RUN = (4.0, 2, 2.0, 0.9, "simulation", ["ss_cold: coarse range 5.1 LSB at -3 sigma is short"])
+    LAST_RUN = (4.0, 3, 1.0, 0.6, "simulation", ["ff_hot: the search counts up to 5.2 LSB of fine steps"])
+
+    def test_last_simulated_before_tables(self):
+        self.assertEqual(offset_trim._limit([self.STEP, self.FIRST_RUN, self.LAST_RUN]), self.LAST_RUN[5][0])
+        self.assertEqual(offset_trim._limit([self.LAST_RUN, self.STEP, self.FIRST_RUN]), self.FIRST_RUN[5][0])
+
+    def test_tables_past_range_and_unit(self):
+        for order in ([self.RANGE, self.NO_UNIT, self.STEP], [self.STEP, self.NO_UNIT, self.RANGE]):
+            with self.subTest(first=order[0][5][0]):
+                self.assertEqual(offset_trim._limit(order), self.STEP[5][0])
+
+    def test_only_range(self):
+        self.assertEqual(offset_trim._limit([self.RANGE, self.NO_UNIT]), self.RANGE[5][0])
+
+    def test_other_step_and_none(self):
+        self.assertEqual(offset_trim._limit([self.STEP], 3.75), "no candidate was tried")
+        self.assertEqual(offset_trim._limit([]), "no candidate was tried")
+
+
 class StepChoice(unittest.TestCase):
     """The sizer's fall-back below the specification's coarse step, with levels from the tables in place of the
     levels bench, so that only the choice is tested."""
@@ -380,6 +406,34 @@ class StepChoice(unittest.TestCase):
         self.assertIn("is not below 5 LSB", choice.limited_by)
         report = offset_trim.report(offset_trim.load_sizes({**asdict(self.sizes), "trim": asdict(trim_)}), choice)
         self.assertIn("below the specification's 4 LSB", report)
+
+    def one_candidate(self):
+        return (mock.patch.object(offset_trim, "MAGNITUDE_WIDTHS", (2,)),
+                mock.patch.object(offset_trim, "AUX_LENGTHS_UM", (1.0,)))
+
+    def test_failed_levels_run_turns_a_candidate_down(self):
+        def failing(*arguments, **options):
+            raise ngspice.NgspiceError("ngspice: Error: the trip point level_1 lies outside its bracket")
+
+        first, second = self.one_candidate()
+        with first, second, self.assertRaisesRegex(offset_trim.ComparatorError, "the levels run failed: ngspice"):
+            offset_trim.size_trim(self.kit, self.tables, self.sizes, self.predictions, self.reference,
+                                  self.folder / "failing", failing)
+
+    def test_width_corrections_end(self):
+        # Steps of 1 LSB whatever the width ask for a unit four times as wide at every correction, 2.3 um and then
+        # past the widest unit
+        def shallow(*arguments, **options):
+            found = self.levels(*arguments, **options)
+            for each in found.values():
+                each["levels_lsb"] = [0.0, -1.0, -2.0, -3.0]
+            return found
+
+        first, second = self.one_candidate()
+        with first, second, self.assertRaisesRegex(offset_trim.ComparatorError, "after 1 corrections, and the next "
+                                                                                "would take the unit to"):
+            offset_trim.size_trim(self.kit, self.tables, self.sizes, self.predictions, self.reference,
+                                  self.folder / "shallow", shallow)
 
     def test_no_step_stops_the_sizer(self):
         # One candidate a step keeps the run short

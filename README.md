@@ -35,7 +35,7 @@ Results go to `build/sar10/`: the reference and resolution that every bench incl
 | linearity_yield | share of arrays that must meet 0.5 LSB of DNL and 1 LSB of INL |
 | comparator_noise_lsb | comparator noise allowance in LSB rms at tt; the sizer allows a third more at the other corners |
 
-Every figure that the tool prints in LSB is in 2·VREF/2^N of the specification, at its own corner. At 8 bits the tool sizes the comparator's core but finds no offset trim yet, so it stops at the trim with the first fault of its last candidate.
+Every figure that the tool prints in LSB is in 2·VREF/2^N of the specification, at its own corner. At 8 bits the tool sizes the comparator's core but finds no offset trim yet, so it stops at the trim and names the check that kept the specification's coarse step out.
 
 ## Layout of the repository
 
