@@ -458,8 +458,9 @@ Checks of the predictions
   the ratio at every corner. It also checks that one capacitor finger fewer misses the noise target, that two
   input fingers fewer miss the offset target, and that an allowance of 0.01 LSB stops the sizer.
 * The predicted offset sigma at tt is held within a factor of 1.5 of the untrimmed offsets of the trim bench's
-  30 mismatch samples of the schematic (``make trim``), each found by bisection to 0.02 LSB: 1.174 LSB against
-  1.359 LSB predicted in CI at commit dbe167f. Before the trim existed, 40 samples found by clocking the comparator while its input
+  30 mismatch samples of the schematic (``make trim``), each found by bisection to 0.02 LSB: 1.093 LSB against
+  1.359 LSB predicted in CI at commit 0deaa97, with the units of the 4 LSB coarse step outside the input wells
+  (1.174 LSB at commit dbe167f, with the earlier trim). Before the trim existed, 40 samples found by clocking the comparator while its input
   ramped through ±6 LSB gave 1.154 LSB. That test was dropped with the trim, because on the cell with its
   ladder it took 26 core-minutes, a quarter of the CI budget, for the figure that the trim bench now gives.
 * The threshold sigma that the sizer reads from the kit's card is checked against a hand calculation and against
@@ -677,7 +678,8 @@ the kit's library the ladder draws most at ff_hot, 1.76 µA with its generic mod
 temperature coefficient lowers the resistance by 12 % at 125 °C, which sign-off's models leave out. The fixed
 1.41 µm model draws more at 27 °C and at −40 °C, and the larger of the two is held to 2 µA.
 
-The ``signoff run`` of the change gave these figures for the rows on the schematic, every one met:
+``signoff run`` in the two-core CI run at commit d8ae2fa gave these figures for the rows on the schematic, every
+one met:
 
 * ``residual_offset``: at most 0.227 LSB over 30 samples at tt (sample 4, an offset of −0.227 LSB that the
   search left between two codes at equal distance);
@@ -687,15 +689,16 @@ The ``signoff run`` of the change gave these figures for the rows on the schemat
 * ``offset_drift``: at most 0.398 LSB after 512 conversions of the background loop (tt sample 4 at 125 °C),
   where the loop ended on the fine code next to the better one, as its dither allows.
 
-The search stepped the coarse code back in 40 of the run's 70 samples, every sample whose offset lay within about
-0.5 LSB of a coarse level, since eight fine steps of 0.44 LSB cover 3.5 LSB of a 4 LSB step. ``make trim`` in
-the same build gives an untrimmed offset sigma of 1.093 LSB over its 30 samples at tt against 1.359 LSB
-predicted, and a worst residual of 0.227 LSB. The trim model, played with each sample's measured levels and fine
-step, takes every fine step as equal to the last one measured. It chooses the bench's codes and residual for
-27 of the 30 samples. Seeds 11 and 16 lie 0.027 LSB and 0.016 LSB from the step-back point in the model and
-stepped back on the bench, where the eight fine steps were a little shorter, and seed 4 is a tie between its
-last two codes. ``tests/test_trim.py`` lists the exact agreement as a miss and requires every sample on which the two differ to
-lie within 0.05 LSB of the step-back point or of a tie.
+The search stepped the coarse code back in 40 of the run's 70 samples, wherever the coarse search left more than
+eight fine steps to count: 17 of 30 at tt, where eight steps of 0.44 LSB cover 3.5 LSB of a 4.25 LSB first
+step, none at ss_cold, where the steps are shorter than that, and all ten at ff_hot. ``make trim`` in the same
+build gives an untrimmed offset sigma of 1.093 LSB over its 30 samples at tt against 1.359 LSB predicted, and a
+worst residual of 0.227 LSB, the same figures as CI at commit 0deaa97. The trim model, played with each sample's
+measured levels and fine step, takes every fine step as equal to the last one measured. It chooses the bench's
+codes and residual for 27 of the 30 samples. Seeds 11 and 16 lie 0.027 LSB and 0.016 LSB from the step-back
+point in the model and stepped back on the bench, where the eight fine steps were a little shorter, and seed 4
+is a tie between its last two codes. ``tests/test_trim.py`` lists the exact agreement as a miss and requires
+every sample on which the two differ to lie within 0.05 LSB of the step-back point or of a tie.
 
 Background loop
 ~~~~~~~~~~~~~~~

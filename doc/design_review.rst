@@ -481,9 +481,9 @@ on a specification with VREF held at 1.2 V and on one of 8 bits. No requirement 
        VDD. The ``comparator`` bench finds the trip point after eight decisions of each sign at the full fine
        count in each direction, and row ``memory`` holds the largest shift to 0.1 LSB at every corner. On the
        cell before the change the shift was within the bench's resolution of 0.008 LSB at tt, but the trip
-       point after eight decisions lay 0.12 LSB further out than from rest. After the change ``signoff run`` gave
-       at most 0.016 LSB (ss_hot), and the trip point after eight decisions lay within 0.05 LSB of the one from
-       rest at every corner.
+       point after eight decisions lay 0.12 LSB further out than from rest. After the change ``signoff run`` in
+       CI at d8ae2fa gave at most 0.016 LSB (ss_hot), and the trip point after eight decisions lay at most
+       0.051 LSB (ff_hot) from the one from rest.
      - Row ``memory``. ``tests/test_comparator.py``: a memory planted by 30 MΩ from OUTP to BODYP is found above
        0.1 LSB, and a history placed on the wrong side of the trip point is refused. ``tests/test_trim.py``:
        the sized cell's units have their bodies at VSS and its bodies MIM capacitors to VSS.
