@@ -183,7 +183,8 @@ else
 end
 
 * Memory: a timestep of up to 2 ns with trtol=1 gives the trip points of 200 ps steps within 0.002 LSB at tt, where
-* 1 ns steps at the default trtol moved them by 0.4 LSB. A reset drops the option, so it follows every reset.
+* 1 ns steps at the default trtol moved each by 0.2 LSB and the two histories' apart by 0.4 LSB. A reset drops the
+* option, so it follows every reset.
 destroy all
 let lsb_m = lsb_volts
 foreach direction 1 0
