@@ -28,7 +28,7 @@ size: $(SIZED)/cdac_plan.json
 $(SIZED)/cdac_plan.json: $(SPEC) $(wildcard inuvar/*.py) benches/comparator.spice
 	$(RUN) -m inuvar size $(SPEC)
 
-layout: $(GDS)/cdac.gds
+layout: $(GDS)/cdac.gds $(GDS)/comparator.gds
 
 $(GDS)/cdac_unit.gds: layout/unit.tcl $(SIZED)/cdac_plan.json
 	mkdir -p $(GDS)
@@ -40,6 +40,17 @@ $(GDS)/cdac.gds: layout/cdac.py layout/check_capm.py layout/check_array.py $(GDS
 	$(RUN) layout/cdac.py $(SIZED)/cdac_plan.json $(GDS)/cdac_unit.gds $@
 	$(RUN) layout/check_capm.py $@
 	$(RUN) layout/check_array.py $@
+
+# Comparator: device cells from the kit generators, then placed and wired
+$(GDS)/comparator/devices.txt: layout/comparator.py $(SIZED)/cdac_plan.json
+	$(RUN) layout/comparator.py devices $(SIZED)/comparator.spice $@
+
+$(GDS)/comparator/drawn: layout/comparator_devices.tcl $(GDS)/comparator/devices.txt
+	COMPARATOR_DEVICES=$(GDS)/comparator/devices.txt $(MAGIC) layout/comparator_devices.tcl
+	touch $@
+
+$(GDS)/comparator.gds: layout/comparator.py $(GDS)/comparator/drawn $(SIZED)/cdac_plan.json
+	$(RUN) layout/comparator.py assemble $(SIZED)/comparator.spice $(GDS)/comparator $@
 
 extract: $(EXTRACTED)/cdac.spice
 
@@ -61,8 +72,10 @@ $(SIZED)/trim_montecarlo.json: $(SIZED)/cdac_plan.json benches/comparator_trim_m
 test: montecarlo trim
 	$(RUN) -m unittest discover --start-directory tests --top-level-directory . --verbose
 
+# Put the comparator's extracted figures beside its schematic's once sign-off has run
 signoff:
 	signoff run signoff/adc_core.toml
+	$(RUN) benches/comparator_extracted.py
 	signoff run signoff/osc.toml
 
 clean:

@@ -16,7 +16,7 @@ Comparator noise, decision time and memory
 * The memory case's input: hist for the first periods, then test; drive turns the first case's input off
 .param drive=1 hist=0 test=0 periods=8
 .param tlast={tstart+periods*period-tlow/2}
-.csparam bench_start={tstart} bench_period={period} bench_vdd={vdd}
+.csparam bench_start={tstart} bench_period={period} bench_vdd={vdd} bench_high={thigh}
 * Fine code: direction and the full count on every bit, zero for the first case
 .param dir_bit=0 count_bits=0
 Vdd vdd 0 {vdd}
@@ -192,10 +192,11 @@ foreach direction 1 0
   alterparam count_bits = 1
   alterparam drive = 0
 
-  * Trip point of one decision from rest, which places the histories' inputs
+  * Trip point of one decision from rest, which places the histories' inputs. Each decision has the clock's
+  * high phase to resolve, as in a conversion.
   alterparam periods = 0
   alterparam hist = 0
-  let stop_time = bench_start + 8n
+  let stop_time = bench_start + bench_high - 1n
   let lo = -12*lsb_m
   let hi = 12*lsb_m
   let low_end = lo
@@ -229,8 +230,8 @@ foreach direction 1 0
 
   * After eight decisions of each sign, 4 LSB past the trip point from rest
   alterparam periods = 8
-  let stop_time = bench_start + 8*bench_period + 8n
-  let check_time = bench_start + 7*bench_period + 10n
+  let stop_time = bench_start + 8*bench_period + bench_high - 1n
+  let check_time = bench_start + 7*bench_period + bench_high - 1n
   foreach sign 1 -1
     let hist_v = rest_trip + $sign*4*lsb_m
     alterparam hist = $&hist_v

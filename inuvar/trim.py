@@ -29,6 +29,10 @@ WINDOW_MIN_NS = 3.0
 # points of 200 ps steps agree with those of 20 ps steps within 0.02 LSB without it
 FAST_WINDOW_NS = 5.0
 CLOCK_EDGE_NS = 1.0
+# A comparison that has not resolved within the clock's high phase at the fastest clock of the trim window fails.
+# The window above sets only the largest time step, the default one of a run that long, so that the trip points
+# do not move, while an extracted cell, slower than its schematic, still has the whole phase to decide.
+HIGH_PHASE_NS = 72.2
 TIME_STEP_PS = 200
 MAX_HALVINGS = 16
 # Tracking phases of the background loop, as on silicon, where the fine count steps once every VOTES decisions
@@ -114,7 +118,8 @@ class Script:
         """
         self.add(f"let vin_now = {volts}", "let side_v = vin_now/2", "alter vp dc = $&side_v",
                  "let side_v = -vin_now/2", "alter vn dc = $&side_v",
-                 f"tran {TIME_STEP_PS}p {CLOCK_EDGE_NS + self.stop_ns:.4g}n",
+                 f"tran {TIME_STEP_PS}p {CLOCK_EDGE_NS + HIGH_PHASE_NS:.4g}n 0 "
+                 f"{min(TIME_STEP_PS / 1000, (CLOCK_EDGE_NS + self.stop_ns) / 50):.4g}n",
                  "let final_point = length(time) - 1",
                  "if v(valid)[final_point] < half_supply",
                  "  echo \"Error: a comparison at $&vin_now V did not resolve\"",
