@@ -214,9 +214,14 @@ script, because ``make`` would stop at the array check first.
    * - the corner reducer swaps min and max (``corner_reducer_swap``)
      - ``tests/test_corners.py``
      - each figure's worst corner is tested with its values rising and falling over the corners
+   * - both halves of the comparator's input device XMIP drawn at half width (``half_width_input``)
+     - ``lvs``
+     - 2 µm against 4 µm once the halves are merged is a 50 % size error, fifty times the 1 % that LVS allows
 
 ``tests/test_layout_faults.py`` builds the dropped unit from the same patch and checks both hand calculations
-on the units that it finds in the layout.
+on the units that it finds in the layout. ``tests/test_comparator_layout.py`` applies the half-width patch to a
+copy of the layout script and checks the 50 % error on the widths that the patched row plan draws. The
+comparator's fault entry rebuilds the device list, the device cells and the cell from the patched script.
 
 Conversion timing
 -----------------
@@ -382,7 +387,8 @@ follows one of each sign, and then ±0.001 LSB, where the latch is slow to part 
   high eight times, and bisects the input of the ninth decision over ±0.5 LSB about the point from rest to
   0.008 LSB. The same follows with the input 4 LSB below, and the difference of the two trip points is the
   memory of that direction. The eighth decision of every history is checked for its sign, and a decision that
-  does not resolve, or a trip point at an end of its bracket, stops the run with an error. Every history is a
+  does not resolve within the clock's high phase, as in a conversion, or a trip point at an end of its bracket,
+  stops the run with an error. Every history is a
   transient of nine periods with steps of up to 2 ns and ``trtol=1``. With 1 ns steps at the default truncation
   error the two histories' trip points were 0.39 LSB apart at tt, a memory that the circuit does not have,
   while 200 ps and 100 ps steps gave the same points within 0.002 LSB as the settings chosen. The memory case
@@ -401,7 +407,7 @@ The predicted figures come from ``inuvar size``, and the simulated ones from its
 schematic at each corner, which ``signoff run`` repeats with the same figures. The fast and hot crossing at low
 supply was run once with ``signoff sim signoff/adc_core.toml comparator --schematic --corner ff_hot --at
 vdd=1.62`` on the cell before its trim, which gave Tint 0.468 ns, 0.185 LSB of noise, 1.65 ns of decision time
-and 0.37 pJ. It has not been run again on the cell with its trim.
+and 0.37 pJ. Comparator layout gives the same run on the extracted cell with its trim.
 
 .. list-table::
    :header-rows: 1
@@ -602,7 +608,10 @@ part within 0.266 LSB.
 The ``comparator_trim`` bench (``benches/comparator_trim.py``) plays the search on one mismatch sample in one
 ngspice run. Codes change with ``alterparam`` and ``reset``, which keeps the sample's mismatch, and the input
 moves with ``alter``. Each comparison starts from rest and stops when VALID rises, and a comparison in which
-VALID has not risen after four decision times of the corner fails the run. The bench bisects the input to
+VALID has not risen within the clock's high phase at the fastest clock of the trim window (72.2 ns) fails the
+run, as it would fail a conversion. The largest time step is the one that a run of four of the corner's decision
+times would take by default, so the trip points of the schematic did not move when the limit was lengthened from
+four decision times, which the extracted cell, about three times slower, overran. The bench bisects the input to
 0.02 LSB to find the untrimmed offset, the trip point at the full coarse code on the side that the search needs,
 at the code where the coarse search toggled and at the code before it, and at the last two fine codes. It prints
 ``offset_lsb``, ``half_range_lsb`` (the coarse range alone), ``offset_over_range`` and ``residual_lsb`` in the
@@ -679,7 +688,7 @@ temperature coefficient lowers the resistance by 12 % at 125 °C, which sign-off
 1.41 µm model draws more at 27 °C and at −40 °C, and the larger of the two is held to 2 µA.
 
 ``signoff run`` in the two-core CI run at commit d8ae2fa gave these figures for the rows on the schematic, every
-one met:
+one met. The rows now hold the extracted layout (see Comparator layout).
 
 * ``residual_offset``: at most 0.227 LSB over 30 samples at tt (sample 4, an offset of −0.227 LSB that the
   search left between two codes at equal distance);
@@ -716,6 +725,147 @@ The loop as planned never holds a code. It keeps stepping between the two fine c
 of the changed trim, with behavioural models only, found that this dither costs about 1.8 dB of SNDR at 0.2 LSB
 of comparator noise, and that the restart at the other end of the counter can jump by about 5 LSB at −40 °C. The
 review table gives the figures and the fixes, which are not built yet.
+
+Comparator layout
+-----------------
+
+``make layout`` builds the cell ``comparator`` from the sized netlist ``build/sar10/comparator.spice`` in three
+steps. ``layout/comparator.py devices`` lists every distinct device, Magic draws each one with the kit's
+generator (``layout/comparator_devices.tcl``), and ``layout/comparator.py assemble`` places and wires the cells
+with klayout.db. Each MOSFET finger is its own cell with its own guard ring and its gate contacted on top, so a
+device of several fingers becomes as many cells, which LVS merges again. The ladder uses the kit's
+res_xhigh_po_1p41 cell and the decaps the cap_mim_m3_1 generator. No size is typed into the scripts. A device
+of the netlist that the row plan leaves out, a plan entry that the netlist lacks, a body that is not the net of
+its well and a multiplier all stop the build.
+
+.. list-table:: Rows of the cell, from the bottom
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - tap trees, down side
+     - the switches of the three upper tree levels and the body switches to TAPD, then the 16 first-level
+       switches on LT0 to LT15
+   * - ladder
+     - the 15 lower segments, the 16 resistors above the top tap with the bottom resistor, and the 15 upper
+       segments, each res_xhigh_po 1.41 µm wide
+   * - tap trees, up side
+     - the 16 first-level switches on LT15 to LT30, then the upper levels and the body switches to TAPU
+   * - trim logic
+     - an NMOS row and a PMOS row: the enable gates of each coarse bit, the code and fine-bit inverters
+   * - input pair
+     - one deep n-well: the keepers, the coarse units with their switches, and the input pair, see below
+   * - core
+     - an NMOS row and a PMOS row: tail, latch, integration capacitors, reset switches, output inverters,
+       VALID gates and the clock buffers
+   * - decaps
+     - the two MIM decaps of the bodies
+
+The input pair row lies in one deep n-well. Each input device is drawn as two halves of 2 µm. The halves of
+XMIP sit at the two ends of the pair, each in its own isolated p-well on BODYP with a dummy half at its outer
+end, and the two halves of XMIN share the middle well on BODYN, so the pair reads A B B A and both devices have
+their centroid on the cell's axis. The dummies have gate, source and drain on their well's body. The coarse
+units and their switches sit in two more isolated p-wells on VSS, outside the input devices' wells, and their
+keepers in the deep n-well's own nwell, one group at each end. The nwell covers the deep n-well from 1.3 µm
+inside its edge to 0.5 µm outside (nwell.5a asks for 1.03 µm and 0.4 µm), every isolated p-well lies 1.9 µm
+inside the edge, and the rows on either side keep their nwell more than 4.5 µm away (nwell.7). The guard rings
+of a well's devices are joined on li and taken to its body net, and an n-tap at the left end ties the nwell to
+VDD.
+
+The pair row and the two core rows are drawn in mirror image about the cell's axis, with each right-hand
+device the mirror of its left-hand partner. The latch pairs XMLNX and XMLNY and XMLPX and XMLPY, the reset
+switches, the integration capacitors and the output inverters therefore face each other across the axis.
+
+Each terminal is taken on met2 straight up or down into the channel above or below its row, where each net has
+a met3 track. Nets of neighbouring rows meet in the channel between them, and a net that spans more rows takes
+a met4 trunk, placed over the rows near the middle of its pins. VDD and VSS take wide trunks at the sides. Where
+a line from below and one from above would meet, the lower net takes the lower track, and a cycle of such
+constraints sends a net and its mirror to trunks. In the pair and core rows every terminal goes up, and their
+channels are packed in mirror image. Each mirrored pair lies between two VSS shield tracks, on one track where
+the two do not overlap and on two where they do, and two overlapping tracks are given the same reach, so P and
+Q, and X and Y, see the same neighbours over the same length. Mirrored trunks lie at mirrored places. The
+units' source nodes AL0 to AR1 take the lowest tracks of the pair's channel. Every port is labelled on its
+trunk or track in the top cell.
+
+The cell measures 137.04 µm × 245.89 µm (33,696 µm²). The pair row, 130 µm wide, sets the width, and the 58 µm
+resistors above the ladder's top tap set most of the height. ``signoff run`` finds no violation in the kit's
+KLayout deck or in Magic's full rules, Magic and Netgen match the layout to the schematic, and the comparator's
+benches run on Magic's extraction, with the wiring capacitance and without its resistance.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+``make signoff`` writes ``build/sar10/comparator_extracted.md`` with ``benches/comparator_extracted.py``. It
+puts the sizer's schematic figures beside the extracted ones that ``signoff run`` has just measured. The table
+below is from ``signoff run signoff/adc_core.toml`` on the layout of commit 9168a22, run once beside the work on
+eight cores, and from the schematic trim samples of the previous CI build, which used the same sized netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, worst corner
+     - Extracted, worst corner
+     - Change
+   * - noise (LSB rms)
+     - 0.178 (ss_hot)
+     - 0.120 (ss_hot)
+     - −33 %
+   * - decision time at 0.5 LSB (ns)
+     - 3.19 (ss_cold)
+     - 11.36 (ss_cold)
+     - +256 %
+   * - mean coarse step (LSB)
+     - 5.66 (ff_hot)
+     - 7.49 (ff_hot)
+     - +32 %
+   * - fine step (LSB)
+     - 0.463 (ss_cold)
+     - 0.455 (ss_cold)
+     - −2 %
+   * - untrimmed offset sigma at tt (LSB)
+     - 1.093
+     - 1.158
+     - +6 %
+   * - untrimmed offset mean at tt (LSB)
+     - 0.073
+     - 0.163
+     - +0.09 LSB
+   * - residual after trim (LSB)
+     - 0.227 (tt)
+     - 0.227 (ff_hot)
+     - 0 %
+
+The same run met every comparator row on the extracted netlist: noise at most 0.120 LSB (ss_hot), decision time
+at most 11.36 ns (ss_cold), residual offset at most 0.227 LSB over 30 samples at tt and 0.227 LSB over ten at
+each extreme corner, the offset over the coarse range from −0.238 to 0.261 (mean and 3 sigma), memory at most
+0.078 LSB (ss_cold) and the background loop's residual at most 0.320 LSB (tt sample 9).
+
+The wiring moves noise, decision time and coarse step by more than 20 %. Magic extracts 1.68 pF of wiring in
+all. The one-finger cells with their own rings spread the core over 100 µm, and the tracks and trunks put about
+56 fF of wiring on each of P and Q and 50 fF on each of X and Y, against 33 fF of integration capacitance in the
+schematic's sizing. The integration time at tt grows from 0.37 ns to 0.89 ns, so the noise falls, and the latch
+is slower, so the decision time rises. The clock's load rises from 1.8 fF to 12.9 fF and the energy of a period
+at tt from 0.62 pJ to 1.84 pJ. Eleven decisions at ff_hot take 27 pJ a conversion, against the budget's 6 pJ
+(design review, wiring of the comparator).
+
+The coarse step rises because of the units' source nodes, which carry 9.3 fF (AL0, AR0) and 13.3 fF (AL1, AR1)
+of wiring. A parked unit's keeper ties its source to its own integration node, so each coarse code adds that
+capacitance to one side and moves the trip point beyond the unit's current. A run of the trim levels on the
+schematic with 10 fF and 20 fF added to these nodes took the coarse range at ff_hot past the bench's 24 LSB
+bracket, while 50 fF on both P and Q shortened the steps. Every one of the 40 samples at the extreme corners still trimmed to 0.227 LSB or less, but the mean step at
+ff_hot of 7.49 LSB is above the 7 LSB that the sizer holds on the schematic (design review, units' source
+nodes).
+
+The untrimmed offset's mean moves by 0.09 LSB at tt, the offset that the remaining imbalance of the wiring
+gives. NA and NB, the VALID gates' nodes, differ by 7.7 fF, because the VALID NAND is not symmetric, and the
+bodies by 17 fF, which their 22 µm decaps dwarf.
+
+The comparator's bench was run once at the fast and hot crossing at low supply on the extracted cell, with
+``signoff sim signoff/adc_core.toml comparator --corner ff_hot --at vdd=1.62``. It met its three rows, with
+0.127 LSB of noise, a decision time of 5.54 ns and a memory of 0.008 LSB, and gave Tint 1.12 ns and 1.57 pJ a
+period. Low supply makes the input pair slower and its LSB smaller, so the noise there is the highest of any run
+of the extracted cell, still well within the row's 0.3 LSB, and no row was added.
 
 Relaxation oscillator
 ---------------------

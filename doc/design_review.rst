@@ -9,8 +9,9 @@ the plan, 16 to 20 from a third review that centred on the changes the second on
 later review of the trim, the background loop and the core. The first case after them was found in the array's
 layout. The others came from the comparator's design and from a review of it that worked each case from the
 plan, the limits and the design description with short ngspice runs, and the case of the coarse step from a
-comparison of the sizer's choice with the specification's description. The last seven came from trying the tool
-on a specification with VREF held at 1.2 V and on one of 8 bits. No requirement or limit was eased by any fix.
+comparison of the sizer's choice with the specification's description. The seven after them came from trying the
+tool on a specification with VREF held at 1.2 V and on one of 8 bits, and the last four from the comparator's
+layout and the runs of its extraction. No requirement or limit was eased by any fix.
 
 .. list-table::
    :header-rows: 1
@@ -559,3 +560,45 @@ on a specification with VREF held at 1.2 V and on one of 8 bits. No requirement 
      - medium
      - Not made yet. ``inuvar size`` stops at the trim for 8 bits, and the README says so.
      - ``tests/test_reference.py`` lists the case as a miss; ``plan:module:trim_at_8_bits``.
+   * - —
+     - The comparator's benches gave a comparison no more time than four of the schematic's decision times (trim
+       bench) or 8 ns and 10 ns (memory case). The extracted cell decides about three times slower, so a
+       comparison near the trip point did not resolve in time and every run of the trim bench and the memory
+       case at tt failed without a figure.
+     - high
+     - A comparison has the clock's high phase at the fastest clock of the trim window, 72.2 ns, as in a
+       conversion. The trim bench keeps the largest time step of its former window, so the schematic's trip
+       points did not move.
+     - ``signoff run``: every comparator row measured on the extracted netlist at every corner and sample.
+   * - —
+     - The first layouts routed P and Q, and X and Y, on tracks with different neighbours, and the A B B A pair
+       gives P a longer track than Q. The extracted cell had X and Y 4.6 fF apart and took a 0.5 LSB input the
+       wrong way at ss_cold.
+     - high
+     - The pair and core rows send every terminal up, and their channels are packed in mirror image: each
+       mirrored pair between VSS shields, overlapping pairs on two tracks of equal reach, trunks at mirrored
+       places. P and Q now differ by 0.7 fF of 56 fF and X and Y by 0.7 fF of 50 fF.
+     - Row ``decision_time`` and the 0.5 LSB decisions of the ``comparator`` bench at every corner;
+       ``tests/test_comparator_layout.py`` (mirrored packing, common centroid).
+   * - —
+     - The wiring of the comparator's units' source nodes (AL0 to AR1) raises the coarse step. A parked unit's
+       keeper ties the node to its integration node, so each code adds the node's capacitance to one side. With
+       19 fF on AL1 the coarse range at ff_hot passed the trim bench's 24 LSB bracket, and 7 of 40 samples at the
+       extreme corners gave no figure.
+     - medium
+     - The keepers sit beside their units in the deep n-well's nwell and the nodes take the lowest tracks, which
+       leaves 9.3 fF and 13.3 fF. Every sample trims to 0.227 LSB or less, but the mean step at ff_hot is
+       7.49 LSB against the 7 LSB that the sizer holds on the schematic. Not made: a unit and its switch drawn as
+       one cell that shares the node's diffusion, and trim levels sized with the node's extracted capacitance.
+     - Rows ``residual_offset`` and ``residual_offset_extremes``; ``build/sar10/comparator_extracted.md``.
+   * - —
+     - The comparator's layout has one guard ring a finger and routes every net through channels, so it measures
+       137 µm × 246 µm and carries 1.68 pF of wiring. P and Q take 56 fF each against 33 fF of integration
+       capacitance, the energy of a decision at ff_hot is 2.44 pJ, and eleven decisions take 27 pJ against the
+       budget's 6 pJ. The cell does not fit the core's budget of about 450 µm × 260 µm beside the 383 µm × 176 µm
+       arrays.
+     - high
+     - Not made yet. The core's assembly needs a compact comparator with multi-finger devices that share their
+       diffusion, and the integration capacitors resized for the wiring that remains.
+     - ``plan:cell:adc_core`` and ``adc_core:spec:power`` in ``signoff/pending``.
+
