@@ -47,6 +47,9 @@ class ReportTest(unittest.TestCase):
         (self.sized / "trim_montecarlo.json").write_text(json.dumps(MONTECARLO))
         self.signoff = self.folder / "signoff"
         shutil.copytree(CASE, self.signoff)
+        # The cases keep what each sample printed under another name, since the repository ignores logs
+        for printed in self.signoff.glob("spec/comparator_trim/*/printed.txt"):
+            printed.rename(printed.with_name("command.log"))
 
     def run_report(self):
         output = self.folder / "report.md"
