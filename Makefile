@@ -69,8 +69,16 @@ trim: $(SIZED)/trim_montecarlo.json
 $(SIZED)/trim_montecarlo.json: $(SIZED)/cdac_plan.json benches/comparator_trim_montecarlo.py inuvar/trim.py inuvar/calibration.py
 	$(RUN) benches/comparator_trim_montecarlo.py --netlist $(SIZED)/comparator.spice --sized $(SIZED)
 
+# Run the unit tests in two processes, so that both cores of a small machine are busy; the second prints when done
+UNIT := $(RUN) -m unittest discover --start-directory tests --top-level-directory . --verbose
+
 test: montecarlo trim
-	$(RUN) -m unittest discover --start-directory tests --top-level-directory . --verbose
+	@mkdir -p build
+	$(UNIT) --pattern 'test_[g-z]*.py' > build/unit_g_to_z.txt 2>&1 & second=$$!; \
+	$(UNIT) --pattern 'test_[a-f]*.py'; first=$$?; \
+	wait $$second; status=$$?; \
+	echo "unit tests from test_g to test_z:"; cat build/unit_g_to_z.txt; \
+	test $$first -eq 0 -a $$status -eq 0
 
 # Put the comparator's extracted figures beside its schematic's once sign-off has run
 signoff:
