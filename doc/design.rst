@@ -787,8 +787,8 @@ Q, and X and Y, see the same neighbours over the same length. Mirrored trunks li
 units' source nodes AL0 to AR1 take the lowest tracks of the pair's channel. Every port is labelled on its
 trunk or track in the top cell.
 
-The cell measures 137.04 µm × 245.89 µm (33,696 µm²). The pair row, 130 µm wide, sets the width, and the 58 µm
-resistors above the ladder's top tap set most of the height. ``signoff run`` finds no violation in the kit's
+The cell measures 137.04 µm × 245.89 µm (33,696 µm²). The pair row, 130 µm wide, sets the width, and the row
+of 58 µm resistors above the ladder's top tap takes 64 µm of the height. ``signoff run`` finds no violation in the kit's
 KLayout deck or in Magic's full rules, Magic and Netgen match the layout to the schematic, and the comparator's
 benches run on Magic's extraction, with the wiring capacitance and without its resistance.
 

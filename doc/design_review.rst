@@ -10,7 +10,7 @@ later review of the trim, the background loop and the core. The first case after
 layout. The others came from the comparator's design and from a review of it that worked each case from the
 plan, the limits and the design description with short ngspice runs, and the case of the coarse step from a
 comparison of the sizer's choice with the specification's description. The seven after them came from trying the
-tool on a specification with VREF held at 1.2 V and on one of 8 bits, and the last four from the comparator's
+tool on a specification with VREF held at 1.2 V and on one of 8 bits, and the last five from the comparator's
 layout and the runs of its extraction. No requirement or limit was eased by any fix.
 
 .. list-table::
@@ -601,4 +601,12 @@ layout and the runs of its extraction. No requirement or limit was eased by any 
      - Not made yet. The core's assembly needs a compact comparator with multi-finger devices that share their
        diffusion, and the integration capacitors resized for the wiring that remains.
      - ``plan:cell:adc_core`` and ``adc_core:spec:power`` in ``signoff/pending``.
+   * - —
+     - With the comparator's benches on its extracted netlist, CI takes 3637 s held to two cores at 577c008 and
+       3828 s at e564624, over the hour, and 109 to 121 core-minutes against the plan's 100.
+     - medium
+     - The unit tests run in two processes, which took ``make test`` 100 s shorter. Not made: the compact
+       comparator, with fewer devices and less wiring to simulate. A stop of the memory case's transients and
+       the KLU solver saved nothing.
+     - ``doc/ci_time.rst``; ``plan:ci:two_core_hour`` in ``signoff/pending``.
 
