@@ -282,8 +282,6 @@ def expand(rows, devices):
                     laid_pieces.append(piece)
                     continue
                 wanted = [label for label in pieces if label == entry or label.startswith(entry + ".")]
-                if entry in devices and SPLIT.get(entry) is None:
-                    wanted = [label for label in pieces if label.split(".")[0] == entry]
                 if not wanted:
                     raise SystemExit(f"comparator: the row plan names {entry}, which the netlist lacks")
                 for label in wanted:
