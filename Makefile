@@ -6,11 +6,10 @@ NAME := $(basename $(notdir $(SPEC)))
 SIZED := build/$(NAME)
 GDS := build/gds
 VENV := build/venv
-EXTRACTED := build/extracted
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install size layout extract montecarlo trim test signoff clean
+.PHONY: all install size layout test compare signoff clean
 .DELETE_ON_ERROR:
 
 all: install size layout
@@ -52,27 +51,10 @@ $(GDS)/comparator/drawn: layout/comparator_devices.tcl $(GDS)/comparator/devices
 $(GDS)/comparator.gds: layout/comparator.py $(GDS)/comparator/drawn $(SIZED)/cdac_plan.json
 	$(RUN) layout/comparator.py assemble $(SIZED)/comparator.spice $(GDS)/comparator $@
 
-extract: $(EXTRACTED)/cdac.spice
-
-$(EXTRACTED)/cdac.spice: $(GDS)/cdac.gds $(SIZED)/cdac_plan.json signoff/adc_core.toml
-	signoff extract signoff/adc_core.toml cdac
-
-# Compare the predicted linearity with 40 mismatch runs of the extracted array
-montecarlo: $(SIZED)/montecarlo.json
-
-$(SIZED)/montecarlo.json: $(EXTRACTED)/cdac.spice $(SIZED)/cdac_plan.json benches/cdac_montecarlo.py
-	$(RUN) benches/cdac_montecarlo.py --netlist $(EXTRACTED)/cdac.spice --sized $(SIZED)
-
-# Trim 30 mismatch samples of the comparator's schematic at tt, and replay each in the trim model
-trim: $(SIZED)/trim_montecarlo.json
-
-$(SIZED)/trim_montecarlo.json: $(SIZED)/cdac_plan.json benches/comparator_trim_montecarlo.py inuvar/trim.py inuvar/calibration.py
-	$(RUN) benches/comparator_trim_montecarlo.py --netlist $(SIZED)/comparator.spice --sized $(SIZED)
-
 # Run the unit tests in two processes, so that both cores of a small machine are busy; the second prints when done
 UNIT := $(RUN) -m unittest discover --start-directory tests --top-level-directory . --verbose
 
-test: montecarlo trim
+test:
 	@mkdir -p build
 	$(UNIT) --pattern 'test_[g-z]*.py' > build/unit_g_to_z.txt 2>&1 & second=$$!; \
 	$(UNIT) --pattern 'test_[a-f]*.py'; first=$$?; \
@@ -80,10 +62,17 @@ test: montecarlo trim
 	echo "unit tests from test_g to test_z:"; cat build/unit_g_to_z.txt; \
 	test $$first -eq 0 -a $$status -eq 0
 
-# Put the comparator's extracted figures beside its schematic's once sign-off has run
+# Compare the predictions and the trim model with the mismatch samples that sign-off has just measured, and put
+# the comparator's extracted figures beside its schematic's
+compare:
+	$(RUN) benches/cdac_montecarlo.py
+	$(RUN) benches/comparator_trim_montecarlo.py
+	$(RUN) -m unittest tests.after_signoff --verbose
+	$(RUN) benches/comparator_extracted.py
+
 signoff:
 	signoff run signoff/adc_core.toml
-	$(RUN) benches/comparator_extracted.py
+	$(MAKE) compare
 	signoff run signoff/osc.toml
 
 clean:

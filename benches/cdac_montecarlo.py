@@ -3,37 +3,24 @@
 
 import argparse
 import json
-import os
 import re
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from inuvar import cdac, kit, ngspice, sar  # noqa: E402
+from inuvar import cdac, signoff_samples  # noqa: E402
 
-SEEDS = range(1, 41)
+ROW = "dnl"
 SECTION = "## Prediction against Monte Carlo"
 
 
-def run_seed(kit_found, netlist, folder, seed):
-    """DNL and INL of one mismatch sample at tt, in its own folder."""
-    folder = folder / f"seed_{seed}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(cdac.bench_header(kit_found, seed))
-    weights, _, _ = cdac.measure(netlist, header, folder / "op")
-    return sar.linearity(sar.transitions(weights))
-
-
-def section(netlist, found):
+def section(netlist, count, found):
     lines = [
         SECTION,
         "",
-        f"Written by `benches/cdac_montecarlo.py` from {len(SEEDS)} runs of the `cdac` bench at tt with mismatch "
-        f"(seeds {SEEDS[0]} to {SEEDS[-1]}) on `{netlist}`, the netlist that `signoff extract` wrote.",
+        f"Written by `benches/cdac_montecarlo.py` from the {count} mismatch samples at tt that `signoff run` measured "
+        f"for row `{ROW}` with the `cdac` bench on `{netlist}`, the netlist that sign-off extracted.",
         "",
         "| Figure | at code | predicted sigma (LSB) | sampled sigma (LSB) | sampled over predicted |",
         "|---|---|---|---|---|",
@@ -56,49 +43,44 @@ def keep_in_report(report, text):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="sigma of DNL and INL at the predicted codes over 40 mismatch runs")
-    parser.add_argument("--netlist", default="build/extracted/cdac.spice")
+    parser = argparse.ArgumentParser(description="sigma of DNL and INL at the predicted codes over sign-off's samples")
+    parser.add_argument("--signoff", default="build/signoff/adc_core", help="sign-off's run folder")
+    parser.add_argument("--config", default="signoff/adc_core.toml")
     parser.add_argument("--sized", default="build/sar10", help="folder of the sizer's results")
-    parser.add_argument("--folder", default="build/montecarlo/cdac", help="run folders, one a seed")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args()
-    netlist, sized, folder = Path(arguments.netlist), Path(arguments.sized), Path(arguments.folder)
-    started = time.monotonic()
+    signoff, sized = Path(arguments.signoff), Path(arguments.sized)
 
-    # Read the prediction and the extracted netlist
+    # Read the prediction
     plan_path = sized / "cdac_plan.json"
-    if not netlist.is_file():
-        raise cdac.PlanError(f"no netlist at {netlist}; run signoff extract first")
-    if not plan_path.is_file():
-        raise cdac.PlanError(f"no plan at {plan_path}; run inuvar size first")
     try:
         prediction = json.loads(plan_path.read_text())["prediction"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise cdac.PlanError(f"{plan_path} holds no readable prediction ({error})") from None
-    print(f"cdac montecarlo: {len(SEEDS)} runs of {netlist} on {arguments.jobs} workers")
+        codes = {figure: int(prediction[f"{figure}_code"]) for figure in ("dnl", "inl")}
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise cdac.PlanError(f"{plan_path} holds no readable prediction ({type(error).__name__}: {error})") from None
 
-    # Run every seed, one folder and one ngspice thread each
-    kit_found = kit.find()
-    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        samples = list(pool.map(lambda seed: run_seed(kit_found, netlist, folder, seed), SEEDS))
+    # Read every sample that sign-off measured
+    names = [cdac.sampled_name(figure, code) for figure, code in codes.items()]
+    samples = signoff_samples.figures(signoff, arguments.config, ROW, "cdac", names)
+    print(f"cdac montecarlo: {len(samples)} samples of row {ROW} from {signoff}")
 
     # Compare at the predicted codes
-    found = cdac.sampled_sigma(prediction, samples)
+    found = cdac.sampled_sigma(prediction, *([sample[name] for sample in samples] for name in names))
     for figure, row in found.items():
         print(f"cdac montecarlo: {figure.upper()} at code {row['code']}: predicted sigma {row['predicted_lsb']:.4f} LSB, "
               f"sampled {row['sampled_lsb']:.4f} LSB, ratio {row['ratio']:.3f}")
 
     # Keep the figures beside the sizing report
-    (sized / "montecarlo.json").write_text(json.dumps({"netlist": str(netlist), "seeds": list(SEEDS), **found}, indent=1) + "\n")
-    keep_in_report(sized / "report.md", section(netlist, found))
-    print(f"cdac montecarlo: wrote {sized / 'montecarlo.json'} and its section of {sized / 'report.md'} "
-          f"in {time.monotonic() - started:.0f} s")
+    netlist = signoff / "netlists" / "cdac.spice"
+    (sized / "montecarlo.json").write_text(json.dumps({"netlist": str(netlist), "samples": len(samples), **found},
+                                                      indent=1) + "\n")
+    keep_in_report(sized / "report.md", section(netlist, len(samples), found))
+    print(f"cdac montecarlo: wrote {sized / 'montecarlo.json'} and its section of {sized / 'report.md'}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (cdac.PlanError, ngspice.NgspiceError, sar.LinearityError, kit.KitError) as error:
+    except (cdac.PlanError, signoff_samples.SampleError) as error:
         print(f"cdac montecarlo: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,24 +3,17 @@
 import argparse
 import csv
 import json
-import re
 import statistics
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
-SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from inuvar import signoff_samples  # noqa: E402
+
+ROWS = ("residual_offset", "residual_offset_extremes")
 # An extracted figure that moves further than this from the schematic's is explained in the design description
 NOTED_CHANGE = 0.2
-
-
-def printed(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match[1]] = float(match[2])
-    return values
 
 
 def by_corner(values, key):
@@ -53,22 +46,18 @@ def extracted_rows(signoff):
     return rows
 
 
-def extracted_samples(signoff):
-    """The trim bench's figures of every mismatch sample, by corner."""
-    folder = signoff / "spec" / "comparator_trim"
+def extracted_samples(signoff, config):
+    """The trim bench's figures of every mismatch sample of the residual rows, by corner."""
+    needed = ("offset_lsb", "residual_lsb", "half_range_lsb", "fine_step_lsb")
     samples = {}
-    for run in sorted(folder.glob("*_sample_*")):
-        match = SAMPLE.match(run.name)
-        log = run / "command.log"
-        if not match or not log.is_file():
-            continue
-        figures = printed(log)
-        needed = ("offset_lsb", "residual_lsb", "half_range_lsb", "fine_step_lsb")
-        if not all(name in figures for name in needed):
-            raise SystemExit(f"comparator_extracted: {log} lacks one of {', '.join(needed)}")
-        samples.setdefault(match[1], []).append(figures)
+    try:
+        for row in ROWS:
+            for corner in signoff_samples.row_samples(config, row)[1]:
+                samples[corner] = signoff_samples.figures(signoff, config, row, "comparator_trim", needed, corner)
+    except signoff_samples.SampleError as error:
+        raise SystemExit(f"comparator_extracted: {error}") from None
     if "tt" not in samples:
-        raise SystemExit(f"comparator_extracted: no sample of the trim bench at tt in {folder}")
+        raise SystemExit(f"comparator_extracted: no sample of the trim bench at tt in {signoff}")
     return samples
 
 
@@ -76,22 +65,23 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sized", default="build/sar10")
     parser.add_argument("--signoff", default="build/signoff/adc_core")
+    parser.add_argument("--config", default="signoff/adc_core.toml")
     parser.add_argument("--output", default="build/sar10/comparator_extracted.md")
     arguments = parser.parse_args()
     sized, signoff = Path(arguments.sized), Path(arguments.signoff)
 
     try:
         data = json.loads((sized / "comparator.json").read_text())
-        montecarlo = json.loads((sized / "trim_montecarlo.json").read_text())
+        predicted = next(each for each in data["predicted"] if each["corner"] == "tt")["offset_sigma_lsb"]
         bits = int(data["sizes"]["trim"]["magnitude_bits"])
         schematic = {corner: run for corner, run in data["simulated"].items()}
         levels = {each["corner"]: each for each in data["trim"]["simulated"]}
-    except (OSError, ValueError, KeyError, TypeError) as error:
+    except (OSError, ValueError, KeyError, TypeError, StopIteration) as error:
         raise SystemExit(f"comparator_extracted: the sizer's figures cannot be read: {error}") from None
     codes = 2 ** bits - 1
 
     rows = extracted_rows(signoff)
-    samples = extracted_samples(signoff)
+    samples = extracted_samples(signoff, arguments.config)
     coarse = {corner: statistics.mean(each["half_range_lsb"] / codes for each in found)
               for corner, found in samples.items()}
     fine = {corner: statistics.mean(each["fine_step_lsb"] for each in found) for corner, found in samples.items()}
@@ -117,19 +107,16 @@ def main():
     add("Mean coarse step", "LSB", worst({corner: sum(each["steps_lsb"]) / codes for corner, each in levels.items()}),
         worst(coarse), digits=2)
     add("Fine step", "LSB", worst(by_corner(levels, "fine_lsb")), worst(fine))
-    add("Untrimmed offset sigma at tt", "LSB", ("tt", montecarlo["sampled_sigma_lsb"]), ("tt", statistics.stdev(offsets)))
-    add("Untrimmed offset mean at tt", "LSB", ("tt", montecarlo["mean_lsb"]), ("tt", statistics.mean(offsets)))
-    residual = {corner: max(each["residual_lsb"] for each in found) for corner, found in samples.items()}
-    add("Residual after trim", "LSB", ("tt", montecarlo["worst_residual_lsb"]), worst(residual))
+    add("Untrimmed offset sigma at tt, predicted", "LSB", ("tt", predicted), ("tt", statistics.stdev(offsets)))
 
     count = sum(len(found) for found in samples.values())
     text = "\n".join([
         "# Comparator: schematic and extracted layout",
         "",
-        f"Schematic figures are the sizer's ({sized / 'comparator.json'}, and {len(montecarlo['samples'])} trim "
-        f"samples at tt in trim_montecarlo.json). Extracted figures are sign-off's, from {signoff} "
-        f"({count} trim samples). Steps are mean values over the samples of each corner; the worst step is the "
-        "largest. A change marked * is beyond 20 %.",
+        f"Schematic figures are the sizer's simulations, and the offset sigma its prediction, from "
+        f"{sized / 'comparator.json'}. Extracted figures are sign-off's, from {signoff} ({count} trim samples). "
+        "Steps are mean values over the samples of each corner; the worst step is the largest. A change marked * is "
+        "beyond 20 %.",
         "",
         *lines,
         "",

@@ -3,19 +3,17 @@
 
 import argparse
 import json
-import os
 import statistics
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from inuvar import calibration, kit, ngspice, trim  # noqa: E402
+from inuvar import calibration, signoff_samples, trim  # noqa: E402
 
-SEEDS = range(1, 31)
-SECTION = "## Comparator trim against Monte Carlo"
+ROW = "residual_offset"
+NAMES = ("offset_lsb", "residual_lsb", "coarse_code", "fine_direction", "fine_code", "toggle_code", "toggle_level_lsb",
+         "previous_level_lsb", "coarse_level_lsb", "fine_step_lsb", "stepped_back")
 
 
 def coarse_levels(magnitude, code, level, previous, first):
@@ -63,56 +61,48 @@ def playback(figures, magnitude):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="30 trimmed mismatch samples of the comparator at tt")
-    parser.add_argument("--netlist", default="build/sar10/comparator.spice")
+    parser = argparse.ArgumentParser(description="sign-off's trimmed samples at tt against the prediction and the model")
+    parser.add_argument("--signoff", default="build/signoff/adc_core", help="sign-off's run folder")
+    parser.add_argument("--config", default="signoff/adc_core.toml")
     parser.add_argument("--sized", default="build/sar10")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args()
-    sized = Path(arguments.sized)
-    found_kit = kit.find()
-    corner = kit.corner("tt")
+    signoff, sized = Path(arguments.signoff), Path(arguments.sized)
     bits, _, _, _ = trim.plan(sized / "comparator.json")
     magnitude = 2 ** bits - 1
+    try:
+        predicted = next(each for each in json.loads((sized / "comparator.json").read_text())["predicted"]
+                         if each["corner"] == "tt")["offset_sigma_lsb"]
+    except (OSError, ValueError, KeyError, TypeError, StopIteration) as error:
+        raise trim.TrimBenchError(f"{sized / 'comparator.json'} holds no predicted offset at tt: {error}") from None
 
-    # Trim every sample in its own folder
-    started = time.monotonic()
-    folder = sized / "trim_montecarlo"
-
-    def one(seed):
-        figures = trim.run_sample(found_kit, corner, seed, arguments.netlist, sized / "comparator.json",
-                                  folder / f"seed_{seed}")
-        print(f"comparator_trim_montecarlo: seed {seed}: offset {figures['offset_lsb']:+.3f} LSB, codes "
-              f"{figures['coarse_code']:+.0f} {figures['fine_direction']:+.0f} {figures['fine_code']:.0f}"
-              f"{', stepped back' if figures['stepped_back'] else ''}, residual {figures['residual_lsb']:.3f} LSB",
-              flush=True)
-        return figures
-
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        samples = dict(zip(SEEDS, pool.map(one, SEEDS)))
+    # Read every sample that sign-off trimmed for the row
+    samples = signoff_samples.figures(signoff, arguments.config, ROW, "comparator_trim", NAMES)
+    print(f"comparator_trim_montecarlo: {len(samples)} samples of row {ROW} from {signoff}")
 
     # Replay each sample in the trim model
     rows = []
-    for seed, figures in samples.items():
+    for number, figures in enumerate(samples, start=1):
         model = playback(figures, magnitude)
-        rows.append({"seed": seed, **figures, "model_residual_lsb": abs(model.residual_lsb) if model else None,
+        rows.append({"sample": number, **figures, "model_residual_lsb": abs(model.residual_lsb) if model else None,
                      "model_codes": list(model.codes) if model else None, "model_status": model.status if model else None})
+        print(f"comparator_trim_montecarlo: sample {number}: offset {figures['offset_lsb']:+.3f} LSB, codes "
+              f"{figures['coarse_code']:+.0f} {figures['fine_direction']:+.0f} {figures['fine_code']:.0f}"
+              f"{', stepped back' if figures['stepped_back'] else ''}, residual {figures['residual_lsb']:.3f} LSB, "
+              f"model {f'{abs(model.residual_lsb):.3f} LSB' if model else 'untrimmed'}")
     offsets = [row["offset_lsb"] for row in rows]
-    predicted = next(each for each in json.loads((sized / "comparator.json").read_text())["predicted"]
-                     if each["corner"] == "tt")["offset_sigma_lsb"]
-    summary = {"seeds": [SEEDS[0], SEEDS[-1]], "netlist": arguments.netlist, "sampled_sigma_lsb": statistics.stdev(offsets),
+    summary = {"netlist": str(signoff / "netlists" / "comparator.spice"), "sampled_sigma_lsb": statistics.stdev(offsets),
                "mean_lsb": statistics.mean(offsets), "predicted_sigma_lsb": predicted,
-               "worst_residual_lsb": max(row["residual_lsb"] for row in rows), "samples": rows,
-               "seconds": time.monotonic() - started}
+               "worst_residual_lsb": max(row["residual_lsb"] for row in rows), "samples": rows}
     (sized / "trim_montecarlo.json").write_text(json.dumps(summary, indent=1) + "\n")
     print(f"comparator_trim_montecarlo: offset sigma {summary['sampled_sigma_lsb']:.3f} LSB over {len(rows)} samples, "
           f"predicted {predicted:.3f} LSB; worst residual {summary['worst_residual_lsb']:.3f} LSB; "
-          f"{summary['seconds']:.0f} s")
+          f"wrote {sized / 'trim_montecarlo.json'}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (trim.TrimBenchError, ngspice.NgspiceError, kit.KitError, calibration.CalibrationError) as error:
+    except (trim.TrimBenchError, calibration.CalibrationError, signoff_samples.SampleError) as error:
         print(f"comparator_trim_montecarlo: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -401,9 +401,18 @@ def weights_from(ports, found, values, joins=()):
 
 
 def figures(weights):
-    """The cdac bench's figures from one set of weights."""
+    """The cdac bench's figures from one set of weights, with DNL and INL at the codes of the largest predicted
+    sigma, which the comparison with the prediction reads from each mismatch sample."""
     dnl, inl = sar.linearity(sar.transitions(weights))
-    return figures_of(dnl, inl)
+    found = figures_of(dnl, inl)
+    codes = predicted_sigma(weights.p_bits.size, 1.0)
+    found[sampled_name("dnl", codes["dnl_code"])] = float(dnl[codes["dnl_code"] - 1])
+    found[sampled_name("inl", codes["inl_code"])] = float(inl[codes["inl_code"] - 1])
+    return found
+
+
+def sampled_name(figure, code):
+    return f"{figure}_at_{code}_lsb"
 
 
 def figures_of(dnl, inl):
@@ -447,17 +456,13 @@ def measure(netlist_path, header_path, folder):
     return weights_from(ports, found, values, joins), len(found), len(values)
 
 
-def sampled_sigma(prediction, samples):
-    """Sampled sigma of DNL and INL at the predicted codes, against the prediction.
-
-    samples holds one (DNL, INL) pair of arrays a run.
-    """
-    if len(samples) < 2:
-        raise PlanError(f"{len(samples)} Monte Carlo runs; a sigma needs at least two")
+def sampled_sigma(prediction, dnl_values, inl_values):
+    """Sampled sigma of DNL and INL at the predicted codes, against the prediction, from each run's value there."""
     found = {}
-    for index, figure in enumerate(("dnl", "inl")):
+    for figure, values in (("dnl", dnl_values), ("inl", inl_values)):
+        if len(values) < 2:
+            raise PlanError(f"{len(values)} Monte Carlo runs; a sigma needs at least two")
         code = prediction[f"{figure}_code"]
-        values = [run[index][code - 1] for run in samples]
         sigma = float(np.std(values, ddof=1))
         predicted = prediction[f"{figure}_sigma_lsb"]
         if not math.isfinite(sigma) or sigma <= 0 or predicted <= 0:

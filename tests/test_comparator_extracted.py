@@ -18,8 +18,8 @@ SIZED = {
     "simulated": {"tt": {"noise_lsb": 0.14, "decision_ns": 1.38}, "ss_hot": {"noise_lsb": 0.178, "decision_ns": 2.36}},
     "trim": {"simulated": [{"corner": "tt", "steps_lsb": [4.2, 3.7, 3.9], "fine_lsb": 0.44},
                            {"corner": "ss_hot", "steps_lsb": [4.4, 4.0, 4.0], "fine_lsb": 0.43}]},
+    "predicted": [{"corner": "ss_hot", "offset_sigma_lsb": 1.5}, {"corner": "tt", "offset_sigma_lsb": 1.09}],
 }
-MONTECARLO = {"sampled_sigma_lsb": 1.09, "mean_lsb": 0.07, "worst_residual_lsb": 0.23, "samples": [{}] * 30}
 
 
 class WorstTest(unittest.TestCase):
@@ -44,7 +44,6 @@ class ReportTest(unittest.TestCase):
         self.sized = self.folder / "sized"
         self.sized.mkdir()
         (self.sized / "comparator.json").write_text(json.dumps(SIZED))
-        (self.sized / "trim_montecarlo.json").write_text(json.dumps(MONTECARLO))
         self.signoff = self.folder / "signoff"
         shutil.copytree(CASE, self.signoff)
         # The cases keep what each sample printed under another name, since the repository ignores logs
@@ -54,7 +53,8 @@ class ReportTest(unittest.TestCase):
     def run_report(self):
         output = self.folder / "report.md"
         result = subprocess.run([sys.executable, str(ROOT / "benches" / "comparator_extracted.py"),
-                                 "--sized", str(self.sized), "--signoff", str(self.signoff), "--output", str(output)],
+                                 "--sized", str(self.sized), "--signoff", str(self.signoff), "--config",
+                                 str(self.signoff / "adc_core.toml"), "--output", str(output)],
                                 capture_output=True, text=True)
         return result, output
 
@@ -68,9 +68,8 @@ class ReportTest(unittest.TestCase):
         self.assertIn("| Decision time, 0.5 LSB (ns) | 2.36 (ss_hot) | 9.50 (ss_hot) | +303 % * |", text)
         # Coarse step: (11.64/3 + 12/3)/2 = 3.94 at tt and 13.2/3 = 4.40 at ss_hot; the schematic's 12.4/3 = 4.13
         self.assertIn("| Mean coarse step (LSB) | 4.13 (ss_hot) | 4.40 (ss_hot) | +6 % |", text)
-        # Offset at tt: -0.5 and 1.5 give a sigma of 1.414 and a mean of 0.5
-        self.assertIn("| Untrimmed offset sigma at tt (LSB) | 1.090 (tt) | 1.414 (tt) | +30 % * |", text)
-        self.assertIn("| Residual after trim (LSB) | 0.230 (tt) | 0.400 (ss_hot) | +74 % * |", text)
+        # Offset at tt: -0.5 and 1.5 give a sigma of 1.414 against the 1.09 predicted at tt, not the 1.5 at ss_hot
+        self.assertIn("| Untrimmed offset sigma at tt, predicted (LSB) | 1.090 (tt) | 1.414 (tt) | +30 % * |", text)
 
     def test_missing_table_fails(self):
         (self.signoff / "spec" / "values.csv").unlink()
@@ -83,7 +82,13 @@ class ReportTest(unittest.TestCase):
         log.write_text(log.read_text().replace("residual_lsb = 0.3", "residual_lsb = n/a"))
         result, _ = self.run_report()
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("lacks one of", result.stderr)
+        self.assertIn("residual_lsb = n/a, which is no number", result.stderr)
+
+    def test_missing_sample_fails(self):
+        shutil.rmtree(self.signoff / "spec" / "comparator_trim" / "ss_hot_sample_1")
+        result, _ = self.run_report()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("ss_hot_sample_1", result.stderr)
 
     def test_no_sample_at_tt_fails(self):
         for run in (self.signoff / "spec" / "comparator_trim").glob("tt_sample_*"):

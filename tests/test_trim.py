@@ -1,4 +1,4 @@
-"""Comparator trim: sizing limits, bench output, refusals and the Monte Carlo against prediction and model"""
+"""Comparator trim: sizing limits, bench output and refusals"""
 
 import json
 import math
@@ -10,20 +10,13 @@ from pathlib import Path
 
 from unittest import mock
 
-from inuvar import calibration, comparator, gmid, kit, ngspice, offset_trim, trim
+from inuvar import comparator, gmid, kit, ngspice, offset_trim, trim
 from tests.test_comparator import ROOT, built
 
 SIZED = ROOT / "build" / "sar10" / "comparator.json"
 NETLIST = ROOT / "build" / "sar10" / "comparator.spice"
-MONTE_CARLO = ROOT / "build" / "sar10" / "trim_montecarlo.json"
-# The predicted offset sigma and the sampled one agree within this factor
-SIGMA_FACTOR = 1.5
-# The trim model and the bench agree on each sample's residual within this
-RESIDUAL_AGREEMENT_LSB = 0.1
 # Steps from the tables and from the simulation agree within this factor at every corner
 STEP_FACTOR = 1.35
-# Two trip points found to 0.02 LSB each, so a sample nearer than this to a turn or a tie can go either way
-CLOSE_CALL_LSB = 0.05
 
 
 def printed(**figures):
@@ -478,52 +471,6 @@ class BenchRefusals(unittest.TestCase):
         self.assertAlmostEqual(figures["residual_lsb"] / abs(figures["offset_lsb"]), 1, places=5)
         log = (self.folder / "far" / "trim" / "run.log").read_text()
         self.assertIn("beyond the coarse range", log)
-
-
-class MonteCarlo(unittest.TestCase):
-    """Thirty trimmed samples at tt against the predicted offset sigma and the trim model."""
-
-    @classmethod
-    def setUpClass(cls):
-        cls.data = json.loads(built(MONTE_CARLO).read_text())
-
-    def test_sigma_against_prediction(self):
-        sampled, predicted = self.data["sampled_sigma_lsb"], self.data["predicted_sigma_lsb"]
-        print(f"trim: offset sigma over {len(self.data['samples'])} samples {sampled:.3f} LSB, predicted "
-              f"{predicted:.3f} LSB, ratio {sampled / predicted:.3f}")
-        self.assertLess(max(sampled / predicted, predicted / sampled), SIGMA_FACTOR)
-
-    # The model takes every fine step as equal to the last one that the bench measured. Near the step-back point,
-    # or where the last two codes leave nearly equal offsets, the bench's unequal steps can take the other path:
-    # seeds 11 and 16 lie 0.027 LSB and 0.016 LSB from the step-back point and stepped back on the bench but not in
-    # the model, and seed 4 is a tie, so the model and the bench do not agree on every sample
-    @unittest.expectedFailure
-    def test_model_against_bench(self):
-        for row in self.data["samples"]:
-            print(f"trim: seed {row['seed']}: offset {row['offset_lsb']:+.3f} LSB, bench residual "
-                  f"{row['residual_lsb']:.3f} at {row['coarse_code']:+.0f} {row['fine_direction']:+.0f} "
-                  f"{row['fine_code']:.0f}, model {row['model_residual_lsb']:.3f} at {row['model_codes']}")
-            self.assertEqual(row["model_status"], calibration.TRIMMED)
-            self.assertLessEqual(abs(row["model_residual_lsb"] - row["residual_lsb"]), RESIDUAL_AGREEMENT_LSB)
-            self.assertEqual(row["model_codes"], [row["coarse_code"], row["fine_direction"], row["fine_code"]])
-
-    def test_model_against_bench_away_from_close_calls(self):
-        # A sample on which the two disagree must lie within CLOSE_CALL_LSB of the step-back point or of a tie
-        differ = []
-        for row in self.data["samples"]:
-            self.assertEqual(row["model_status"], calibration.TRIMMED)
-            if row["model_codes"] == [row["coarse_code"], row["fine_direction"], row["fine_code"]]:
-                self.assertLessEqual(abs(row["model_residual_lsb"] - row["residual_lsb"]), RESIDUAL_AGREEMENT_LSB)
-                continue
-            level = row["toggle_level_lsb"] if row["stepped_back"] else row["coarse_level_lsb"]
-            turn = abs(abs(row["offset_lsb"] + level) - calibration.STEP_BACK * row["fine_step_lsb"])
-            tie = abs(2 * row["residual_lsb"] - row["fine_step_lsb"])
-            print(f"trim: seed {row['seed']}: bench {row['coarse_code']:+.0f} {row['fine_direction']:+.0f} "
-                  f"{row['fine_code']:.0f}, model {row['model_codes']}, {turn:.3f} LSB from the step-back point and "
-                  f"{tie:.3f} LSB from a tie")
-            differ.append(row["seed"])
-            self.assertLess(min(turn, tie), CLOSE_CALL_LSB)
-        print(f"trim: the model and the bench differ on {len(differ)} of {len(self.data['samples'])} samples")
 
 
 if __name__ == "__main__":
