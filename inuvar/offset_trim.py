@@ -1,6 +1,8 @@
 """Comparator offset trim sizing"""
 
 import math
+import os
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
@@ -531,11 +533,13 @@ def size_trim(kit, tables, sizes, predictions, reference, folder, simulate_level
                     tried.append((target, width, length, trim.aux_w_um, "simulation", [failed]))
                     continue
 
-                # Every corner, with the ladder on both libraries. A run that cannot measure a level turns the
-                # candidate down, as a failed check does.
+                # Every other corner, with the ladder on both libraries; the last run at tt had this width and these
+                # loads. A run that cannot measure a level turns the candidate down, as a failed check does.
                 loaded = capacitors(trim) if capacitors else predictions
+                others = [corner for corner in kits.CORNERS if corner.name != tt.name]
                 try:
-                    levels = simulate_levels(kit, _join(sizes, trim), loaded, reference, folder / name, jobs)
+                    levels = {tt.name: run, **simulate_levels(kit, _join(sizes, trim), loaded, reference, folder / name,
+                                                              jobs, corners=others)}
                 except (ngspice.NgspiceError, TrimBenchError) as error:
                     tried.append((target, width, length, trim.aux_w_um, "simulation",
                                   [f"the levels run failed: {error}"]))
@@ -543,11 +547,14 @@ def size_trim(kit, tables, sizes, predictions, reference, folder, simulate_level
                 checked = [predict_trim(kit, tables, sizes, trim, corner, reference, sigma[corner.name],
                                         levels[corner.name]["levels_lsb"], levels[corner.name]["fine_lsb"])
                            for corner in kits.CORNERS]
-                for each, corner in zip(checked, kits.CORNERS):
+                with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
+                    ladders = list(pool.map(lambda corner: kit_ladder(kit, trim, corner, folder / f"{name}_kit"),
+                                            kits.CORNERS))
+                for each, ladder in zip(checked, ladders):
                     run = levels[each.corner]
                     each.simulated_ladder = {"current_ua": run["static_ua"], "low_v": run["tap_low_v"],
                                              "high_v": run["tap_high_v"]}
-                    each.kit_ladder = kit_ladder(kit, trim, corner, folder / f"{name}_kit")
+                    each.kit_ladder = ladder
                 faults = [f"{each.corner}: {fault}" for each in checked for fault in trim_faults(each)]
                 tried.append((target, width, length, trim.aux_w_um, "simulation", faults))
                 if not faults:

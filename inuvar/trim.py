@@ -199,23 +199,25 @@ def _start(script):
                f"let tap_high_v = v(xdut.lt{TAPS - 1})", "destroy all")
 
 
-def levels_deck(bits, step, stop_ns, header="", netlist=""):
-    """Trip points without mismatch at every coarse magnitude with the sign high, and at the full fine count."""
+def levels_deck(bits, step, stop_ns, header="", netlist="", part=0, parts=1):
+    """Trip points without mismatch at every coarse magnitude with the sign high, and at the full fine count.
+
+    With parts above one the bisections are shared among that many decks, which run side by side, and the first
+    prints the cell's figures at rest.
+    """
     lines = _circuit("Comparator trim levels", bits, step, stop_ns, header, netlist)
     script = Script(bits, stop_ns)
     _start(script)
+    searches = [(f"level_{magnitude}", magnitude, 0) for magnitude in range(2 ** bits)] + [("fine_full", 0, FINE_COUNT)]
     names = []
-    for magnitude in range(2 ** bits):
-        script.add(f"let c = {magnitude}", "let s = 1", "let f = 0")
+    for name, magnitude, fine in searches[part::parts]:
+        script.add(f"let c = {magnitude}", "let s = 1", f"let f = {fine}")
         script.apply()
-        script.bisect(f"level_{magnitude}", f"-{RANGE_SPAN_LSB}*lsb_v", f"{MARGIN_LSB}*lsb_v")
-        names.append(f"level_{magnitude}")
-    script.add("let c = 0", "let s = 1", f"let f = {FINE_COUNT}")
-    script.apply()
-    script.bisect("fine_full", f"-{RANGE_SPAN_LSB}*lsb_v", f"{MARGIN_LSB}*lsb_v")
-    script.add(*(f"let {name}_lsb = {name}/lsb_v" for name in (*names, "fine_full")))
-    script.add("print " + " ".join(f"{name}_lsb" for name in (*names, "fine_full"))
-               + f" static_ua tap_low_v tap_high_v > {FIGURES_FILE}")
+        script.bisect(name, f"-{RANGE_SPAN_LSB}*lsb_v", f"{MARGIN_LSB}*lsb_v")
+        names.append(name)
+    script.add(*(f"let {name}_lsb = {name}/lsb_v" for name in names))
+    script.add("print " + " ".join(f"{name}_lsb" for name in names)
+               + (" static_ua tap_low_v tap_high_v" if part == 0 else "") + f" > {FIGURES_FILE}")
     return "\n".join(lines + [".control", *script.declared(), *script.lines, ".endc", ".end", ""])
 
 
@@ -405,22 +407,32 @@ def header(kit, corner, seed, reference, path):
 
 
 def simulate_levels(kit, sizes, predictions, reference, folder, jobs=None, corners=kits.CORNERS):
-    """Trip points at every coarse magnitude and the fine step of a sized cell, without mismatch, at each corner."""
+    """Trip points at every coarse magnitude and the fine step of a sized cell, without mismatch, at each corner.
+
+    Fewer corners than cores share each corner's bisections among several runs, so that a run at tt alone, as the
+    width corrections make, keeps every core busy.
+    """
     folder = Path(folder)
     netlist = schematic.write_cell("comparator", sizes.ports(), sizes.devices(), folder, kit)
     decisions = {each.corner: each.decision_ns for each in predictions}
     count = jobs or len(os.sched_getaffinity(0))
+    bits = sizes.trim.magnitude_bits
+    parts = max(1, min(count // max(1, len(corners)), 2 ** bits + 1))
 
-    def one(corner):
+    def one(job):
+        corner, part = job
         run = folder / corner.name
         run.mkdir(parents=True, exist_ok=True)
         path = header(kit, corner, None, reference, run / "header.spice")
-        text = levels_deck(sizes.trim.magnitude_bits, sizes.trim.tap_step_v, window_ns(decisions, corner.name),
-                           path.resolve(), netlist.resolve())
-        return corner.name, read_levels(figures(ngspice.run(text, run / "levels", seed=1)), sizes.trim.magnitude_bits)
+        text = levels_deck(bits, sizes.trim.tap_step_v, window_ns(decisions, corner.name), path.resolve(),
+                           netlist.resolve(), part, parts)
+        return figures(ngspice.run(text, run / ("levels" if parts == 1 else f"levels_{part}"), seed=1))
 
+    jobs_list = [(corner, part) for corner in corners for part in range(parts)]
     with ThreadPoolExecutor(max_workers=count) as pool:
-        return dict(pool.map(one, corners))
+        texts = list(pool.map(one, jobs_list))
+    return {corner.name: read_levels("\n".join(texts[index * parts:(index + 1) * parts]), bits)
+            for index, corner in enumerate(corners)}
 
 
 def run_sample(kit, corner, seed, netlist, sized, folder, drift=False):
