@@ -83,6 +83,10 @@ let hist_n = 0
 let rest_lsb = 0
 let after_high_lsb = 0
 let after_low_lsb = 0
+let narrow = 0
+let searching = 0
+let halvings = 0
+let first_low = 0
 
 * Run seven periods. A largest step of 50 ps keeps a 0.5 LSB decision right at ff_cold, where 100 ps does not.
 tran 10p 545n 0 50p
@@ -235,44 +239,66 @@ foreach direction 1 0
   foreach sign 1 -1
     let hist_v = rest_trip + $sign*4*lsb_m
     alterparam hist = $&hist_v
-    let lo = rest_trip - 0.5*lsb_m
-    let hi = rest_trip + 0.5*lsb_m
-    let low_end = lo
-    let high_end = hi
-    let halving = 0
-    while halving < 7
-      let mid = (lo + hi)/2
-      alterparam test = $&mid
-      reset
-      option trtol=1
-      tran 20p $&stop_time 0 2n
-      let last_point = length(time) - 1
-      meas tran hist_p find v(outp) at=$&check_time
-      meas tran hist_n find v(outn) at=$&check_time
-      if (hist_p gt hist_n) <> ($sign gt 0)
-        echo "Error: comparator bench: the eighth decision of the memory case's history had the wrong sign"
-        quit
-      end
-      if v(valid)[last_point] < bench_vdd/2
-        echo "Error: comparator bench: a decision of the memory case did not resolve"
-        quit
-      end
-      let decision = v(outp)[last_point] gt v(outn)[last_point]
-      if decision
-        let hi = mid
+
+    * The second history's trip point lies near the first's, so its search starts from a bracket a quarter of
+    * an LSB wide on the first one's grid, which saves two of its seven transients, and widens to the first one's
+    * bracket when the trip point lies at an end
+    let narrow = $sign lt 0
+    let searching = 1
+    while searching
+      if narrow
+        let lo = first_low - 0.125*lsb_m
+        let hi = first_low + 0.125*lsb_m
+        let halvings = 5
       else
-        let lo = mid
+        let lo = rest_trip - 0.5*lsb_m
+        let hi = rest_trip + 0.5*lsb_m
+        let halvings = 7
       end
-      destroy all
-      let halving = halving + 1
-    end
-    let trip_after = (lo + hi)/2
-    if trip_after - low_end < 0.01*lsb_m | high_end - trip_after < 0.01*lsb_m
-      echo "Error: comparator bench: the trip point after the history lies 0.5 LSB or more from the one from rest"
-      quit
+      let low_end = lo
+      let high_end = hi
+      let halving = 0
+      while halving < halvings
+        let mid = (lo + hi)/2
+        alterparam test = $&mid
+        reset
+        option trtol=1
+        tran 20p $&stop_time 0 2n
+        let last_point = length(time) - 1
+        meas tran hist_p find v(outp) at=$&check_time
+        meas tran hist_n find v(outn) at=$&check_time
+        if (hist_p gt hist_n) <> ($sign gt 0)
+          echo "Error: comparator bench: the eighth decision of the memory case's history had the wrong sign"
+          quit
+        end
+        if v(valid)[last_point] < bench_vdd/2
+          echo "Error: comparator bench: a decision of the memory case did not resolve"
+          quit
+        end
+        let decision = v(outp)[last_point] gt v(outn)[last_point]
+        if decision
+          let hi = mid
+        else
+          let lo = mid
+        end
+        destroy all
+        let halving = halving + 1
+      end
+      let trip_after = (lo + hi)/2
+      let searching = 0
+      if trip_after - low_end < 0.01*lsb_m | high_end - trip_after < 0.01*lsb_m
+        if narrow
+          let narrow = 0
+          let searching = 1
+        else
+          echo "Error: comparator bench: the trip point after the history lies 0.5 LSB or more from the one from rest"
+          quit
+        end
+      end
     end
     if $sign > 0
       let history = trip_after
+      let first_low = lo
     end
   end
   let shift_lsb = abs(trip_after - history)/lsb_m
