@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import statistics
 import tempfile
 import unittest
@@ -25,6 +26,15 @@ SOURCE_TOLERANCE = 0.15
 DECISIONS = 2000
 PERIOD_S = 77.2e-9
 MEMORY_LIMIT_LSB = 0.1
+STANDIN = ROOT / "tests" / "cases" / "netlists" / "comparator_standin.spice"
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+# Memory planted in the stand-in, just past the limit
+PLANTED_LSB = 0.12
+# The memory case's bisections: ten halvings of 24 LSB from rest, seven of 1 LSB after each history
+REST_RESOLUTION_LSB = 24 / 2 ** 10
+MEMORY_RESOLUTION_LSB = 1 / 2 ** 7
+# Agreement of the stand-in's noise and integration time with the hand
+HAND_TOLERANCE = 0.01
 
 
 def sigma_deck(model_kit, device, w_um, l_um, count):
@@ -206,22 +216,25 @@ class Sizing(unittest.TestCase):
 
 
 class Bench(unittest.TestCase):
-    """The comparator bench refuses a comparator that decides the wrong way or prints no figure, and finds a
-    memory planted in the cell."""
+    """The comparator bench on a behavioural stand-in of the cell. It refuses a comparator that decides the wrong
+    way, hangs or prints no figure, and reads the stand-in's noise, trip points and memory as worked out by hand."""
 
     PORTS = ".subckt comparator VDD VSS CLK INP INN OUTP OUTN"
+    MEMORY = " memory=0\n"
 
     @classmethod
     def setUpClass(cls):
         cls.kit = kit.find()
-        cls.text = built(NETLIST).read_text()
+        cls.text = STANDIN.read_text()
+        cls.sized = built(NETLIST).read_text()
         cls.instance = offset_trim.bench_instance(offset_trim.load_sizes(json.loads(built(SIZED).read_text())["sizes"]).ports())
         cls.folder = Path(cls.enterClassContext(tempfile.TemporaryDirectory()))
-        # 30 Mohm from OUTP to BODYP puts about 55 nA into the body while OUTP is high. Behind some 50 kohm to
-        # 100 kohm of tap that raises BODYP by 3 mV to 6 mV, which gmbs/gm of about a quarter turns into 0.2 LSB to
-        # 0.4 LSB of trip point that depends on the last decisions. 10 Mohm moved it past the bench's bracket.
-        planted = cls.text.replace("\n.ends", "\nRmemory OUTP BODYP 30meg\n.ends", 1)
+        cls.lsb = kit.Reference(1.8, 10).lsb(kit.corner("tt"))
+        if cls.text.count(cls.MEMORY) != 1:
+            raise AssertionError(f"{STANDIN} holds no single '{cls.MEMORY.strip()}' to plant a memory in")
+        planted = cls.text.replace(cls.MEMORY, f" memory={PLANTED_LSB * cls.lsb:.6g}\n")
         cases = {
+            "nominal": (cls.text, comparator.BENCH, kit.Reference(1.8, 10), True),
             "swapped": (cls.text.replace(cls.PORTS, ".subckt comparator VDD VSS CLK INP INN OUTN OUTP"), comparator.BENCH),
             "short_reset": (cls.text, cls.written("short_reset", "tlow=5n", "tlow=0.6n")),
             "metastable": (cls.text, cls.written("metastable", "small=0.001", "small=1e-7")),
@@ -232,7 +245,7 @@ class Bench(unittest.TestCase):
             "planted_memory": (planted, comparator.BENCH, kit.Reference(1.8, 10), True),
         }
 
-        # Run the edited benches at once, since each is a long transient of its own
+        # Run the benches at once, each with its own transients
         with ThreadPoolExecutor(max_workers=len(cases)) as pool:
             cls.outcomes = dict(zip(cases, pool.map(lambda item: cls.attempt(item[0], *item[1]), cases.items())))
 
@@ -263,33 +276,69 @@ class Bench(unittest.TestCase):
             raise found
         return found
 
+    def parameter(self, name):
+        """One of the stand-in's .param values, with its scale suffix."""
+        match = re.search(rf"^\.param\s.*?\b{name}=({ngspice.NUMBER})(meg|[fpnumkg])?(?=\s|$)", self.text, re.M | re.I)
+        if not match:
+            raise AssertionError(f"{STANDIN} gives no parameter {name}")
+        return float(match[1]) * SCALE[(match[2] or "").lower()]
+
+    def trips(self, result):
+        """{fine direction: (trip from rest, after high decisions, after low ones)} in LSB, as the bench echoes them."""
+        found = {int(match[1]): tuple(float(word) for word in match.groups()[1:]) for match in re.finditer(
+            rf"memory at fine direction (\d): trip ({ngspice.NUMBER}) LSB from rest, ({ngspice.NUMBER}) LSB after "
+            rf"high decisions, ({ngspice.NUMBER}) LSB after low ones", result.text)}
+        if sorted(found) != [0, 1]:
+            raise AssertionError(f"the bench echoed the memory case's trip points for directions {sorted(found)}, not 0 and 1")
+        return found
+
+    def test_standin_ports(self):
+        # The bench's instance is written for the sized cell's ports, so the stand-in must take them in its order
+        def ports(text):
+            match = re.search(r"^\.subckt\s+comparator\s+(.*)$", text, re.M | re.I)
+            if not match:
+                raise AssertionError("no .subckt comparator line")
+            return [word for word in match[1].split() if "=" not in word]
+        self.assertEqual(ports(self.text), ports(self.sized))
+
     def test_swapped_outputs(self):
         self.assertIn(self.PORTS, self.text)
         with self.assertRaisesRegex(ngspice.NgspiceError, "decided the wrong way"):
             self.outcome("swapped")
-        print("\ncomparator: the bench refused swapped outputs")
+        print("\ncomparator: the bench refused the stand-in with swapped outputs")
 
     def test_short_reset(self):
-        # A reset of 0.6 ns leaves the latch holding the last decision at tt
+        # The stand-in's latch difference decays at up to 3 V/ns, so a reset needs about 1 ns to clear the last
+        # decision. A low phase of 0.95 ns was refused on this stand-in, and one of 1 ns passed.
         with self.assertRaisesRegex(ngspice.NgspiceError, "decided the wrong way"):
             self.outcome("short_reset")
         print("\ncomparator: the bench refused a reset of 0.6 ns")
 
-    # The cell with its trim trips at +0.0035 LSB at code zero (12 uV, an asymmetry not traced yet), so an
-    # input of 1e-7 LSB about zero no longer holds the latch at its balance, and the bench's check that VALID
-    # waits for the outputs goes untested by this case
-    @unittest.expectedFailure
     def test_metastable_input(self):
-        # At 1e-7 LSB the latch hangs so long that VALID rises with both outputs short of the logic levels
+        # At 1e-7 LSB the stand-in's latch is still balanced when the integration nodes reach ground, where both
+        # latch nodes sit at the output inverters' threshold, so VALID rises while the outputs are still parting
         with self.assertRaisesRegex(ngspice.NgspiceError, "VALID rose before the outputs had parted"):
             self.outcome("metastable")
         print("\ncomparator: the bench refused an input of 1e-7 LSB, where VALID rises before the outputs part")
 
+    def test_noise_against_hand(self):
+        # The stand-in's only noisy element is Rnoise, whose voltage is added to the input, so the input-referred
+        # noise is flat at 4kTR. The bench integrates it up to 1/(2 Tint), with Tint = C 0.3 VDD / I.
+        corner = kit.corner("tt")
+        tint = self.parameter("cint") * comparator.DROP * corner.vdd / self.parameter("ihalf")
+        resistor = self.parameter("rnoise")
+        hand = math.sqrt(4 * comparator.BOLTZMANN * (corner.temp + comparator.KELVIN) * resistor / (2 * tint)) / self.lsb
+        noise, tint_ns = self.outcome("nominal").need("noise_lsb", "tint_ns")
+        print(f"\ncomparator: stand-in noise {noise:.5f} LSB, hand {hand:.5f} LSB; Tint {tint_ns:.4f} ns, hand "
+              f"{tint * 1e9:.4f} ns")
+        self.assertLess(abs(tint_ns / (tint * 1e9) - 1), HAND_TOLERANCE)
+        self.assertLess(abs(noise / hand - 1), HAND_TOLERANCE)
+
     def test_fixed_reference(self):
-        # A second run of the bench on the same cell: the noise in volts stays, so in LSB it grows by 1.8/1.2
-        nominal = json.loads(built(SIZED).read_text())["simulated"]["tt"]["noise_lsb"]
+        # Both runs are on the stand-in: the noise in volts stays, so in LSB it grows by 1.8/1.2
+        nominal, = self.outcome("nominal").need("noise_lsb")
         fixed, = self.outcome("fixed_reference").need("noise_lsb")
-        print(f"\ncomparator: noise at tt {nominal:.4f} LSB with VREF following the supply, {fixed:.4f} LSB with "
+        print(f"\ncomparator: stand-in noise {nominal:.4f} LSB with VREF following the supply, {fixed:.4f} LSB with "
               f"VREF held at 1.2 V, ratio {fixed / nominal:.4f}")
         self.assertAlmostEqual(fixed / nominal, 1.8 / 1.2, delta=0.02)
 
@@ -305,11 +354,28 @@ class Bench(unittest.TestCase):
             self.outcome("history_sign")
         print("\ncomparator: the bench refused a memory case whose history had the wrong sign")
 
+    def test_no_memory(self):
+        # The memory case runs at the full fine count of 15 steps, which moves the stand-in's trip point down at
+        # direction 1 and up at direction 0
+        result = self.outcome("nominal")
+        memory, = result.need("memory_lsb")
+        full = 15 * self.parameter("trimstep") / self.lsb
+        for direction, (rest, high, low) in sorted(self.trips(result).items()):
+            hand = -full if direction else full
+            print(f"\ncomparator: stand-in trip at fine direction {direction}: {rest:+.4f} LSB from rest, {high:+.4f} "
+                  f"and {low:+.4f} LSB after the histories, hand {hand:+.4f} LSB")
+            self.assertLessEqual(abs(rest - hand), REST_RESOLUTION_LSB / 2)
+            self.assertLessEqual(abs(high - hand), MEMORY_RESOLUTION_LSB / 2)
+            self.assertLessEqual(abs(low - hand), MEMORY_RESOLUTION_LSB / 2)
+        print(f"\ncomparator: stand-in without memory reads {memory:.4f} LSB of memory")
+        self.assertLessEqual(memory, MEMORY_RESOLUTION_LSB)
+
     def test_planted_memory(self):
-        # The cell without the resistor is held to the same limit by signoff's row memory
+        # The planted memory offsets the input by half its value, with the sign of the last decision
         memory, = self.outcome("planted_memory").need("memory_lsb")
-        print(f"\ncomparator: memory at tt {memory:.4f} LSB with 30 Mohm from OUTP to BODYP")
+        print(f"\ncomparator: stand-in with {PLANTED_LSB} LSB of memory planted reads {memory:.4f} LSB")
         self.assertGreater(memory, MEMORY_LIMIT_LSB)
+        self.assertLessEqual(abs(memory - PLANTED_LSB), MEMORY_RESOLUTION_LSB)
 
 
 class NoiseAgreement(unittest.TestCase):
