@@ -1,5 +1,6 @@
 """gm/ID tables"""
 
+import bisect
 import math
 import os
 import re
@@ -327,6 +328,9 @@ class Table:
         self.meta = meta
         self._stored = {name: values if name in LINEAR else np.log(values) for name, values in columns.items()}
         self._coordinates = {name: np.log(values) if name == "l" else values for name, values in axes.items()}
+        # Locate points on plain lists, since numpy's calls on a single number take most of a lookup's time
+        self._ends = {name: (float(values[0]), float(values[-1])) for name, values in axes.items()}
+        self._listed = {name: values.tolist() for name, values in self._coordinates.items()}
 
     @classmethod
     def load(cls, path):
@@ -375,15 +379,15 @@ class Table:
         return f"{self.meta['device']} at {self.meta['corner']}"
 
     def _locate(self, axis, value):
-        values = self.axes[axis]
         if not isinstance(value, (int, float, np.floating, np.integer)) or not math.isfinite(value):
             raise GmidError(f"{AXIS_NAMES[axis]} = {value!r} is not a number")
-        if not values[0] - EDGE <= value <= values[-1] + EDGE:
+        first, last = self._ends[axis]
+        if not first - EDGE <= value <= last + EDGE:
             raise GmidError(f"{AXIS_NAMES[axis]} = {value:g} {AXIS_UNITS[axis]} lies outside the table of "
-                            f"{self._where()}, which spans {values[0]:g} to {values[-1]:g} {AXIS_UNITS[axis]}")
-        coordinates = self._coordinates[axis]
-        point = math.log(max(value, values[0])) if axis == "l" else value
-        index = int(np.clip(np.searchsorted(coordinates, point, side="right") - 1, 0, coordinates.size - 2))
+                            f"{self._where()}, which spans {first:g} to {last:g} {AXIS_UNITS[axis]}")
+        coordinates = self._listed[axis]
+        point = math.log(max(value, first)) if axis == "l" else value
+        index = min(max(bisect.bisect_right(coordinates, point) - 1, 0), len(coordinates) - 2)
         fraction = (point - coordinates[index]) / (coordinates[index + 1] - coordinates[index])
         return index, min(max(fraction, 0.0), 1.0)
 

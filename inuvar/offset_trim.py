@@ -202,8 +202,9 @@ def _tail_with(tables, corner, sizes, extra_um, aux_l_um):
     return (low + high) / 2, aux((low + high) / 2)
 
 
-def coarse_levels(tables, corner, sizes, trim, reference):
-    """Trip point in LSB at each coarse magnitude 0 .. M with the sign high, from the tables.
+def coarse_levels(tables, corner, sizes, trim, reference, magnitudes=None):
+    """Trip point in LSB at each coarse magnitude 0 .. M with the sign high, or at the magnitudes given, from the
+    tables.
 
     An enabled unit adds its current to the left side, and the parked units of the same bits on the right
     add their capacitance there. Both move the trip point negative, by their share over gm/ID.
@@ -214,7 +215,7 @@ def coarse_levels(tables, corner, sizes, trim, reference):
     base_tail = comparator.tail_voltage(tables, corner, sizes)
     node_p, _ = comparator.capacitances(tables, corner, _join(sizes, trim), base_tail)
     levels = []
-    for magnitude in range(trim.coarse_count + 1):
+    for magnitude in range(trim.coarse_count + 1) if magnitudes is None else magnitudes:
         bits = [bit for bit in range(trim.magnitude_bits) if magnitude >> bit & 1]
         tail_v, extra = _tail_with(tables, corner, sizes, trim.aux_w_um * magnitude, trim.aux_l_um)
         main = comparator.input_current(nfet, corner, tail_v) * sizes.input_fingers
@@ -445,13 +446,15 @@ def unit_width(tables, sizes, trim, reference, target_lsb):
     no width from AUX_MIN_W_UM to AUX_MAX_W_UM gives it."""
     corner = kits.corner("tt")
 
-    # A width whose current the tail cannot carry steps too far
+    # A width whose current the tail cannot carry steps too far. The mean step needs the top level alone, which
+    # saves the lower ones in every halving.
     def step(width):
+        trial = Trim(**{**asdict(trim), "aux_w_um": width})
         try:
-            return mean_step(coarse_levels(tables, corner, sizes, Trim(**{**asdict(trim), "aux_w_um": width}),
-                                           reference))
+            top, = coarse_levels(tables, corner, sizes, trial, reference, [trial.coarse_count])
         except ComparatorError:
             return math.inf
+        return -top / trial.coarse_count
 
     low, high = AUX_MIN_W_UM, AUX_MAX_W_UM
     if step(low) > target_lsb or step(high) < target_lsb:

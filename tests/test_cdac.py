@@ -14,7 +14,7 @@ from unittest import mock
 import numpy as np
 
 from inuvar import cdac, cli, kit, mismatch, schematic, spec
-from tests.test_spec import CASES
+from tests.test_spec import CASES, continuous_library
 
 PLAN = cdac.plan(10, 2.0)
 
@@ -175,9 +175,11 @@ class SchematicTest(unittest.TestCase):
         self.assertFalse((self.folder / "cdac.spice").exists())
 
     def test_size_stops(self):
-        # A failed xschem run stops inuvar size, and nothing of the run is left
+        # A failed xschem run stops inuvar size, and nothing of the run is left. The pair Monte Carlo before it
+        # reads the kit's continuous files.
         errors = io.StringIO()
-        with self.fake_xschem("exit 1"), contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()):
+        with self.fake_xschem("exit 1"), mock.patch.object(kit.Kit, "lib_line", continuous_library), \
+                contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()):
             status = cli.main(["size", str(CASES / "good.yaml"), "--build", str(self.folder / "build")])
         written = self.folder / "build" / "good"
         print(f"\nschematic: inuvar size said: {errors.getvalue().strip()}")
@@ -234,19 +236,26 @@ class SizingTest(unittest.TestCase):
         cls.kit = kit.find()
         cls.spec = spec.load(CASES / "good.yaml")
 
+        # Size once at the kit's A_C for the two tests that read it
+        cls.smallest = cdac.size_unit(cls.kit, cls.spec, 0.0064)
+
     def test_smallest_unit(self):
-        chosen, tried = cdac.size_unit(self.kit, self.spec, 0.0064)
+        chosen, tried = self.smallest
         self.assertEqual(chosen["unit_um"], kit.MIM_MIN_UM)
         self.assertEqual(len(tried), 1)
 
     def test_larger_unit_for_poor_matching(self):
-        chosen, tried = cdac.size_unit(self.kit, self.spec, 0.2)
+        # An A_C of 0.05, about eight times the kit's, fails at 2 um and 2.5 um and passes at 3 um, so three
+        # candidates of the behavioural Monte Carlo show the fall-back
+        chosen, tried = cdac.size_unit(self.kit, self.spec, 0.05)
+        print(f"\ncdac: A_C 0.05, units tried {[row['unit_um'] for row in tried]} um, DNL yields "
+              f"{[round(float(row['dnl_yield']), 3) for row in tried]}")
         self.assertGreater(chosen["unit_um"], kit.MIM_MIN_UM)
         self.assertTrue(all(row["dnl_yield"] < self.spec.linearity_yield or row["inl_yield"] < self.spec.linearity_yield
                             for row in tried[:-1]))
 
     def test_ktc_of_the_unit(self):
-        chosen, _ = cdac.size_unit(self.kit, self.spec, 0.0064)
+        chosen, _ = self.smallest
         low_side = kit.mim_capacitance(self.kit, 2.0, 2.0, "low") * 1024
         self.assertAlmostEqual(chosen["ktc_lsb"], mismatch.ktc_noise_lsb(low_side, 1.62, 125.0, 10))
 

@@ -4,6 +4,7 @@ import tempfile
 import time
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
@@ -21,8 +22,10 @@ def direct_deck(the_kit, device, corner, points):
     """Single devices at the points, biased as in a circuit, with gate and drain steps for central differences.
 
     The nfet source sits VSB above a grounded body, the pfet source at the supply with its body VBS above it.
+    The models come from the kit's continuous files as the benches include them (kit.library), not from the
+    combined library, whose legacy models hold neither device and take 5 s of every ngspice start.
     """
-    lines = [f"* {device} operating points at {corner.name}", the_kit.lib_line(corner.process), f".temp {corner.temp:g}",
+    lines = [f"* {device} operating points at {corner.name}", *kit.library(the_kit, corner), f".temp {corner.temp:g}",
              ".option reltol=1e-7 abstol=1e-16 vntol=1e-9"]
     model = the_kit.devices[device]
     names = []
@@ -75,6 +78,9 @@ class DeviceTest:
 
     device = None
     corner_name = None
+    # Axes of the sweep, each a subset of the sizer's that keeps every grid neighbour of the points
+    lengths_um = None
+    source_body_v = None
 
     @classmethod
     def setUpClass(cls):
@@ -82,16 +88,20 @@ class DeviceTest:
         cls.folder = tempfile.TemporaryDirectory()
         cls.corner = kit.corner(cls.corner_name)
         started = time.monotonic()
-        print(f"\ngmid: sweeping {cls.device} at {cls.corner.name}")
-        cls.table = gmid.sweep(cls.kit, cls.device, cls.corner, cls.folder.name)
+        lengths = cls.lengths_um or gmid.LENGTHS_UM[cls.device]
+        bodies = cls.source_body_v or gmid.SOURCE_BODY_V[cls.device]
+        print(f"\ngmid: sweeping {cls.device} at {cls.corner.name}, {len(lengths)} lengths and {len(bodies)} body "
+              "biases")
+        with mock.patch.dict(gmid.LENGTHS_UM, {cls.device: lengths}), \
+                mock.patch.dict(gmid.SOURCE_BODY_V, {cls.device: bodies}):
+            cls.table = gmid.sweep(cls.kit, cls.device, cls.corner, cls.folder.name)
         print(f"gmid: {cls.table.path.name} in {time.monotonic() - started:.1f} s")
         started = time.monotonic()
         cls.points = cls.choose_points(cls.table)
         cls.random = random_points(cls.table, cls.corner)
         cls.result = ngspice.run(direct_deck(cls.kit, cls.device, cls.corner, cls.points + cls.random),
                                  Path(cls.folder.name) / "direct")
-        print(f"gmid: {len(cls.points) + len(cls.random)} direct points with the kit's whole library "
-              f"in {time.monotonic() - started:.1f} s")
+        print(f"gmid: {len(cls.points) + len(cls.random)} direct points in {time.monotonic() - started:.1f} s")
 
     @classmethod
     def tearDownClass(cls):
@@ -196,6 +206,10 @@ class DeviceTest:
 class NfetTest(DeviceTest, unittest.TestCase):
     device = "nfet"
     corner_name = "tt"
+    # Sweep the sizer's lengths up to 1 um and its body biases from -0.1 V, 120 devices instead of 210, which hold
+    # every point below with the grid neighbours that the full table gives it
+    lengths_um = tuple(length for length in gmid.LENGTHS_UM["nfet"] if length <= 1.0)
+    source_body_v = tuple(bias for bias in gmid.SOURCE_BODY_V["nfet"] if bias >= -0.1)
 
     @staticmethod
     def choose_points(table):

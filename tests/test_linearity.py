@@ -12,6 +12,7 @@ from inuvar import cdac, sar
 
 ROOT = Path(__file__).resolve().parent.parent
 SMALL = Path(__file__).parent / "cases" / "netlists" / "cdac_small.spice"
+SEEDS = Path(__file__).parent / "cases" / "cdac_bench"
 
 
 def binary(bits, msb_error=0.0):
@@ -149,12 +150,24 @@ class NetlistTest(unittest.TestCase):
 
 
 class BenchTest(unittest.TestCase):
-    """The bench script as signoff runs it, outside signoff."""
+    """The bench script as signoff runs it, outside signoff. It simulates the small array once, with seed 1, and
+    the outputs of seeds 1 and 2 that it printed before are kept in tests/cases/cdac_bench."""
 
-    def bench(self, netlist, *extra):
+    @classmethod
+    def setUpClass(cls):
+        print("\nlinearity: running the cdac bench on the small array with seed 1", flush=True)
+        cls.seeded = cls.bench(SMALL, "--seed", "1")
+
+    @staticmethod
+    def bench(netlist, *extra):
         with tempfile.TemporaryDirectory() as folder:
             return subprocess.run([sys.executable, str(ROOT / "benches" / "cdac.py"), "--netlist", str(netlist), "--folder", folder, *extra],
                                   capture_output=True, text=True, cwd=ROOT)
+
+    @staticmethod
+    def printed(seed):
+        lines = (SEEDS / f"small_seed_{seed}.txt").read_text().splitlines(keepends=True)
+        return "".join(line for line in lines if not line.startswith("#"))
 
     def test_missing_netlist(self):
         done = self.bench("no_such_netlist.spice")
@@ -170,15 +183,16 @@ class BenchTest(unittest.TestCase):
         self.assertIn("no complete subcircuit cdac", done.stderr)
 
     def test_small_array(self):
-        done = self.bench(SMALL)
-        self.assertEqual(done.returncode, 0, done.stderr)
-        self.assertIn("dnl_pass = ", done.stdout)
+        # The seeded run, since the bench is simulated once
+        self.assertEqual(self.seeded.returncode, 0, self.seeded.stderr)
+        self.assertIn("dnl_pass = ", self.seeded.stdout)
 
     def test_seeds(self):
-        # Each seed is its own mismatch sample, and the same seed gives the same sample
-        runs = [self.bench(SMALL, "--seed", str(seed)).stdout.split("\n", 1)[1] for seed in (1, 2, 1)]
-        self.assertNotEqual(runs[0], runs[1])
-        self.assertEqual(runs[0], runs[2])
+        # Each seed is its own mismatch sample, and the same seed gives the same sample as an earlier run
+        run = self.seeded.stdout.split("\n", 1)[1]
+        print(f"linearity: seed 1 printed {run.splitlines()[1:3]}")
+        self.assertEqual(run, self.printed(1))
+        self.assertNotEqual(run, self.printed(2))
 
 
 if __name__ == "__main__":

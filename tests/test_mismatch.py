@@ -3,24 +3,28 @@
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
 from inuvar import kit, mismatch
+from tests.test_spec import continuous_library
 
 AREAS = np.array([4.0, 16.0, 64.0, 256.0])
 NARROW = np.array([4.0, 5.0, 6.0, 7.0])
 
 
 class FitTest(unittest.TestCase):
-    """The A_C fit from the kit's own Monte Carlo, held to the card's single-device law."""
+    """The A_C fit from the kit's own Monte Carlo, held to the card's single-device law. The pair deck reads the
+    kit's continuous model files in place of its combined library."""
 
     @classmethod
     def setUpClass(cls):
         cls.kit = kit.find()
         cls.folder = tempfile.TemporaryDirectory()
         print(f"\nmismatch: {mismatch.PAIRS} pairs at each of {mismatch.SIZES_UM} um, seed {mismatch.SEED}")
-        cls.fit = mismatch.measure(cls.kit, Path(cls.folder.name) / "mismatch")
+        with mock.patch.object(kit.Kit, "lib_line", continuous_library):
+            cls.fit = mismatch.measure(cls.kit, Path(cls.folder.name) / "mismatch")
         for line in cls.fit.lines():
             print(f"mismatch: {line}")
 

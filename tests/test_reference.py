@@ -5,10 +5,12 @@ import tempfile
 import unittest
 from dataclasses import asdict
 from pathlib import Path
+from unittest import mock
 
-from inuvar import comparator, gmid, kit, ngspice, offset_trim, schematic, trim
+from inuvar import comparator, kit, ngspice, offset_trim, schematic, trim
 from inuvar import spec as specs
 from tests.test_comparator import ROOT, built
+from tests.test_trim import levels_from_tables, sized_tables, sizing_from_tables
 
 CASES = ROOT / "tests" / "cases" / "specs"
 NOMINAL = ROOT / "build" / "sar10"
@@ -24,15 +26,13 @@ SAR10_SIMULATED = {"tt": (0.140216, 1.3813), "ss_cold": (0.113923, 3.1938), "ss_
 RERUN = 1e-4
 # Steps from the tables and from the simulation agree within this factor, as for specs/sar10.yaml
 STEP_FACTOR = 1.35
+# The levels run at 1.2 V bisects to this, which moves the fine step by 4 % at most, so a ratio of 1.5 from a
+# wrong LSB still falls well outside STEP_FACTOR
+LEVELS_RESOLUTION_LSB = 0.25
 
 
 def nominal():
     return json.loads(built(NOMINAL / "comparator.json").read_text())
-
-
-def tables():
-    return {(device, corner.name): gmid.Table.load(gmid.table_path(built(NOMINAL / "gmid"), device, corner.name))
-            for device in gmid.DEVICE_KEYS for corner in kit.CORNERS}
 
 
 class Nominal(unittest.TestCase):
@@ -66,7 +66,8 @@ class LadderDesign(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.kit = kit.find()
-        cls.tables = tables()
+        cls.enterClassContext(sizing_from_tables())
+        cls.tables = sized_tables()
         cls.sizes = offset_trim.load_sizes({**nominal()["sizes"], "trim": None})
 
     def fine_high(self, resistors, reference):
@@ -103,19 +104,31 @@ class LadderDesign(unittest.TestCase):
 
 
 class FixedReference(unittest.TestCase):
-    """A VREF held at 1.2 V, sized with the tables of specs/sar10.yaml, and its bench at tt."""
+    """A VREF held at 1.2 V, sized with the tables of specs/sar10.yaml. The trim is chosen with levels from the
+    tables, its levels are simulated at tt, and the comparator bench runs at tt."""
 
     @classmethod
     def setUpClass(cls):
         cls.kit = kit.find()
         cls.spec = specs.load(CASES / "vref_1v2.yaml")
         folder = Path(cls.enterClassContext(tempfile.TemporaryDirectory()))
-        print("\nreference: sizing the comparator and its trim for a VREF held at 1.2 V", flush=True)
-        cls.sizes, cls.predictions, cls.trim = offset_trim.size(cls.kit, cls.spec, tables(), folder / "comparator",
-                                                                trim.simulate_levels)
+        tt = kit.corner("tt")
+        print("\nreference: sizing the comparator and its trim for a VREF held at 1.2 V, with the trim's levels from "
+              "the tables", flush=True)
+        tables = sized_tables()
+        with sizing_from_tables():
+            cls.sizes, cls.predictions, cls.trim = offset_trim.size(cls.kit, cls.spec, tables, folder / "comparator",
+                                                                    levels_from_tables(tables))
+
+        # Levels of the chosen trim at tt, where the LSB of 1.2 V is that of the supply over 1.5
+        print(f"reference: simulating the trim's levels at tt to {LEVELS_RESOLUTION_LSB:g} LSB", flush=True)
+        with mock.patch.object(trim, "RESOLUTION_LSB", LEVELS_RESOLUTION_LSB):
+            cls.levels = trim.simulate_levels(cls.kit, cls.sizes, cls.predictions, cls.spec.reference,
+                                              folder / "levels", corners=(tt,))["tt"]
+
         netlist = schematic.write_cell("comparator", cls.sizes.ports(), cls.sizes.devices(), folder, cls.kit)
         print("reference: running the comparator bench at tt, without its memory case", flush=True)
-        deck = comparator.bench_deck(cls.kit, kit.corner("tt"), netlist, comparator.BENCH, cls.spec.reference,
+        deck = comparator.bench_deck(cls.kit, tt, netlist, comparator.BENCH, cls.spec.reference,
                                      offset_trim.bench_instance(cls.sizes.ports()), memory=False)
         cls.simulated = ngspice.run(deck, folder / "bench").need("noise_lsb", "decision_ns")
         cls.tt = next(each for each in cls.predictions if each.corner == "tt")
@@ -138,13 +151,14 @@ class FixedReference(unittest.TestCase):
             self.assertAlmostEqual(each.lsb_mv, 2.34375, places=9)
 
     def test_trim_steps_against_simulation(self):
-        # A trim run that took another LSB than the sizer would put every simulated step off by that ratio
-        for guess, run in zip(self.trim.predicted, self.trim.simulated):
-            ratios = (run.steps_lsb[0] / guess.steps_lsb[0], run.fine_lsb / guess.fine_lsb)
-            print(f"\nreference: {run.corner}: first coarse step and fine step simulated over predicted "
-                  f"{ratios[0]:.3f} {ratios[1]:.3f}")
-            for ratio in ratios:
-                self.assertLess(max(ratio, 1 / ratio), STEP_FACTOR)
+        # A levels run that took another LSB than the sizer would put both simulated steps off by that ratio
+        guess = next(each for each in self.trim.predicted if each.corner == "tt")
+        levels = self.levels["levels_lsb"]
+        ratios = ((levels[0] - levels[1]) / guess.steps_lsb[0], self.levels["fine_lsb"] / guess.fine_lsb)
+        print(f"\nreference: tt: first coarse step and fine step simulated over predicted {ratios[0]:.3f} "
+              f"{ratios[1]:.3f}")
+        for ratio in ratios:
+            self.assertLess(max(ratio, 1 / ratio), STEP_FACTOR)
 
 
 class EightBits(unittest.TestCase):
@@ -153,8 +167,9 @@ class EightBits(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.kit = kit.find()
+        cls.enterClassContext(sizing_from_tables())
         cls.spec = specs.load(CASES / "resolution_8.yaml")
-        cls.tables = tables()
+        cls.tables = sized_tables()
         cls.folder = Path(cls.enterClassContext(tempfile.TemporaryDirectory()))
         print("\nreference: sizing the comparator's core for 8 bits", flush=True)
         cls.sizes, cls.predictions, _ = comparator.size_core(cls.kit, cls.spec, cls.tables, cls.folder / "core")

@@ -15,6 +15,12 @@ CASES = Path(__file__).parent / "cases" / "specs"
 SIZED = Path(__file__).resolve().parent.parent / "build" / "sar10"
 
 
+def continuous_library(the_kit, process="tt", mismatch=False):
+    """Stand-in for Kit.lib_line: the kit's continuous model files, as the benches include them. The combined
+    library holds the same models of the project's devices, and its legacy models take 5 s of every start."""
+    return "\n".join(kit.library(the_kit, kit.corner(process), mismatch))
+
+
 class SpecTest(unittest.TestCase):
     def refused(self, name, *words):
         with self.assertRaises(spec.SpecError) as caught:
@@ -81,9 +87,9 @@ class KitTest(unittest.TestCase):
         self.assertAlmostEqual(kit.mim_capacitance(found, 2, 2) * 1e15, 9.245, places=3)
 
     def test_unit_against_model(self):
-        # A second simulation: ngspice evaluates the kit's card for one 2 um plate at tt
+        # A second simulation: ngspice evaluates the kit's card for one 2 um plate at tt, from the continuous files
         found = kit.find()
-        deck = "\n".join(["* one unit", found.lib_line("tt"), "V1 a 0 0", f"X1 a 0 {found.devices['mim']} w=2 l=2",
+        deck = "\n".join(["* one unit", continuous_library(found), "V1 a 0 0", f"X1 a 0 {found.devices['mim']} w=2 l=2",
                           ".control", "op", "show c : capacitance", ".endc", ".end", ""])
         with tempfile.TemporaryDirectory() as folder:
             listed = ngspice.show_table(ngspice.run(deck, folder).text, "capacitance")
@@ -190,7 +196,8 @@ class StopsBeforeWritingTest(unittest.TestCase):
             self.assertEqual(earlier.read_text(), "{}\n")
 
     def test_failed_sweep_halfway(self):
-        # The real pair Monte Carlo and xschem run first, so the run's folder holds results when the sweep fails
+        # The real pair Monte Carlo, on the continuous files, and xschem run first, so the run's folder holds results
+        # when the sweep fails
         real = ngspice.run
 
         def sweep_fails(deck, folder, seed=1):
@@ -198,7 +205,8 @@ class StopsBeforeWritingTest(unittest.TestCase):
                 return self.failing_run(deck, folder, seed)
             return real(deck, folder, seed)
 
-        with mock.patch.object(ngspice, "run", side_effect=sweep_fails) as runner:
+        with mock.patch.object(ngspice, "run", side_effect=sweep_fails) as runner, \
+                mock.patch.object(kit.Kit, "lib_line", continuous_library):
             status, message, written = self.run_size(str(CASES / "good.yaml"))
         self.assertEqual(status, 1)
         self.assertIn("stand-in failure", message)

@@ -1,5 +1,7 @@
 """Comparator trim: sizing limits, bench output, refusals and the Monte Carlo against prediction and model"""
 
+import contextlib
+import functools
 import json
 import math
 import re
@@ -24,6 +26,59 @@ RESIDUAL_AGREEMENT_LSB = 0.1
 STEP_FACTOR = 1.35
 # Two trip points found to 0.02 LSB each, so a sample nearer than this to a turn or a tie can go either way
 CLOSE_CALL_LSB = 0.05
+
+
+@functools.cache
+def sized_tables():
+    """The gm/ID tables of specs/sar10.yaml, loaded once."""
+    folder = built(ROOT / "build" / "sar10" / "gmid")
+    return {(device, corner.name): gmid.Table.load(gmid.table_path(folder, device, corner.name))
+            for device in gmid.DEVICE_KEYS for corner in kit.CORNERS}
+
+
+def remembered(function):
+    """function with each result kept by the kit's model file and the other arguments."""
+    kept = {}
+
+    def kept_or_found(the_kit, *arguments):
+        key = (the_kit.models, *arguments)
+        if key not in kept:
+            kept[key] = function(the_kit, *arguments)
+        return kept[key]
+
+    return kept_or_found
+
+
+def ladder_from_card(kit_, trim_, corner, folder):
+    """A stand-in for offset_trim.kit_ladder: the card's ladder for both models of the kit's library."""
+    found = offset_trim.ladder(kit_, trim_, corner)
+    taps = {"current_ua": found["current_ua"], "low_v": found["low_v"], "high_v": found["high_v"]}
+    return {**taps, "models": {model: dict(taps) for model in offset_trim.KIT_LADDER_MODELS}}
+
+
+@contextlib.contextmanager
+def sizing_from_tables():
+    """Keep the results of threshold_sigma and xhigh_po_ohm, which read the kit's files at every call, and take the
+    ladder on the kit's library from the card, which saves an ngspice run of 1.5 s at each corner."""
+    with mock.patch.object(comparator, "threshold_sigma", remembered(comparator.threshold_sigma)), \
+            mock.patch.object(kit, "xhigh_po_ohm", remembered(kit.xhigh_po_ohm)), \
+            mock.patch.object(offset_trim, "kit_ladder", ladder_from_card):
+        yield
+
+
+def levels_from_tables(tables):
+    """A stand-in for trim.simulate_levels: coarse levels and fine step from the tables, ladder from the card."""
+    def levels(kit_, sizes, predictions, reference, folder, jobs=None, corners=kit.CORNERS):
+        found = {}
+        for corner in corners:
+            taps = offset_trim.ladder(kit_, sizes.trim, corner)
+            fine = offset_trim.body_sensitivity(tables, corner, sizes) * 2 * taps["step_v"] / reference.lsb(corner)
+            found[corner.name] = {"levels_lsb": offset_trim.coarse_levels(tables, corner, sizes, sizes.trim, reference),
+                                  "fine_lsb": fine, "static_ua": taps["current_ua"], "tap_low_v": taps["low_v"],
+                                  "tap_high_v": taps["high_v"]}
+        return found
+
+    return levels
 
 
 def printed(**figures):
@@ -356,31 +411,21 @@ class LimitingFault(unittest.TestCase):
 
 class StepChoice(unittest.TestCase):
     """The sizer's fall-back below the specification's coarse step, with levels from the tables in place of the
-    levels bench, so that only the choice is tested."""
+    levels bench and the card's ladder in place of the kit library's, so that only the choice is tested."""
 
     @classmethod
     def setUpClass(cls):
         cls.kit = kit.find()
+        cls.enterClassContext(sizing_from_tables())
         data = json.loads(built(SIZED).read_text())
-        folder = built(ROOT / "build" / "sar10" / "gmid")
-        cls.tables = {(device, corner.name): gmid.Table.load(gmid.table_path(folder, device, corner.name))
-                      for device in gmid.DEVICE_KEYS for corner in kit.CORNERS}
+        cls.tables = sized_tables()
         cls.sizes = offset_trim.load_sizes({**data["sizes"], "trim": None})
         cls.reference = kit.Reference(1.8, 10)
         factors = {each["corner"]: each["gamma"] for each in data["predicted"]}
         cls.predictions = [comparator.predict(cls.kit, cls.tables, cls.sizes, corner, cls.reference,
                                               factors[corner.name]) for corner in kit.CORNERS]
         cls.folder = Path(cls.enterClassContext(tempfile.TemporaryDirectory()))
-
-    def levels(self, kit_, sizes, predictions, reference, folder, jobs=None, corners=kit.CORNERS):
-        found = {}
-        for corner in corners:
-            levels = offset_trim.coarse_levels(self.tables, corner, self.sizes, sizes.trim, reference)
-            taps = offset_trim.ladder(kit_, sizes.trim, corner)
-            fine = offset_trim.body_sensitivity(self.tables, corner, self.sizes) * 2 * taps["step_v"] / reference.lsb(corner)
-            found[corner.name] = {"levels_lsb": levels, "fine_lsb": fine, "static_ua": taps["current_ua"],
-                                  "tap_low_v": taps["low_v"], "tap_high_v": taps["high_v"]}
-        return found
+        cls.levels = staticmethod(levels_from_tables(cls.tables))
 
     def size(self, name):
         return offset_trim.size_trim(self.kit, self.tables, self.sizes, self.predictions, self.reference,
@@ -407,16 +452,20 @@ class StepChoice(unittest.TestCase):
         report = offset_trim.report(offset_trim.load_sizes({**asdict(self.sizes), "trim": asdict(trim_)}), choice)
         self.assertIn("below the specification's 4 LSB", report)
 
+    @contextlib.contextmanager
     def one_candidate(self):
-        return (mock.patch.object(offset_trim, "MAGNITUDE_WIDTHS", (2,)),
-                mock.patch.object(offset_trim, "AUX_LENGTHS_UM", (1.0,)))
+        # Two bits, units 1 um long, and the specification's step alone
+        with mock.patch.object(offset_trim, "MAGNITUDE_WIDTHS", (2,)), \
+                mock.patch.object(offset_trim, "AUX_LENGTHS_UM", (1.0,)), \
+                mock.patch.object(offset_trim, "COARSE_STEP_FLOOR_LSB", offset_trim.COARSE_STEP_TARGET_LSB):
+            yield
 
     def test_failed_levels_run_turns_a_candidate_down(self):
         def failing(*arguments, **options):
             raise ngspice.NgspiceError("ngspice: Error: the trip point level_1 lies outside its bracket")
 
-        first, second = self.one_candidate()
-        with first, second, self.assertRaisesRegex(offset_trim.ComparatorError, "the levels run failed: ngspice"):
+        with self.one_candidate(), \
+                self.assertRaisesRegex(offset_trim.ComparatorError, "the levels run failed: ngspice"):
             offset_trim.size_trim(self.kit, self.tables, self.sizes, self.predictions, self.reference,
                                   self.folder / "failing", failing)
 
@@ -429,9 +478,8 @@ class StepChoice(unittest.TestCase):
                 each["levels_lsb"] = [0.0, -1.0, -2.0, -3.0]
             return found
 
-        first, second = self.one_candidate()
-        with first, second, self.assertRaisesRegex(offset_trim.ComparatorError, "after 1 corrections, and the next "
-                                                                                "would take the unit to"):
+        with self.one_candidate(), self.assertRaisesRegex(offset_trim.ComparatorError, "after 1 corrections, and the "
+                                                                                    "next would take the unit to"):
             offset_trim.size_trim(self.kit, self.tables, self.sizes, self.predictions, self.reference,
                                   self.folder / "shallow", shallow)
 
@@ -446,7 +494,8 @@ class StepChoice(unittest.TestCase):
 
 
 class BenchRefusals(unittest.TestCase):
-    """The bench on edited copies of the comparator's netlist."""
+    """The bench at tt on an edited copy of the comparator's netlist, and on a stand-in cell, so that the bench runs
+    on the real cell once."""
 
     @classmethod
     def setUpClass(cls):
@@ -460,16 +509,31 @@ class BenchRefusals(unittest.TestCase):
         path.write_text(self.netlist.replace(old, new, 1))
         return path
 
+    def stand_in(self, name):
+        """A cell with the comparator's ports, a resistor ladder for the taps that the bench reads, and VALID held
+        at VSS by 1 ohm."""
+        ports = re.search(r"^\.subckt comparator (.*)$", self.netlist, re.M | re.I)[1]
+        last = offset_trim.TAPS - 1
+        lines = [f".subckt comparator {ports}", f"Rtop VDD LT{last} 1meg",
+                 *(f"Rs{tap} LT{tap} LT{tap + 1} 1k" for tap in range(last)), "Rbottom LT0 VSS 50k",
+                 "Rp OUTP VSS 1k", "Rn OUTN VSS 1k", "Rstuck VALID VSS 1", ".ends"]
+        path = self.folder / f"{name}.spice"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
     def test_unresolved_comparison(self):
-        # VALID held low by a 1 ohm resistor, so no comparison ever resolves
-        netlist = self.edited("stuck", "\n.ends", "\nRstuck VALID VSS 1\n.ends")
-        with self.assertRaisesRegex((ngspice.NgspiceError, trim.TrimBenchError), "did not resolve"):
+        # A stand-in cell whose VALID never rises, so the first comparison does not resolve
+        netlist = self.stand_in("stuck")
+        with self.assertRaisesRegex((ngspice.NgspiceError, trim.TrimBenchError), "did not resolve") as caught:
             trim.run_sample(self.kit, kit.corner("tt"), None, netlist, built(SIZED), self.folder / "stuck")
+        print(f"trim: the stand-in's run stopped: {caught.exception}")
 
     def test_offset_beyond_coarse_range(self):
-        # 50 mV in series with one input, past the coarse range of about 12 LSB at tt and inside the offset bracket
+        # 50 mV in series with one input, past the coarse range of about 12 LSB at tt and inside the offset bracket.
+        # The bisections stop at 0.25 LSB, which leaves the offset some 1.1 times the half range.
         netlist = self.edited("far", "XMIP P INP ", "VFAR FAR INP 0.05\nXMIP P FAR ")
-        figures = trim.run_sample(self.kit, kit.corner("tt"), None, netlist, built(SIZED), self.folder / "far")
+        with mock.patch.object(trim, "RESOLUTION_LSB", 0.25):
+            figures = trim.run_sample(self.kit, kit.corner("tt"), None, netlist, built(SIZED), self.folder / "far")
         print(f"trim: offset {figures['offset_lsb']:.2f} LSB, half range {figures['half_range_lsb']:.2f} LSB, "
               f"residual {figures['residual_lsb']:.2f} LSB, codes {figures['coarse_code']:+.0f} {figures['fine_code']:.0f}")
         self.assertGreater(abs(figures["offset_over_range"]), 1)
