@@ -6,7 +6,6 @@ import shutil
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cdac, comparator, gmid, mismatch, offset_trim, schematic, spec as specs, trim
@@ -54,15 +53,9 @@ def _size(spec, kit, folder, final):
     lsbs = ", ".join(f"{reference.lsb(corner) * 1e3:.4f} mV at {corner.name}" for corner in kits.CORNERS)
     print(f"inuvar: {spec.resolution} bits, VREF {rule}, LSB {lsbs}")
 
-    # Fit the MIM mismatch law while the gm/ID tables are swept at every corner, since neither needs the other
-    print(f"inuvar: pair Monte Carlo, {mismatch.PAIRS} pairs at {', '.join(f'{size:g}' for size in mismatch.SIZES_UM)} "
-          f"um, beside the gm/ID sweeps", flush=True)
-    swept = time.monotonic()
-    with ThreadPoolExecutor(max_workers=1) as side:
-        fitting = side.submit(mismatch.measure, kit, folder / "mismatch")
-        tables = gmid.sweep_all(kit, folder / "gmid")
-        fit = fitting.result()
-    print(f"inuvar: gm/ID tables of {len(tables)} device and corner pairs in {time.monotonic() - swept:.1f} s")
+    # Fit the MIM mismatch law
+    print(f"inuvar: pair Monte Carlo, {mismatch.PAIRS} pairs at {', '.join(f'{size:g}' for size in mismatch.SIZES_UM)} um")
+    fit = mismatch.measure(kit, folder / "mismatch")
     for line in fit.lines():
         print(f"inuvar:   {line}")
 
@@ -77,6 +70,11 @@ def _size(spec, kit, folder, final):
     netlist = schematic.write(plan, folder, kit)
     print(f"inuvar: xschem wrote {netlist} from {folder / 'cdac.sch'}, {len(schematic.units(plan))} units, "
           f"in {time.monotonic() - drawn:.1f} s")
+
+    # Sweep the gm/ID tables at every corner
+    swept = time.monotonic()
+    tables = gmid.sweep_all(kit, folder / "gmid")
+    print(f"inuvar: gm/ID tables of {len(tables)} device and corner pairs in {time.monotonic() - swept:.1f} s")
 
     # Size the comparator, draw it and run its bench on the schematic at every corner
     sizes, predictions, choice = offset_trim.size(kit, spec, tables, folder / "comparator", trim.simulate_levels)

@@ -180,8 +180,7 @@ class StopsBeforeWritingTest(unittest.TestCase):
         print(f"\nspec: a failed ngspice run said: {message.strip()}")
         self.assertEqual(status, 1)
         self.assertIn("stand-in failure", message)
-        # The pair Monte Carlo runs beside the gm/ID sweeps, whose first failure is the one reported
-        self.assertIn("last 2 lines of gmid/nfet_tt/run.log", message)
+        self.assertIn("last 2 lines of mismatch/run.log", message)
         self.assertEqual(written, [])
 
     def test_earlier_results_kept(self):
@@ -197,8 +196,8 @@ class StopsBeforeWritingTest(unittest.TestCase):
             self.assertEqual(earlier.read_text(), "{}\n")
 
     def test_failed_sweep_halfway(self):
-        # The real pair Monte Carlo, on the continuous files, runs beside the sweeps, and the sizer waits for it
-        # before it stops, so the run's folder holds its results when the failed sweep stops the tool
+        # The real pair Monte Carlo, on the continuous files, and xschem run first, so the run's folder holds results
+        # when the sweep fails
         real = ngspice.run
 
         def sweep_fails(deck, folder, seed=1):
