@@ -56,10 +56,10 @@ UNIT := $(RUN) -m unittest discover --start-directory tests --top-level-director
 
 test:
 	@mkdir -p build
-	$(UNIT) --pattern 'test_[g-z]*.py' > build/unit_g_to_z.txt 2>&1 & second=$$!; \
-	$(UNIT) --pattern 'test_[a-f]*.py'; first=$$?; \
+	$(UNIT) --pattern 'test_[m-z]*.py' > build/unit_m_to_z.txt 2>&1 & second=$$!; \
+	$(UNIT) --pattern 'test_[a-l]*.py'; first=$$?; \
 	wait $$second; status=$$?; \
-	echo "unit tests from test_g to test_z:"; cat build/unit_g_to_z.txt; \
+	echo "unit tests from test_m to test_z:"; cat build/unit_m_to_z.txt; \
 	test $$first -eq 0 -a $$status -eq 0
 
 # Compare the predictions and the trim model with the mismatch samples that sign-off has just measured, and put
