@@ -2,56 +2,276 @@ CI time
 =======
 
 CI must end within 60 minutes on a machine with two cores. You time it on a fresh clone beside the project,
-with an empty HOME, once with every core of the machine and once held to two cores:
+with an empty HOME, held to two cores with nothing else running on the machine:
 
 .. code-block:: sh
 
    rm -rf ../ci-clone && git clone -q . ../ci-clone && cd ../ci-clone
-   time HOME=$(mktemp -d) CI=true bash .ci/run
    time HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
 
-Time it again whenever a bench or a sample count is added. The figures below were measured at commit e564624,
-which puts the comparator's layout under sign-off, so that its two benches run on the extracted netlist at every
-corner and sample, adds the half-width fault, and runs the unit tests in two processes, and at its parent
-577c008, which ran them in one. Each run was held to cores 0 and 1 of an 8-core machine with nothing else
-running on the machine, and both were green.
+Time it again whenever a bench, a cell or a sample count is added. ``.ci/run`` prints, at each step, the time so
+far and the processor time of the steps that have finished, so every line of the ledger below is counted in
+core-minutes from the same run.
+
+Every Monte Carlo runs once, inside ``signoff run``. ``make test`` runs only the unit tests, each on the smallest
+input that shows its behaviour, and a bench that sign-off runs on the extracted netlist is simulated there at most
+once, at one corner. ``make compare`` then reads the samples that sign-off has just measured. The sizer runs its
+simulations side by side, one ngspice process a core.
+
+Steps
+-----
+
+The figures below were measured at commit 67bf0ca, held to cores 0 and 1 of an 8-core machine with nothing else
+running, and the run was green. The two columns of e564624 are the record before the Monte Carlos moved into
+sign-off.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - 577c008, 2 cores (s)
-     - e564624, 2 cores (s)
-   * - ``make``: gm/ID sweeps, the comparator with its trim and its bench at five corners, schematics, both
-       layouts and the array's checks
-     - 301
+     - e564624, wall (s)
+     - 67bf0ca, wall (s)
+     - 67bf0ca, processor (core-minutes)
+   * - ``make``: sizing (220 s of it), schematics, both layouts and the array's checks
      - 313
-   * - ``make test``: extraction, 40 Monte Carlo runs of the extracted array, 30 trimmed comparator samples,
-       389 unit tests
-     - 1142
+     - 232
+     - 6.6
+   * - ``make test``: 418 unit tests in two processes, one expected failure
      - 1042
+     - 96
+     - 2.8
    * - ``signoff run signoff/adc_core.toml``, six planted faults included
-     - 2193
      - 2471
-   * - ``signoff run signoff/osc.toml`` and the comparator's extracted figures
-     - 1
+     - 1886
+     - 62.1
+   * - ``make compare``: the comparisons with sign-off's samples and the comparator's figures
      - 2
+     - 1
+     - 0.02
+   * - ``signoff run signoff/osc.toml``
+     -
+     - 1
+     - 0
    * - whole CI
-     - 3637
      - 3828
+     - 2215
+     - 71.5
 
-CI is over the hour on two cores. The runs used 109 and 121 core-minutes of processor time, against the plan's
-budget of 100. Both played the same benches with the same figures, and sign-off's rows took 2140 s in the first
-and 2416 s in the second, so the machine ran about 13 % slower during the second. Its unit tests in two
-processes still took ``make test`` 100 s less.
+In the sign-off run, DRC took 24 s, LVS 8 s, extraction 8 s and the six faults 35 s. The rows took 1851 s, in
+which each bench's runs, one core each, added up to these processor times:
 
-The step that grew is ``signoff run``, by 771 s against the two-core run at d8ae2fa (1422 s). On the extracted
-cell the ``comparator`` bench takes about 315 s of processor time a corner, 83 s of it in its seven timed
-periods and most of the rest in the memory case, and the trim bench's samples take about two to three times as
-long as on the schematic. The extracted netlist holds 216 devices, one for each finger, and 1,272 wiring
-capacitors, and its slower latch takes more time steps a decision. Two savings were tried on single runs and
-dropped. Stopping each transient of the memory case once VALID had risen after its last clock edge left the
-figures as they were and took 314.5 s at tt against 315.7 s. The KLU solver took one trim sample 34.8 s
-against 32.7 s, and moved one trip point by 0.01 LSB. The compact comparator that the core's assembly needs
-(design review, wiring of the comparator) holds fewer devices and less wiring, and is the planned fix; until
-then ``plan:ci:two_core_hour`` in ``signoff/pending`` keeps the miss in view.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+   * - ``comparator``, memory case included
+     - 5 corners, 264 s each
+     - 22.0
+   * - ``comparator_trim``, background loop at both extremes
+     - 10 samples at tt, 87 s each
+     - 14.4
+   * - ``comparator_trim``
+     - 20 more samples at tt and 10 at each extreme corner, 23 s each
+     - 23.4
+   * - ``cdac``
+     - 5 corners and 40 samples
+     - 1.1
+
+The unit tests' slowest modules, each run alone and held to the same two cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Processor (s)
+     - Wall (s)
+     - What takes the time
+   * - ``test_reference``
+     - 39.3
+     - 35.3
+     - the comparator bench on the 1.2 V cell at tt, the one run of that bench on a real cell
+   * - ``test_comparator``
+     - 25.7
+     - 19.2
+     - eight runs of the comparator bench on the behavioural stand-in, two with the memory case
+   * - ``test_gmid``
+     - 8.2
+     - 8.1
+     - a short sweep of each device
+   * - ``test_trim``
+     - 7.0
+     - 6.9
+     - the one trim bench run on a real cell, at tt
+   * - ``test_linearity``
+     - 4.3
+     - 4.0
+     - the one ``cdac`` bench run, on a small array
+   * - ``test_cdac``
+     - 3.6
+     - 5.2
+     - xschem netlists of the array
+   * - ``test_prediction``
+     - 2.0
+     - 1.3
+     - the comparison script on a small copy of a sign-off run
+   * - ``test_spec``
+     - 1.4
+     - 1.4
+     - the sizer stopped at its first steps
+   * - ``test_signoff_samples``
+     - 1.5
+     - 1.1
+     - the readers of sign-off's samples
+   * - ``test_layout_faults``
+     - 1.4
+     - 1.3
+     - the planted layout faults on copies
+
+The modules took 99 s of processor time one at a time. In CI's two processes they took 165 s, because each
+process shares the two cores with the other and with its own runs side by side.
+
+``inuvar size specs/sar10.yaml`` alone took 265 s held to one core and 146 s held to two, both green and with the
+same results.
+
+Ledger
+------
+
+Each line of the plan's budget for the first release, against today's measured figure and against the figure
+that the first release will need, with the benches not built yet priced below. Every figure is in core-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Plan
+     - 67bf0ca
+     - First release
+   * - build
+     - 8
+     - 6.6
+     - 6.6
+   * - unit tests
+     - 4
+     - 2.8
+     - 2.8
+   * - sign-off of adc_core: DRC, LVS, extraction, faults and the ``cdac`` bench
+     - 10
+     - 2.3
+     - 2.3, and the core's own DRC, LVS and extraction, not priced
+   * - sign-off of adc_core: the comparator's and the trim's benches
+     - 35
+     - 59.8
+     - 59.8 on today's comparator
+   * - sign-off of adc_core: the core's ``sampling``, ``adc`` and ``power`` benches
+     - 25
+     -
+     - 40.3
+   * - ``osc``
+     - 8
+     -
+     - 1.4, or 15 with a largest step of 50 ps
+   * - comparisons after sign-off
+     - 2
+     - 0.02
+     - 0.02
+   * - whole CI
+     - 92
+     - 71.5
+     - 113
+
+Today's CI fits the hour, at 71.5 core-minutes and 2215 s. The first release does not fit the plan's 92
+core-minutes. Two lines are over:
+
+* the comparator's and the trim's benches, by 24.8 core-minutes, because the extracted comparator carries
+  1.68 pF of wiring and one device a finger (design review, wiring of the comparator);
+* the core's benches, by 15.3 core-minutes, nearly all of it in the ``power`` bench, whose four conversions a
+  corner need the 50 ps largest step and cost 31 core-minutes alone, more than the 25 of the three benches.
+
+At today's rate of two cores, 113 core-minutes would be about 57 minutes of CI, which leaves no room for the
+machine's noise. ``plan:ci:core_minutes`` in ``signoff/pending`` keeps the gap in view. The compact comparator is
+the planned fix of the first line. It must take its two benches to the plan's 35 core-minutes and cut the cost of
+a clock period of the ``power`` bench, which is spent almost wholly in the comparator.
+
+Benches not built yet
+---------------------
+
+The benches of the core are priced from ``tests/cases/decks/one_conversion.spice``, a scratch deck that runs one
+conversion of eleven clock periods at tt on the extracted comparator and the extracted array, with ideal
+switches. Each bottom-plate bit of each side is driven through 300 ohm from a source that follows a fixed code
+sequence (an input in code 700, then 512 and the ten trials), and the top plates are held on VCM through 300 ohm
+until the start edge. You run it from the project's root after ``signoff extract signoff/adc_core.toml cdac
+comparator``:
+
+.. code-block:: sh
+
+   taskset -c 7 ngspice -b -D max_step=50p tests/cases/decks/one_conversion.spice
+
+A second deck of the same kind, not committed, ran one compressed cycle of the ``adc`` bench: the 114 ns
+tracking window and the MSB trial, with the comparator held in reset. Every run was held to one core, and the
+figures below are the processor time of ngspice's analysis, over two or three runs, with ngspice 45.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Largest step
+     - Points
+     - Analysis (s)
+   * - one conversion
+     - 50 ps
+     - 17,206
+     - 72 to 82
+   * - one conversion
+     - 10 ps
+     - 85,126
+     - 265 to 308
+   * - one conversion
+     - none
+     - 929
+     - 5.0 to 6.4
+   * - one compressed cycle
+     - 50 ps
+     - 3,105
+     - 8.7 to 11.3
+   * - one compressed cycle
+     - none
+     - 85
+     - 0.4 to 0.6
+
+Each ngspice start adds 4 s to 9 s of reading the kit's models. Of a time point's 4.3 ms, the comparator's 216
+transistors take 4.1 ms and the array with its sources 0.25 ms. The first figure of 591 s for an uncapped
+conversion came from a deck whose time step was 10 ps, which ngspice also takes as the largest step when none is
+given, because it uses the smaller of the time step and a fiftieth of the span. An uncapped deck must therefore
+give the stop time as its largest step. Without the cap the held value of the compressed cycle moved by
+0.005 LSB (5.677 LSB at 50 ps and 5.682 LSB uncapped), inside the 0.01 LSB that the ``adc`` bench must show at tt
+before it drops the cap. That holds with ideal switches only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Core-minutes
+   * - ``power``
+     - four whole conversions of 1 µs at 12.95 MHz, with the 50 ps cap that the decisions need, at five corners
+     - 31 (29 to 33)
+   * - ``adc``
+     - at each of five corners, one full conversion cycle, 128 compressed cycles and the last sample held for
+       875 ns, uncapped
+     - 7 (6 to 8), or 120 with the cap
+   * - ``sampling``
+     - one transient at ss_cold of a full cycle and four tracking windows with the MSB read
+     - 2.3 with the cap, 0.3 without
+   * - ``osc``
+     - no circuit yet; about 40 transistors, 10 µs a corner (start-up, 16 codes of six periods, a restart) at
+       five corners
+     - 15 with the cap, 1.4 without
+
+Every price of the core's benches is a lower bound, because the switches are ideal. The switch cells, drivers
+and bootstraps add transistors, and N of them multiply the cost of a time point by about 1 + N/230. The recharge time that each compressed cycle holds for the bootstraps is not counted either, because no
+bootstrap exists yet. Held uncapped it costs next to nothing, and with the cap each 100 ns of it costs about
+69 core-minutes over the record, so the record must run uncapped. The ``osc`` figure is an estimate without a
+circuit. The one-time comparison at tt of the ``adc`` record with and without the cap costs about 24
+core-minutes and runs outside CI.

@@ -158,10 +158,12 @@ crossing at low supply, which CI does not repeat.
 Predicted and sampled linearity
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make montecarlo`` runs the ``cdac`` bench 40 times at tt with mismatch (seeds 1 to 40) on the netlist that
-``signoff extract`` writes, and compares the sampled sigma of DNL and INL at the codes where the sizer predicts
-each to be largest. ``tests/test_prediction.py`` holds the ratio within a factor of 1.5 either way, and the
-figures are added to the sizing report. The table below comes from that run.
+Row ``dnl`` runs the ``cdac`` bench on 40 mismatch samples of the extracted array at tt, and each sample prints
+its DNL and INL at the codes where the sizer predicts the sigma of each to be largest. After ``signoff run``,
+``make compare`` reads those figures from every sample that sign-off measured, compares their sigma with the
+prediction and adds both to the sizing report. ``tests/after_signoff.py`` holds the ratio within a factor of 1.5
+either way. The table below comes from sign-off's run at commit 9115a44, which gave the same figures as the
+separate 40-run Monte Carlo of the extracted array that ran in ``make test`` before it.
 
 .. list-table::
    :header-rows: 1
@@ -386,14 +388,18 @@ follows one of each sign, and then ±0.001 LSB, where the latch is slow to part 
   to 0.023 LSB. It then places the input 4 LSB above that point for eight periods, so the comparator decides
   high eight times, and bisects the input of the ninth decision over ±0.5 LSB about the point from rest to
   0.008 LSB. The same follows with the input 4 LSB below, and the difference of the two trip points is the
-  memory of that direction. The eighth decision of every history is checked for its sign, and a decision that
+  memory of that direction. The second history's bisection starts over ±0.125 LSB about the first one's point,
+  on the same grid of 1/128 LSB, so it takes five transients instead of seven and finds the same point. A trip
+  point at an end of that bracket, a memory above about 0.11 LSB, sends it back to the bracket of ±0.5 LSB. The eighth decision of every history is checked for its sign, and a decision that
   does not resolve within the clock's high phase, as in a conversion, or a trip point at an end of its bracket,
   stops the run with an error. Every history is a
   transient of nine periods with steps of up to 2 ns and ``trtol=1``. With 1 ns steps at the default truncation
   error the two histories' trip points were 0.39 LSB apart at tt, a memory that the circuit does not have,
   while 200 ps and 100 ps steps gave the same points within 0.002 LSB as the settings chosen. The memory case
-  takes about three minutes a corner, so ``inuvar size`` runs the bench without it and ``signoff run`` runs it
-  whole.
+  takes about three minutes a corner on the schematic and four on the extracted cell, so ``inuvar size`` runs
+  the bench without it and ``signoff run`` runs it whole. On the schematic at tt and ss_cold, and in sign-off's
+  run at commit 9115a44 at every corner of the extracted cell, the narrower second bracket gave the same trip
+  points as the former search, with 47 transients a corner instead of 51.
 
 The bench instantiates the cell with its coarse code held at zero and the four fine bits tied together. The
 coarse code's width is the sizer's choice, so ``inuvar size`` writes the bench's instance line for the cell's
@@ -464,9 +470,11 @@ Checks of the predictions
   the ratio at every corner. It also checks that one capacitor finger fewer misses the noise target, that two
   input fingers fewer miss the offset target, and that an allowance of 0.01 LSB stops the sizer.
 * The predicted offset sigma at tt is held within a factor of 1.5 of the untrimmed offsets of the trim bench's
-  30 mismatch samples of the schematic (``make trim``), each found by bisection to 0.02 LSB: 1.093 LSB against
-  1.359 LSB predicted in CI at commit 0deaa97, with the units of the 4 LSB coarse step outside the input wells
-  (1.174 LSB at commit dbe167f, with the earlier trim). Before the trim existed, 40 samples found by clocking the comparator while its input
+  30 mismatch samples of row ``residual_offset``, each found by bisection to 0.02 LSB. On the extracted cell,
+  sign-off's run at commit 9115a44 gave 1.158 LSB against 1.359 LSB predicted. The schematic's own 30 samples,
+  which ``make test`` trimmed until every Monte Carlo moved into ``signoff run``, gave 1.093 LSB in CI at commit
+  0deaa97, with the units of the 4 LSB coarse step outside the input wells (1.174 LSB at commit dbe167f, with
+  the earlier trim). Before the trim existed, 40 samples found by clocking the comparator while its input
   ramped through ±6 LSB gave 1.154 LSB. That test was dropped with the trim, because on the cell with its
   ladder it took 26 core-minutes, a quarter of the CI budget, for the figure that the trim bench now gives.
 * The threshold sigma that the sizer reads from the kit's card is checked against a hand calculation and against
@@ -700,14 +708,19 @@ one met. The rows now hold the extracted layout (see Comparator layout).
 
 The search stepped the coarse code back in 40 of the run's 70 samples, wherever the coarse search left more than
 eight fine steps to count: 17 of 30 at tt, where eight steps of 0.44 LSB cover 3.5 LSB of a 4.25 LSB first
-step, none at ss_cold, where the steps are shorter than that, and all ten at ff_hot. ``make trim`` in the same
-build gives an untrimmed offset sigma of 1.093 LSB over its 30 samples at tt against 1.359 LSB predicted, and a
-worst residual of 0.227 LSB, the same figures as CI at commit 0deaa97. The trim model, played with each sample's
-measured levels and fine step, takes every fine step as equal to the last one measured. It chooses the bench's
-codes and residual for 27 of the 30 samples. Seeds 11 and 16 lie 0.027 LSB and 0.016 LSB from the step-back
-point in the model and stepped back on the bench, where the eight fine steps were a little shorter, and seed 4
-is a tie between its last two codes. ``tests/test_trim.py`` lists the exact agreement as a miss and requires
-every sample on which the two differ to lie within 0.05 LSB of the step-back point or of a tie.
+step, none at ss_cold, where the steps are shorter than that, and all ten at ff_hot. The schematic's 30 samples
+at tt, which ``make test`` trimmed then, gave an untrimmed offset sigma of 1.093 LSB against 1.359 LSB predicted,
+and a worst residual of 0.227 LSB. The trim model, played with each sample's measured levels and fine step,
+takes every fine step as equal to the last one measured. On those samples it chose the bench's codes and
+residual for 27 of the 30: seeds 11 and 16 lay 0.027 LSB and 0.016 LSB from the step-back point in the model and
+stepped back on the bench, where the eight fine steps were a little shorter, and seed 4 was a tie between its
+last two codes.
+
+``make compare`` now plays the model on the 30 samples of the extracted cell that sign-off trims for row
+``residual_offset``. In sign-off's run at commit 9115a44 it chose the bench's codes for 28 of them. Samples 2 and
+13 lie 0.047 LSB and 0.016 LSB from a tie between their last two codes, where the model kept the other one.
+``tests/after_signoff.py`` lists the exact agreement as a miss and requires every sample on which the two differ
+to lie within 0.05 LSB of the step-back point or of a tie.
 
 Background loop
 ~~~~~~~~~~~~~~~
@@ -799,6 +812,9 @@ Extracted figures
 puts the sizer's schematic figures beside the extracted ones that ``signoff run`` has just measured. The table
 below is from ``signoff run signoff/adc_core.toml`` on the layout of commit 9168a22, run once beside the work on
 eight cores, and from the schematic trim samples of the previous CI build, which used the same sized netlist.
+Every Monte Carlo now runs once, inside ``signoff run``, so the schematic's samples are no longer trimmed, and the
+table that ``make signoff`` writes puts the extracted offset sigma beside the sizer's prediction (1.359 LSB) in
+place of the schematic's rows of offset sigma, mean and residual.
 
 .. list-table::
    :header-rows: 1

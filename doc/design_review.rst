@@ -11,7 +11,8 @@ layout. The others came from the comparator's design and from a review of it tha
 plan, the limits and the design description with short ngspice runs, and the case of the coarse step from a
 comparison of the sizer's choice with the specification's description. The seven after them came from trying the
 tool on a specification with VREF held at 1.2 V and on one of 8 bits, and the last five from the comparator's
-layout and the runs of its extraction. No requirement or limit was eased by any fix.
+layout and the runs of its extraction. Cases 28 and 36 keep the numbers of the plan's later reviews of the CI
+budget and of the core's benches. No requirement or limit was eased by any fix.
 
 .. list-table::
    :header-rows: 1
@@ -603,10 +604,37 @@ layout and the runs of its extraction. No requirement or limit was eased by any 
      - ``plan:cell:adc_core`` and ``adc_core:spec:power`` in ``signoff/pending``.
    * - —
      - With the comparator's benches on its extracted netlist, CI takes 3637 s held to two cores at 577c008 and
-       3828 s at e564624, over the hour, and 109 to 121 core-minutes against the plan's 100.
+       3828 s at e564624, over the hour, and 109 to 121 core-minutes against the plan's 100. ``make test``
+       extracted the array again and ran its 40-sample Monte Carlo and 30 trimmed comparator samples of the
+       schematic, beside the same Monte Carlos in ``signoff run``, and its unit tests ran whole benches at
+       several corners.
      - medium
-     - The unit tests run in two processes, which took ``make test`` 100 s shorter. Not made: the compact
-       comparator, with fewer devices and less wiring to simulate. A stop of the memory case's transients and
-       the KLU solver saved nothing.
-     - ``doc/ci_time.rst``; ``plan:ci:two_core_hour`` in ``signoff/pending``.
+     - Every Monte Carlo runs once, inside ``signoff run``, and ``make compare`` reads its samples afterwards.
+       The unit tests run on the smallest input that shows each behaviour, the comparator bench's logic on a
+       behavioural stand-in. The sizer's runs go side by side, and the memory case's second bisection starts
+       from a narrower bracket on the same grid. A stop of the memory case's transients and the KLU solver saved
+       nothing. CI at 67bf0ca took 2215 s held to two cores, 71.5 core-minutes, with ``make test`` at 96 s.
+     - ``doc/ci_time.rst``, timed at every change of a bench, cell or sample count.
+   * - 28
+     - The CI budget leaves no room for the core's benches. The comparator's benches on its extracted netlist
+       take most of the plan's 92 core-minutes, and one clock period of a transistor-level conversion costs
+       several seconds of processor time, so the ``sampling``, ``adc``, ``power`` and ``osc`` benches could not
+       be added without passing the hour.
+     - high
+     - A core-minute ledger for the whole first release, with the benches not built yet priced from one
+       transistor-level conversion and one compressed cycle of the ``adc`` bench, timed on the extracted
+       comparator and array with ideal switches. The first release is priced at 113 core-minutes against 92: the
+       comparator's and trim's benches take 59.8 against 35, and the core's benches 40.3 against 25, 31 of it in
+       the ``power`` bench. Not made: the compact comparator, which must bring its benches to 35.
+     - ``doc/ci_time.rst``; ``plan:ci:core_minutes`` in ``signoff/pending``.
+   * - 36
+     - The core's benches would need about twelve times their CI budget at the 50 ps largest step that the
+       comparator's decisions need, if the ``adc`` bench's record were run with it.
+     - high
+     - The ledger prices the ``adc`` bench's 128 compressed cycles with and without the cap, from one compressed
+       cycle timed now. Without the cap the held value of one cycle moved by 0.005 LSB, inside the 0.01 LSB that
+       the bench must show at tt before it drops the cap, but with ideal switches only. The ``power`` bench's
+       four conversions keep the cap, because its decisions need it. The comparison of held values on the
+       extracted core is not made yet.
+     - ``doc/ci_time.rst``; ``plan:bench:adc`` and ``plan:bench:power`` in ``signoff/pending``.
 
