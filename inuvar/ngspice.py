@@ -56,6 +56,23 @@ def parse_values(text):
     return values
 
 
+def printed_once(text, names):
+    """{name: float} of names that the text prints exactly once each, as 'name = number' on a line of its own.
+    A missing, repeated, garbled or infinite figure fails, with a message that starts with its name."""
+    values = {}
+    for name in names:
+        matches = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(matches) != 1:
+            raise NgspiceError(f"{name} {len(matches)} times, not once")
+        try:
+            values[name] = float(matches[0])
+        except ValueError:
+            raise NgspiceError(f"{name} = {matches[0]}, which is no number") from None
+        if not math.isfinite(values[name]):
+            raise NgspiceError(f"{name} = {matches[0]}")
+    return values
+
+
 def errors(text):
     return [line.strip() for line in text.splitlines() if ERRORS.search(line)]
 

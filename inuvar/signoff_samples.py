@@ -1,12 +1,12 @@
 """Sign-off's mismatch samples"""
 
 import csv
-import math
 import re
 import tomllib
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+from . import ngspice
+
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 STATISTIC = re.compile(r"^(\w+), \w+ of (\d+) samples$")
 LOG = "command.log"
@@ -78,22 +78,10 @@ def printed(path, names):
     path = Path(path)
     if not path.is_file():
         raise SampleError(f"no {path}")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        if (match := FIGURE.match(line)) and match[1] in names:
-            found.setdefault(match[1], []).append(match[2])
-    values = {}
-    for name in names:
-        words = found.get(name, [])
-        if len(words) != 1:
-            raise SampleError(f"{path} prints {name} {len(words)} times, not once")
-        try:
-            values[name] = float(words[0])
-        except ValueError:
-            raise SampleError(f"{path} prints {name} = {words[0]}, which is no number") from None
-        if not math.isfinite(values[name]):
-            raise SampleError(f"{path} prints {name} = {words[0]}")
-    return values
+    try:
+        return ngspice.printed_once(path.read_text(errors="replace"), names)
+    except ngspice.NgspiceError as error:
+        raise SampleError(f"{path} prints {error}") from None
 
 
 def figures(signoff, config, row, bench, names, corner=None):

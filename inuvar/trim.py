@@ -225,18 +225,10 @@ def _printed(text, run, names):
     """Each name printed once as a finite number; an error line, a missing or garbled figure fails."""
     if found := ngspice.errors(text):
         raise TrimBenchError(f"the {run} run failed: {found[0]}")
-    values = {}
-    for name in names:
-        matches = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(matches) != 1:
-            raise TrimBenchError(f"the {run} run printed {name} {len(matches)} times, not once")
-        try:
-            values[name] = float(matches[0])
-        except ValueError:
-            raise TrimBenchError(f"the {run} run printed {name} = {matches[0]}, which is no number") from None
-        if not math.isfinite(values[name]):
-            raise TrimBenchError(f"the {run} run printed {name} = {matches[0]}")
-    return values
+    try:
+        return ngspice.printed_once(text, names)
+    except ngspice.NgspiceError as error:
+        raise TrimBenchError(f"the {run} run printed {error}") from None
 
 
 def read_levels(text, bits):

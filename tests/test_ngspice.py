@@ -90,5 +90,28 @@ class SeedTest(unittest.TestCase):
             self.assertNotIn("seed", (Path(folder) / "run.sp").read_text())
 
 
+class PrintedOnceTest(unittest.TestCase):
+    TEXT = "Circuit: figures\noffset_lsb = -1.25\nfine_code = 7\nresidual_lsb=0.12\nnot_alone = 1 2\n"
+
+    def test_each_once(self):
+        found = ngspice.printed_once(self.TEXT, ("offset_lsb", "fine_code", "residual_lsb"))
+        self.assertEqual(found, {"offset_lsb": -1.25, "fine_code": 7.0, "residual_lsb": 0.12})
+
+    def test_missing_and_repeated(self):
+        with self.assertRaisesRegex(ngspice.NgspiceError, "^memory_lsb 0 times, not once"):
+            ngspice.printed_once(self.TEXT, ("memory_lsb",))
+        with self.assertRaisesRegex(ngspice.NgspiceError, "^fine_code 2 times"):
+            ngspice.printed_once(self.TEXT + "fine_code = 3\n", ("fine_code",))
+        with self.assertRaisesRegex(ngspice.NgspiceError, "^not_alone 0 times"):
+            ngspice.printed_once(self.TEXT, ("not_alone",))
+
+    def test_garbled_and_infinite(self):
+        with self.assertRaisesRegex(ngspice.NgspiceError, "^offset_lsb = -1.2x5, which is no number"):
+            ngspice.printed_once(self.TEXT.replace("-1.25", "-1.2x5"), ("offset_lsb",))
+        for word in ("nan", "inf", "-inf"):
+            with self.assertRaisesRegex(ngspice.NgspiceError, f"^offset_lsb = {word}$"):
+                ngspice.printed_once(self.TEXT.replace("-1.25", word), ("offset_lsb",))
+
+
 if __name__ == "__main__":
     unittest.main()
