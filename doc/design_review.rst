@@ -614,7 +614,7 @@ budget and of the core's benches. No requirement or limit was eased by any fix.
        behavioural stand-in. The sizer's runs go side by side, and the memory case's second bisection starts
        from a narrower bracket on the same grid. A stop of the memory case's transients and the KLU solver saved
        nothing. CI at 67bf0ca took 2215 s held to two cores, 71.5 core-minutes, with ``make test`` at 96 s.
-     - ``doc/ci_time.rst``, timed at every change of a bench, cell or sample count.
+     - The steps of CI time, timed at every change of a bench, cell or sample count.
    * - 28
      - The CI budget leaves no room for the core's benches. The comparator's benches on its extracted netlist
        take most of the plan's 92 core-minutes, and one clock period of a transistor-level conversion costs
@@ -626,7 +626,7 @@ budget and of the core's benches. No requirement or limit was eased by any fix.
        comparator and array with ideal switches. The first release is priced at 113 core-minutes against 92: the
        comparator's and trim's benches take 59.8 against 35, and the core's benches 40.3 against 25, 31 of it in
        the ``power`` bench. Not made: the compact comparator, which must bring its benches to 35.
-     - ``doc/ci_time.rst``; ``plan:ci:core_minutes`` in ``signoff/pending``.
+     - The ledger of CI time; ``plan:ci:core_minutes`` in ``signoff/pending``.
    * - 36
      - The core's benches would need about twelve times their CI budget at the 50 ps largest step that the
        comparator's decisions need, if the ``adc`` bench's record were run with it.
@@ -636,5 +636,5 @@ budget and of the core's benches. No requirement or limit was eased by any fix.
        the bench must show at tt before it drops the cap, but with ideal switches only. The ``power`` bench's
        four conversions keep the cap, because its decisions need it. The comparison of held values on the
        extracted core is not made yet.
-     - ``doc/ci_time.rst``; ``plan:bench:adc`` and ``plan:bench:power`` in ``signoff/pending``.
+     - The benches not built yet in CI time; ``plan:bench:adc`` and ``plan:bench:power`` in ``signoff/pending``.
 

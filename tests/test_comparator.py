@@ -217,7 +217,8 @@ class Sizing(unittest.TestCase):
 
 class Bench(unittest.TestCase):
     """The comparator bench on a behavioural stand-in of the cell. It refuses a comparator that decides the wrong
-    way, hangs or prints no figure, and reads the stand-in's noise, trip points and memory as worked out by hand."""
+    way, hangs or prints no figure, and reads the stand-in's noise, trip points and memory as the hand
+    calculations of its elements give them."""
 
     PORTS = ".subckt comparator VDD VSS CLK INP INN OUTP OUTN"
     MEMORY = " memory=0\n"
