@@ -28,8 +28,15 @@ PERIOD_S = 77.2e-9
 MEMORY_LIMIT_LSB = 0.1
 STANDIN = ROOT / "tests" / "cases" / "netlists" / "comparator_standin.spice"
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-# Memory planted in the stand-in, just past the limit
+# Memory planted in the stand-in: just past the limit, which also takes the second history's trip point past the
+# first bracket of its search, and a smaller one inside that bracket
 PLANTED_LSB = 0.12
+SMALL_LSB = 0.05
+# Plots that the bench's log counts: the seven timed periods and the noise analysis's two, then at each fine
+# direction ten transients from rest, seven after the first history and five after the second, or five and then
+# seven once its search widens
+TRANSIENTS = 3 + 2 * (10 + 7 + 5)
+WIDENED = 3 + 2 * (10 + 7 + 5 + 7)
 # The memory case's bisections: ten halvings of 24 LSB from rest, seven of 1 LSB after each history
 REST_RESOLUTION_LSB = 24 / 2 ** 10
 MEMORY_RESOLUTION_LSB = 1 / 2 ** 7
@@ -234,6 +241,7 @@ class Bench(unittest.TestCase):
         if cls.text.count(cls.MEMORY) != 1:
             raise AssertionError(f"{STANDIN} holds no single '{cls.MEMORY.strip()}' to plant a memory in")
         planted = cls.text.replace(cls.MEMORY, f" memory={PLANTED_LSB * cls.lsb:.6g}\n")
+        small = cls.text.replace(cls.MEMORY, f" memory={SMALL_LSB * cls.lsb:.6g}\n")
         cases = {
             "nominal": (cls.text, comparator.BENCH, kit.Reference(1.8, 10), True),
             "swapped": (cls.text.replace(cls.PORTS, ".subckt comparator VDD VSS CLK INP INN OUTN OUTP"), comparator.BENCH),
@@ -244,6 +252,7 @@ class Bench(unittest.TestCase):
             "history_sign": (cls.text, cls.written("history_sign", "rest_trip + $sign*4*lsb_m",
                                                    "rest_trip - $sign*4*lsb_m"), kit.Reference(1.8, 10), True),
             "planted_memory": (planted, comparator.BENCH, kit.Reference(1.8, 10), True),
+            "small_memory": (small, comparator.BENCH, kit.Reference(1.8, 10), True),
         }
 
         # Run the benches at once, each with its own transients
@@ -372,11 +381,29 @@ class Bench(unittest.TestCase):
         self.assertLessEqual(memory, MEMORY_RESOLUTION_LSB)
 
     def test_planted_memory(self):
-        # The planted memory offsets the input by half its value, with the sign of the last decision
-        memory, = self.outcome("planted_memory").need("memory_lsb")
-        print(f"\ncomparator: stand-in with {PLANTED_LSB} LSB of memory planted reads {memory:.4f} LSB")
+        # The planted memory offsets the input by half its value, with the sign of the last decision. The second
+        # history's trip point then lies past the quarter-LSB bracket that its search starts from, so the search
+        # widens to the first history's bracket.
+        result = self.outcome("planted_memory")
+        memory, = result.need("memory_lsb")
+        transients = result.text.count("No. of Data Rows")
+        print(f"\ncomparator: stand-in with {PLANTED_LSB} LSB of memory planted reads {memory:.4f} LSB in {transients} "
+              f"transients")
         self.assertGreater(memory, MEMORY_LIMIT_LSB)
         self.assertLessEqual(abs(memory - PLANTED_LSB), MEMORY_RESOLUTION_LSB)
+        self.assertEqual(transients, WIDENED)
+
+    def test_memory_inside_the_narrow_bracket(self):
+        # A memory of 0.05 LSB keeps the second history's trip point inside the quarter-LSB bracket, which its
+        # search needs no more than five transients to halve to the first search's grid
+        result = self.outcome("small_memory")
+        memory, = result.need("memory_lsb")
+        transients = result.text.count("No. of Data Rows")
+        print(f"\ncomparator: stand-in with {SMALL_LSB} LSB of memory planted reads {memory:.4f} LSB in {transients} "
+              f"transients")
+        self.assertLessEqual(abs(memory - SMALL_LSB), MEMORY_RESOLUTION_LSB)
+        self.assertEqual(transients, TRANSIENTS)
+        self.assertEqual(self.outcome("nominal").text.count("No. of Data Rows"), TRANSIENTS)
 
 
 class NoiseAgreement(unittest.TestCase):
