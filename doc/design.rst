@@ -371,10 +371,12 @@ follows one of each sign, and then ±0.001 LSB, where the latch is slow to part 
 * ``decision_ns`` is the longest of the four decisions at 0.5 LSB, each timed from the clock edge to VALID.
   Every decision at 0.5 LSB must have the right sign, and at every decision both outputs must sit beyond 0.3
   and 0.7 of the supply as VALID rises. Otherwise the deck prints an error, which voids the run, and no figure.
-  A reset held to 0.6 ns at tt leaves the latch holding the last decision and is refused. An input of 1e-7 LSB
+  A reset held to 0.6 ns at tt left the latch holding the last decision and was refused. An input of 1e-7 LSB
   was refused too, because VALID rose before the outputs had parted, but the cell with its trim trips at
-  +0.0035 LSB at code zero, so that input no longer holds the latch at balance. The case stays in the tests as a
-  listed miss, and this check of the bench has no case that triggers it.
+  +0.0035 LSB at code zero, so that input no longer holds the latch at balance. The unit tests now run the
+  bench's checks on a behavioural stand-in of the cell (``tests/cases/netlists/comparator_standin.spice``),
+  whose noise, trip points and memory follow from its elements by hand calculation, and whose latch needs
+  about 1 ns to reset and balances at 1e-7 LSB, so both refusals have a case again, on the stand-in.
 * ``noise_lsb`` comes from ``.noise`` on the static case of mid-integration. The clock is held high, the inputs
   sit at VCM, and P, Q, X and Y are held at their voltages at Tint/2 in the transient, each through a noiseless
   1 Ω resistor that is open (1 TΩ) during the transient. The same hold divides the input's signal and every

@@ -112,8 +112,8 @@ budget and of the core's benches. No requirement or limit was eased by any fix.
      - The fit runs in log space and reports the exponent of a free fit and the rms residual. An exponent more
        than 0.1 from −0.5 or a residual above 10 % stops the tool.
      - ``tests/test_mismatch.py`` and the fault ``area_law``, which ``signoff run`` plants and catches. The
-       predicted sigma of DNL and INL is also held to a 40-run Monte Carlo of the extracted array within a
-       factor of 1.5 by ``tests/test_prediction.py``.
+       predicted sigma of DNL and INL is also held within a factor of 1.5 to the 40 samples of the extracted
+       array that sign-off measures for row ``dnl``, by ``tests/after_signoff.py`` after ``make compare``.
    * - —
      - Smaller corrections. A 2 µm unit moves by −18.7 % to +21.6 % across the cap corners, not ±11.5 %. A
        separate 15 pJ reset term counted the first transition from the sampled input twice, so the power at
@@ -309,8 +309,9 @@ budget and of the core's benches. No requirement or limit was eased by any fix.
        every decision. The cell passes at 1e-5 LSB at tt and ff_hot and at 1e-7 LSB at ss_cold, and fails at
        1e-6 LSB at tt, where the latch hangs for the whole window. No latch removes that window, so the SAR logic
        must bound its wait for VALID.
-     - The ``comparator`` bench at every corner; ``tests/test_comparator.py`` runs it at 1e-7 LSB and expects
-       the refusal.
+     - The ``comparator`` bench at every corner; ``tests/test_comparator.py`` runs it at 1e-7 LSB on a
+       behavioural stand-in of the cell, whose latch is balanced there, and expects the refusal. The sized cell
+       trips at +0.0035 LSB and is no longer balanced at that input, so no test runs the case on it.
    * - —
      - The noise bench cut its band short. A sweep of 20 points a decade from 1 kHz stops at the last point
        below 1/(2·Tint), so at ff, 1.62 V and 125 °C it ended at 1.0 GHz instead of 1.09 GHz, and the noise read
@@ -324,8 +325,9 @@ budget and of the core's benches. No requirement or limit was eased by any fix.
      - low
      - The bench times a decision after one of each sign. The design's 5 ns reset leaves P and Q within 18 µV
        of each other at the next clock edge at ss_cold, 14 µV at tt and 12 µV at ff_hot.
-     - ``tests/test_comparator.py``, which runs the bench with a 0.6 ns reset at tt and expects a wrong
-       decision.
+     - ``tests/test_comparator.py``, which runs the bench with a 0.6 ns reset at tt on a behavioural stand-in
+       whose latch needs about 1 ns to clear, and expects a wrong decision. The sized cell's own reset time is
+       not tested since the stand-in replaced it.
    * - —
      - The sign check read only the winning output, so a latch that raised both outputs passed, and the bench
        printed its figures before the check.
@@ -423,8 +425,8 @@ budget and of the core's benches. No requirement or limit was eased by any fix.
      - medium
      - Both benches start every tap near its design voltage (``.nodeset``), and the trim bench fails a comparison
        whose operating point puts the ladder outside 0 V to 0.2 V.
-     - The ``comparator_trim`` bench's check at every comparison; ``make trim``, whose 30 samples agree with the
-       trim model's choice.
+     - The ``comparator_trim`` bench's check at every comparison; ``make compare``, whose replay of sign-off's
+       30 samples of row ``residual_offset`` agrees with the trim model's choice away from close calls.
    * - —
      - A decision hangs on a millivolt between two nodes near 1.5 V, under the default truncation error of a
        transient. With steps of up to 100 ps the ``comparator`` bench decided a 0.5 LSB input the wrong way at
@@ -486,8 +488,9 @@ budget and of the core's benches. No requirement or limit was eased by any fix.
        point after eight decisions lay 0.12 LSB further out than from rest. After the change ``signoff run`` in
        CI at d8ae2fa gave at most 0.016 LSB (ss_hot), and the trip point after eight decisions lay at most
        0.051 LSB (ff_hot) from the one from rest.
-     - Row ``memory``. ``tests/test_comparator.py``: a memory planted by 30 MΩ from OUTP to BODYP is found above
-       0.1 LSB, and a history placed on the wrong side of the trip point is refused. ``tests/test_trim.py``:
+     - Row ``memory``. ``tests/test_comparator.py``, on a behavioural stand-in of the cell: a planted memory of
+       0.12 LSB is read within 1/128 LSB, as are 0.05 LSB and none, and a history placed on the wrong side of the
+       trip point is refused. ``tests/test_trim.py``:
        the sized cell's units have their bodies at VSS and its bodies MIM capacitors to VSS.
    * - —
      - The sizer took three magnitude bits with coarse steps of 1.6 LSB to 2.1 LSB at tt, against the 4 LSB
