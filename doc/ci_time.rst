@@ -208,8 +208,8 @@ comparator``:
 
    taskset -c 7 ngspice -b -D max_step=50p tests/cases/decks/one_conversion.spice
 
-A second deck of the same kind, not committed, ran one compressed cycle of the ``adc`` bench: the 114 ns
-tracking window and the MSB trial, with the comparator held in reset. Every run was held to one core, and the
+A second deck of the same kind, ``tests/cases/decks/compressed_cycle.spice``, runs one compressed cycle of the
+``adc`` bench: the 114 ns tracking window on a tone, and the MSB trial, with the comparator held in reset. Every run was held to one core, and the
 figures below are the processor time of ngspice's analysis, over two or three runs, with ngspice 45.
 
 .. list-table::
