@@ -21,63 +21,71 @@ simulations side by side, one ngspice process a core.
 Steps
 -----
 
-The figures below were measured at commit 67bf0ca, held to cores 0 and 1 of an 8-core machine with nothing else
-running, and the run was green. The two columns of e564624 are the record before the Monte Carlos moved into
-sign-off.
+The figures below were measured at commit 67bf0ca and again at 2d41c1a, which adds one reader of printed
+figures that two scripts share, tests, documents and a scratch deck. Each run was held to cores 0 and 1 of an 8-core machine with nothing else running, and both were
+green. The column of e564624 is the record before the Monte Carlos moved into sign-off. The same benches took
+about a third longer in the first run than in the second (the comparator bench 264 s a corner against 175 s),
+so the machine's own speed varies that much, and the ledger below takes the slower run.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - e564624, wall (s)
-     - 67bf0ca, wall (s)
-     - 67bf0ca, processor (core-minutes)
-   * - ``make``: sizing (220 s of it), schematics, both layouts and the array's checks
+     - 67bf0ca, wall (s), core-minutes
+     - 2d41c1a, wall (s), core-minutes
+   * - ``make``: sizing, schematics, both layouts and the array's checks
      - 313
-     - 232
-     - 6.6
-   * - ``make test``: 418 unit tests in two processes, one expected failure
+     - 232, 6.6
+     - 166, 4.8
+   * - ``make test``: unit tests in two processes (418 at 67bf0ca and 422 at 2d41c1a), one expected failure
      - 1042
-     - 96
-     - 2.8
+     - 96, 2.8
+     - 54, 1.6
    * - ``signoff run signoff/adc_core.toml``, six planted faults included
      - 2471
-     - 1886
-     - 62.1
+     - 1886, 62.1
+     - 1464, 48.0
    * - ``make compare``: the comparisons with sign-off's samples and the comparator's figures
      - 2
-     - 1
-     - 0.02
+     - 1, 0.02
+     - 1, 0.02
    * - ``signoff run signoff/osc.toml``
      -
-     - 1
-     - 0
+     - 1, 0
+     - 1, 0
    * - whole CI
      - 3828
-     - 2215
-     - 71.5
+     - 2215, 71.5
+     - 1686, 54.4
 
-In the sign-off run, DRC took 24 s, LVS 8 s, extraction 8 s and the six faults 35 s. The rows took 1851 s, in
-which each bench's runs, one core each, added up to these processor times:
+In the sign-off runs, DRC took 24 s and 11 s, LVS 8 s and 3 s, extraction 8 s and 3 s, and the six faults 35 s
+and 39 s. The rows took 1851 s and 1425 s, in which each bench's runs, one core each, added up to these
+processor times:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Core-minutes
+     - 67bf0ca, core-minutes
+     - 2d41c1a, core-minutes
    * - ``comparator``, memory case included
-     - 5 corners, 264 s each
+     - 5 corners, 264 s and 175 s each
      - 22.0
+     - 14.6
    * - ``comparator_trim``, background loop at both extremes
-     - 10 samples at tt, 87 s each
+     - 10 samples at tt, 87 s and 60 s each
      - 14.4
+     - 10.0
    * - ``comparator_trim``
-     - 20 more samples at tt and 10 at each extreme corner, 23 s each
+     - 20 more samples at tt and 10 at each extreme corner, 23 s and 22 s each
      - 23.4
+     - 21.7
    * - ``cdac``
      - 5 corners and 40 samples
      - 1.1
+     - 0.7
 
 The unit tests' slowest modules, each run alone and held to the same two cores:
 
@@ -129,8 +137,8 @@ The unit tests' slowest modules, each run alone and held to the same two cores:
      - 1.3
      - the planted layout faults on copies
 
-The modules took 99 s of processor time one at a time. In CI's two processes they took 165 s, because each
-process shares the two cores with the other and with its own runs side by side.
+The modules took 99 s of processor time one at a time, at 67bf0ca. In CI's two processes they took 165 s and
+93 s, because each process shares the two cores with the other and with its own runs side by side.
 
 ``inuvar size specs/sar10.yaml`` alone took 265 s held to one core and 146 s held to two, both green and with the
 same results.
@@ -181,7 +189,7 @@ that the first release will need, with the benches not built yet priced below. E
      - 71.5
      - 113
 
-Today's CI fits the hour, at 71.5 core-minutes and 2215 s. The first release does not fit the plan's 92
+Today's CI fits the hour, at 71.5 core-minutes and 2215 s in the slower run. The first release does not fit the plan's 92
 core-minutes. Two lines are over:
 
 * the comparator's and the trim's benches, by 24.8 core-minutes, because the extracted comparator carries

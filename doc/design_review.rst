@@ -616,7 +616,8 @@ budget and of the core's benches. No requirement or limit was eased by any fix.
        The unit tests run on the smallest input that shows each behaviour, the comparator bench's logic on a
        behavioural stand-in. The sizer's runs go side by side, and the memory case's second bisection starts
        from a narrower bracket on the same grid. A stop of the memory case's transients and the KLU solver saved
-       nothing. CI at 67bf0ca took 2215 s held to two cores, 71.5 core-minutes, with ``make test`` at 96 s.
+       nothing. CI took 2215 s at 67bf0ca and 1686 s at 2d41c1a held to two cores, 71.5 and 54.4 core-minutes,
+       with ``make test`` at 96 s and 54 s.
      - The steps of CI time, timed at every change of a bench, cell or sample count.
    * - 28
      - The CI budget leaves no room for the core's benches. The comparator's benches on its extracted netlist
