@@ -22,10 +22,11 @@ Steps
 -----
 
 The figures below were measured at commit 67bf0ca and again at 2d41c1a, which adds one reader of printed
-figures that two scripts share, tests, documents and a scratch deck. Each run was held to cores 0 and 1 of an 8-core machine with nothing else running, and both were
-green. The column of e564624 is the record before the Monte Carlos moved into sign-off. The same benches took
-about a third longer in the first run than in the second (the comparator bench 264 s a corner against 175 s),
-so the machine's own speed varies that much, and the ledger below takes the slower run.
+figures that two scripts share, tests, documents and a scratch deck. Each run was held to cores 0 and 1 of an
+8-core machine with nothing else running, and both were green. The column of e564624 is the record before the
+Monte Carlos moved into sign-off. The same benches took about a third longer in the first run than in the
+second (the comparator bench 264 s a corner against 175 s), so the machine's own speed varies that much, and the
+ledger below takes the slower run.
 
 .. list-table::
    :header-rows: 1
