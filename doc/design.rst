@@ -309,9 +309,10 @@ integration, with the inputs at VCM and the tail carrying both input currents. T
    where the integration gain gives 2.6 mV, so the latch term is conservative;
 #. the tail, with the fewest fingers that hold the tail node to 50 mV at every corner;
 #. the integration capacitors, nfet gates of L = 1 µm on P and Q, with the fewest fingers that hold the
-   predicted noise to the specification's allowance at tt (0.15 LSB for ``specs/sar10.yaml``) and to a third
-   more at the other corners, as the noise budget allows. The trim's devices load P and Q too, so the
-   capacitors are sized again for each trim candidate before it is simulated (see Comparator trim).
+   predicted noise to the specification's allowance at every corner, in that corner's LSB (0.2 LSB for
+   ``specs/sar10.yaml``, the SNDR budget's figure at the worst corner). The specification reader refuses an
+   allowance above the row's 0.3 LSB. The trim's devices load P and Q too, so the capacitors are sized again for
+   each trim candidate before it is simulated (see Comparator trim).
 
 The predicted noise is σ² = 4kTγ/(gm·Tint), with Tint the time for the input current to discharge P by
 0.3·VDD. The noise factor γ of the input device comes from an ngspice ``.noise`` run of one finger at the
@@ -344,8 +345,8 @@ bench at tt for the 1.2 V case.
    * - ``vref_1v2.yaml``, VREF held at 1.2 V
      - 2.3438
      - 10
-     - 9 fingers, 87.9 fF
-     - 0.136, 0.130
+     - 16 fingers, 143.7 fF
+     - 0.107, 0.112
    * - ``resolution_8.yaml``, 8 bits
      - 14.0625
      - 2
@@ -470,7 +471,14 @@ Checks of the predictions
 
 * ``tests/test_comparator.py`` holds the predicted noise at tt within a factor of 1.5 of the bench's, and prints
   the ratio at every corner. It also checks that one capacitor finger fewer misses the noise target, that two
-  input fingers fewer miss the offset target, and that an allowance of 0.01 LSB stops the sizer.
+  input fingers fewer miss the offset target, and that an allowance of 0.01 LSB stops the sizer. Its class
+  CapacitorStep plays the step that chooses the integration capacitors on gm/ID tables in
+  ``tests/cases/gmid/capacitor_step/``, cropped from the sweeps of ``specs/sar10.yaml`` by
+  ``tests/cases/gmid/crop.py`` to the points that the step reads, with the core of ``specs/sar10.yaml`` before its
+  trim and fixed noise factors, so no simulation runs. For 0.2 LSB with VREF following the supply it takes 4
+  fingers, and for 0.25 LSB with VREF held at 1.3 V 5 fingers, with every corner at or below the allowance
+  (at most 0.180 LSB at ss_hot and 0.245 LSB at ff_hot), and one finger fewer misses at ss_hot or ff_hot while
+  tt still passes.
 * The predicted offset sigma at tt is held within a factor of 1.5 of the untrimmed offsets of the trim bench's
   30 mismatch samples of row ``residual_offset``, each found by bisection to 0.02 LSB. On the extracted cell,
   sign-off's run at commit 9115a44 gave 1.158 LSB against 1.359 LSB predicted. The schematic's own 30 samples,
@@ -585,17 +593,23 @@ and its width is scaled by the aimed step over the simulated mean until the two 
 simulated at every corner, the trip point being found at every coarse magnitude and at the full fine count, and
 the simulated steps decide. Each comparison of that simulation may take four decision times of the candidate,
 predicted with its own devices on P and Q, and the integration capacitors sized again for them. Where no
-candidate meets every limit at 4 LSB, the sizer tries steps 0.25 LSB smaller in turn, down to 1.5 LSB, takes the
-first that passes, and the report states the step, with the corner and the limit that kept 4 LSB out. If none
-passes, the sizer stops with that corner and limit.
+candidate meets every limit at 4 LSB, the sizer stops and names the check that limited the nearest candidate: one
+simulated at every corner before one that failed its simulation at tt, before one that the tables turned down,
+and among those the one with the fewest faults, then the first tried. It tries no smaller step, because that would
+not be the trim that the specification describes, and a search down to 1.5 LSB in steps of 0.25 LSB ran for more
+than 50 minutes on two cores at 8 bits with VREF held at 1.2 V before it stopped (design review, trim below the
+specification's step).
 
 At 8 bits no candidate meets the limits, and ``inuvar size`` stops there. The capped ladder gives a fine step of
-about 0.15 LSB and a reach of about 2.2 LSB. From 4 LSB down to 2.25 LSB at tt the tables turn every candidate
-down, because the fine search would count more than 1/1.25 of that reach (3.3 LSB at 4 LSB). From 2 LSB down
-the sizer simulates candidates with units 3 µm and 4 µm long, which the two-finger input pair cannot balance
-linearly. Two bits of 3 µm units at 1.75 LSB step by 1.14, 2.56 and 4.67 LSB at ff_hot, and two bits of
-1.29 µm by 4 µm units at 1.5 LSB, on target at tt with a mean step of 1.46 LSB, put code 1 at +0.42 LSB at
-ff_hot, the wrong way, because the parked units' capacitance outweighs one unit's current there.
+about 0.15 LSB and a reach of about 2.2 LSB, and at 4 LSB the tables turn every candidate down, because the fine
+search would count more than 1/1.25 of that reach. ``inuvar size tests/cases/specs/resolution_8.yaml``, held to
+two cores, stopped after 39 s with: no trim steps by the specification's 4 LSB coarse step at tt: of 20
+candidates, the nearest, 1 magnitude bit of units 0.97 um by 1.5 um, judged by the tables, failed tt: the search
+counts up to 3.11 LSB of fine steps, more than 1/1.25 of the fine reach of 2.20 LSB, and 3 more. With VREF held at
+1.2 V (``resolution_8_vref_1v2.yaml``) it stopped after 39 s as well, the nearest candidate being two bits of
+1.66 µm by 3 µm units, whose search at ss_hot counts 2.58 LSB against a reach of 2.92 LSB. Before the sizer kept
+to 4 LSB it went on down to 1.5 LSB, where units 3 µm and 4 µm long, which the two-finger input pair cannot
+balance linearly, gave coarse levels that were not monotonic.
 The case stays in ``tests/test_reference.py`` as a listed miss and in ``signoff/pending``.
 The report lists every candidate with its first fault and gives the predicted and simulated steps, the range,
 the search distance and the ladder on both libraries at each corner.

@@ -11,8 +11,9 @@ layout. The others came from the comparator's design and from a review of it tha
 plan, the limits and the design description with short ngspice runs, and the case of the coarse step from a
 comparison of the sizer's choice with the specification's description. The seven after them came from trying the
 tool on a specification with VREF held at 1.2 V and on one of 8 bits, and the last five from the comparator's
-layout and the runs of its extraction. Cases 28 and 36 keep the numbers of the plan's later reviews of the CI
-budget and of the core's benches. No requirement or limit was eased by any fix.
+layout and the runs of its extraction. Cases 26, 27, 28 and 36 keep the numbers of the plan's later reviews: the
+noise allowance and the trim's coarse step, found by specifications tried as a new user would, the CI budget and
+the core's benches. No requirement or limit was eased by any fix.
 
 .. list-table::
    :header-rows: 1
@@ -498,10 +499,9 @@ budget and of the core's benches. No requirement or limit was eased by any fix.
      - medium
      - The sizer aims the mean coarse step at tt at the specification's 4 LSB. It sets the units' width from
        the tables, corrects it by simulation at tt until the mean step is within 3 % of the aim, and only then
-       checks every corner. Where no candidate meets every check, it tries steps 0.25 LSB smaller, down to
-       1.5 LSB, and the report states the step and the corner and check that kept 4 LSB out. For
-       ``specs/sar10.yaml`` it takes two magnitude bits of 0.62 µm by 1 µm units, with a mean step of 3.94 LSB
-       at tt.
+       checks every corner. For ``specs/sar10.yaml`` it takes two magnitude bits of 0.62 µm by 1 µm units,
+       with a mean step of 3.94 LSB at tt. The fall-back to smaller steps that this fix first held was taken out
+       again (case 27).
      - ``tests/test_trim.py``: the chosen step is the specification's, its mean at tt within 3 %.
    * - —
      - The comparator, its trim and their benches took the LSB as 2·VDD/1024 whatever the specification gave.
@@ -514,8 +514,8 @@ budget and of the core's benches. No requirement or limit was eased by any fix.
        ``vref`` and ``bits`` from it, through ``[spice] include`` under ``signoff``. The report gives the LSB of
        each corner.
      - ``tests/test_reference.py``: the comparator of ``specs/sar10.yaml`` keeps its sizes and figures of
-       a78be27, and with VREF at 1.2 V the noise at tt is 0.136 LSB predicted and 0.130 LSB simulated against
-       0.15 LSB, with 9 capacitor fingers against 3. ``tests/test_comparator.py`` runs the bench on one cell
+       a78be27, and with VREF at 1.2 V the noise at tt is 0.107 LSB predicted and 0.112 LSB simulated against
+       0.15 LSB, with 16 capacitor fingers against 3, since the allowance now holds at every corner (case 26). ``tests/test_comparator.py`` runs the bench on one cell
        with both references and finds the noise 1.5000 times larger at 1.2 V.
    * - —
      - The array's kT/C was taken against a VREF scaled with the supply, 1.08 V at ss_hot for a VREF of 1.2 V
@@ -557,12 +557,12 @@ budget and of the core's benches. No requirement or limit was eased by any fix.
      - ``tests/test_reference.py``, which draws the 8-bit cell with a trim candidate.
    * - —
      - No comparator trim is found at 8 bits. The fine reach is about 2.2 LSB, because the ladder caps the tap
-       step. From 4 LSB down to 2.25 LSB at tt the tables turn every candidate down, since the fine search would
-       count more than 1/1.25 of the reach. From 2 LSB to 1.5 LSB the candidates take units up to 4 µm long,
-       whose coarse levels are not monotonic: two bits of 1.29 µm by 4 µm units put code 1 at +0.42 LSB at
-       ff_hot, the wrong way, since the parked units' capacitance outweighs one unit's current there.
+       step, and at the specification's 4 LSB the tables turn every candidate down, since the fine search would
+       count more than 1/1.25 of the reach. The smaller steps that the sizer used to try failed too: from 2 LSB
+       to 1.5 LSB the candidates took units up to 4 µm long, whose coarse levels were not monotonic.
      - medium
-     - Not made yet. ``inuvar size`` stops at the trim for 8 bits, and the README says so.
+     - Not made yet. ``inuvar size`` stops at the trim for 8 bits within a minute, naming the check that
+       limited the nearest candidate (case 27), and the README says so.
      - ``tests/test_reference.py`` lists the case as a miss; ``plan:module:trim_at_8_bits``.
    * - —
      - The comparator's benches gave a comparison no more time than four of the schematic's decision times (trim
@@ -619,6 +619,35 @@ budget and of the core's benches. No requirement or limit was eased by any fix.
        nothing. CI took 2215 s at 67bf0ca and 1686 s at 2d41c1a held to two cores, 71.5 and 54.4 core-minutes,
        with ``make test`` at 96 s and 54 s.
      - The steps of CI time, timed at every change of a bench, cell or sample count.
+   * - 26
+     - The noise allowance could exceed the specification's limit. The sizer held the allowance at tt only and
+       allowed a third more at every other corner, and the reader accepted allowances up to 0.5 LSB. A
+       specification of VREF held at 1.3 V with 0.25 LSB was sized without complaint to a comparator predicted
+       at 0.327 LSB at ff_hot (0.258 LSB simulated), above the row's 0.3 LSB; 0.5 LSB would have given about
+       0.67 LSB.
+     - medium
+     - The integration capacitors hold the predicted noise to the allowance at every corner, in that corner's
+       LSB, and the report's comparator table gives the allowance beside each corner's predicted and simulated
+       noise. The reader refuses an allowance above 0.3 LSB with a message that names the field and the limit,
+       before anything is written. ``specs/sar10.yaml`` allows 0.2 LSB, the SNDR budget's worst-corner figure,
+       and its comparator keeps its 3 capacitor fingers.
+     - ``tests/test_spec.py``: 0.3 LSB accepted, 0.3001 LSB refused, a garbled and a missing allowance refused,
+       and 0.5 LSB stops ``inuvar size`` with nothing written. ``tests/test_comparator.py`` (class
+       CapacitorStep): the capacitor step on gm/ID tables of ``tests/cases/gmid/`` without simulation, for
+       0.2 LSB with VREF following the supply and 0.25 LSB with VREF held at 1.3 V, holds every corner at or
+       below the allowance, and one finger fewer misses at a corner other than tt.
+   * - 27
+     - The trim sizer searched below the specification's coarse step. When no candidate met the checks at
+       4 LSB, it stepped its target down by 0.25 LSB to 1.5 LSB and tried every magnitude width and unit length
+       at each. An 8-bit specification at VREF 1.2 V ran for more than 50 minutes on two cores without an
+       answer, and a smaller step would not have been the trim that the specification describes.
+     - medium
+     - The coarse step stays at 4 LSB at tt. The sizer tries every magnitude width and unit length there and
+       otherwise stops with the check that limited the nearest candidate, naming the specification's step.
+     - ``tests/test_trim.py``: the sizer stops at 4 LSB with the nearest candidate's check and asks for no
+       levels run, and the choice of the nearest candidate with unequal candidates in both orders.
+       ``tests/test_reference.py``: the 8-bit case stays a listed miss. ``plan:module:trim_at_8_bits`` gives the
+       run's message and time.
    * - 28
      - The CI budget leaves no room for the core's benches. The comparator's benches on its extracted netlist
        take most of the plan's 92 core-minutes, and one clock period of a transistor-level conversion costs

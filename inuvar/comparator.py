@@ -12,6 +12,7 @@ from . import corners as reducer
 from . import gmid
 from . import kit as kits
 from . import ngspice
+from .spec import NOISE_LIMIT_LSB
 from .schematic import Device
 
 BOLTZMANN = 1.380649e-23
@@ -32,8 +33,6 @@ BODY_V = 0.1
 DROP = 0.3
 # The tail node may sit this far above VSS at mid-integration, at any corner
 TAIL_DROP_V = 0.05
-# Budgets: the allowance holds at tt and a third more at any other corner
-CORNER_NOISE_FACTOR = 4 / 3
 OFFSET_TARGET_LSB = 2.0
 # Read the input device's noise factor far above its flicker corner
 NOISE_FREQUENCY_HZ = 1e9
@@ -363,7 +362,8 @@ def predict(kit, tables, sizes, corner, reference, gamma_value, noise_target_lsb
 
 
 def noise_target(spec, corner):
-    return spec.comparator_noise_lsb * (1.0 if corner.name == "tt" else CORNER_NOISE_FACTOR)
+    """The specification's noise allowance, which holds at every corner in that corner's LSB."""
+    return spec.comparator_noise_lsb
 
 
 def _smallest(check, start, step=1):
@@ -400,20 +400,34 @@ def size_core(kit, spec, tables, folder, jobs=None):
         factors = dict(zip(biases, pool.map(
             lambda corner: gamma(kit, corner, biases[corner.name], folder / "gamma" / corner.name), kits.CORNERS)))
 
-    # Integration capacitors for the noise target at every corner, with whatever trim the cell holds
+    # Integration capacitors for the noise allowance at every corner, with whatever trim the cell holds
+    def capacitors(trim):
+        sizes.trim = trim
+        return integration_capacitors(kit, spec, tables, sizes, factors)
+
+    return sizes, capacitors(None), capacitors
+
+
+def integration_capacitors(kit, spec, tables, sizes, factors):
+    """Set sizes.cap_fingers to the fewest fingers whose predicted noise is at most the specification's allowance
+    at every corner, in that corner's LSB, and return the predictions. factors holds the input device's noise
+    factor at each corner."""
+    reference = spec.reference
+
     def noise_met(count):
         sizes.cap_fingers = count
         return all(predict(kit, tables, sizes, corner, reference, factors[corner.name]).noise_lsb
                    <= noise_target(spec, corner) for corner in kits.CORNERS)
 
-    def capacitors(trim):
-        sizes.trim = trim
-        if _smallest(noise_met, 0) is None:
-            raise ComparatorError(f"no integration capacitor of up to {MAX_FINGERS} fingers meets the noise allowance")
-        return [predict(kit, tables, sizes, corner, reference, factors[corner.name], noise_target(spec, corner))
-                for corner in kits.CORNERS]
-
-    return sizes, capacitors(None), capacitors
+    if _smallest(noise_met, 0) is None:
+        sizes.cap_fingers = MAX_FINGERS
+        worst = max((predict(kit, tables, sizes, corner, reference, factors[corner.name]) for corner in kits.CORNERS),
+                    key=lambda each: each.noise_lsb)
+        raise ComparatorError(f"no integration capacitor of up to {MAX_FINGERS} fingers holds the noise to the "
+                              f"allowance of {spec.comparator_noise_lsb:g} LSB at every corner; {MAX_FINGERS} fingers "
+                              f"give {worst.noise_lsb:.3f} LSB at {worst.corner}")
+    return [predict(kit, tables, sizes, corner, reference, factors[corner.name], noise_target(spec, corner))
+            for corner in kits.CORNERS]
 
 
 def _tail_met(tables, sizes, count):
@@ -482,7 +496,7 @@ def simulate(kit, netlist, bench, reference, instance, folder, jobs=None):
         return dict(pool.map(one, kits.CORNERS))
 
 
-LIMITS = {"noise_lsb": reducer.Limit(max=0.3, unit="LSB"), "decision_ns": reducer.Limit(max=40.0, unit="ns")}
+LIMITS = {"noise_lsb": reducer.Limit(max=NOISE_LIMIT_LSB, unit="LSB"), "decision_ns": reducer.Limit(max=40.0, unit="ns")}
 
 
 def write(sizes, predictions, simulated, trim, reference, folder):
@@ -495,25 +509,24 @@ def write(sizes, predictions, simulated, trim, reference, folder):
 def report(spec, sizes, predictions, simulated, thresholds):
     lines = ["", "## Comparator", "",
              f"StrongARM with an NMOS input pair of {sizes.input_fingers} fingers of {FINGER_UM:g} um at "
-             f"L = {INPUT_L_UM:g} um, sized for {spec.comparator_noise_lsb:g} LSB of noise at tt and "
-             f"{spec.comparator_noise_lsb * CORNER_NOISE_FACTOR:.3g} LSB at the other corners, and an offset sigma of "
-             f"at most {OFFSET_TARGET_LSB:g} LSB.", "",
+             f"L = {INPUT_L_UM:g} um, sized for at most {spec.comparator_noise_lsb:g} LSB of noise at every corner, and "
+             f"an offset sigma of at most {OFFSET_TARGET_LSB:g} LSB.", "",
              f"Every figure in LSB is in the LSB of its own corner, 2 VREF / {2 ** spec.resolution}, where VREF "
              + ("follows the supply." if spec.reference.follows_supply else f"is held at {spec.vref:g} V."), "",
              "| Device | Type | W (um) | L (um) | Fingers |", "|---|---|---|---|---|"]
     for device in sizes.devices():
         lines.append(f"| {device.name} | {device.kind} | {device.w_um:g} | {device.l_um:g} | {device.fingers} |")
     lines += ["", "| Corner | LSB (mV) | Tail (V) | ID (uA) | gm/ID (1/V) | gamma | C (fF) | Tint predicted (ns) | "
-                  "Tint simulated (ns) | Noise predicted (LSB) | Noise simulated (LSB) | Offset sigma (LSB) | "
-                  "Decision predicted (ns) | Decision simulated (ns) | Decision at 0.001 LSB (ns) | Energy a decision (pJ) | "
-              "Clock load (fF) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                  "Tint simulated (ns) | Noise allowance (LSB) | Noise predicted (LSB) | Noise simulated (LSB) | "
+                  "Offset sigma (LSB) | Decision predicted (ns) | Decision simulated (ns) | Decision at 0.001 LSB (ns) | "
+                  "Energy a decision (pJ) | Clock load (fF) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for each in predictions:
         run = simulated[each.corner]
         tail = f"< {each.tail_v:.3f}" if each.extra["tail_at_table_floor"] else f"{each.tail_v:.3f}"
         lines.append(f"| {each.corner} | {each.lsb_mv:.4f} | {tail} | {each.id_ua:.1f} | {each.gm_id:.2f} | {each.gamma:.2f} | "
-                     f"{each.cap_ff:.1f} | {each.tint_ns:.3f} | {run['tint_ns']:.3f} | {each.noise_lsb:.3f} | "
-                     f"{run['noise_lsb']:.3f} | {each.offset_sigma_lsb:.2f} | {each.decision_ns:.2f} | "
+                     f"{each.cap_ff:.1f} | {each.tint_ns:.3f} | {run['tint_ns']:.3f} | {each.noise_target_lsb:g} | "
+                     f"{each.noise_lsb:.3f} | {run['noise_lsb']:.3f} | {each.offset_sigma_lsb:.2f} | {each.decision_ns:.2f} | "
                      f"{run['decision_ns']:.2f} | {run['small_ns']:.2f} | {run['energy_pj']:.3f} | {run['clock_ff']:.2f} |")
     lines += ["", "Worst corner of each simulated figure, against the specification's rows:", "",
               reducer.table(reducer.worst(simulated, LIMITS)), "",

@@ -15,10 +15,9 @@ from .schematic import Device
 FINE_BITS = 4
 FINE_COUNT = 2 ** FINE_BITS - 1
 STEP_BACK = calibration.STEP_BACK
-# The specification's coarse step at tt, and the smaller steps tried in turn when it cannot be met
+# The specification's coarse step at tt. No smaller step is tried, because it would not be the trim that the
+# specification describes.
 COARSE_STEP_TARGET_LSB = 4.0
-COARSE_STEP_DECREMENT_LSB = 0.25
-COARSE_STEP_FLOOR_LSB = 1.5
 # A simulated mean step at tt within this share of the target is taken as the target
 STEP_TOLERANCE = 0.03
 WIDTH_CORRECTIONS = 3
@@ -437,10 +436,9 @@ def trim_faults(each):
 class TrimChoice:
     predicted: list
     simulated: list
+    # (magnitude bits, unit length, unit width or None, judged by, faults) of each candidate in the order tried
     tried: list
     target_lsb: float
-    # The check that kept the step below the specification's, as 'corner: fault', or None
-    limited_by: str | None = None
 
 
 def unit_width(tables, sizes, trim, reference, target_lsb):
@@ -467,119 +465,125 @@ def unit_width(tables, sizes, trim, reference, target_lsb):
     return round((low + high) / 2, 2)
 
 
-def targets():
-    count = round((COARSE_STEP_TARGET_LSB - COARSE_STEP_FLOOR_LSB) / COARSE_STEP_DECREMENT_LSB)
-    return [COARSE_STEP_TARGET_LSB - index * COARSE_STEP_DECREMENT_LSB for index in range(count + 1)]
+# How far a candidate got, from the tables alone to the simulation at every corner
+STAGES = ("tables", "simulation at tt", "simulation")
+# Faults from the tables that say only that a unit cannot give the step or that its bits give too short a range,
+# which every short candidate shows and which name no check of the trim
+COMMON_FAULTS = ("coarse range", "no unit")
 
 
 def size_trim(kit, tables, sizes, predictions, reference, folder, simulate_levels, jobs=None, capacitors=None):
     """Coarse code and auxiliary unit for the specification's coarse step at tt, and the ladder, for every corner.
 
-    For each step, from the specification's down, the fewest magnitude bits and then the shortest unit win.
-    The tables hold 1 um fingers, and the auxiliary units are narrower, in another of the kit's width bins, so a
-    candidate that the tables accept has its width corrected by simulation at tt until its mean step is on target,
-    and is then simulated without mismatch at every corner, where the simulated levels and fine step decide with
-    the predicted mismatch margins. simulate_levels(kit, sizes, predictions, reference, folder, jobs, corners) runs
-    the trim bench's levels deck.
+    The fewest magnitude bits and then the shortest unit win. The tables hold 1 um fingers, and the auxiliary units
+    are narrower, in another of the kit's width bins, so a candidate that the tables accept has its width corrected
+    by simulation at tt until its mean step is on target, and is then simulated without mismatch at every corner,
+    where the simulated levels and fine step decide with the predicted mismatch margins. When no candidate passes,
+    the sizer stops with the check that limited the nearest one. simulate_levels(kit, sizes, predictions,
+    reference, folder, jobs, corners) runs the trim bench's levels deck.
     """
     folder = Path(folder)
     sigma = {each.corner: each.offset_sigma_lsb for each in predictions}
     resistors = ladder_for(kit, tables, sizes, reference)
     tt = kits.corner("tt")
+    target = COARSE_STEP_TARGET_LSB
     tried = []
 
-    for target in targets():
-        for width in MAGNITUDE_WIDTHS:
-            for length in AUX_LENGTHS_UM:
-                start = Trim(width, AUX_MIN_W_UM, length, **resistors)
-                unit = unit_width(tables, sizes, start, reference, target)
-                if unit is None:
-                    tried.append((target, width, length, None, "tables",
-                                  [f"tt: no unit {length:g} um long steps by {target:g} LSB between "
-                                   f"{AUX_MIN_W_UM:g} um and {AUX_MAX_W_UM:g} um wide"]))
-                    continue
-                trim = Trim(width, unit, length, **resistors)
-                try:
-                    found = [predict_trim(kit, tables, sizes, trim, corner, reference, sigma[corner.name])
-                             for corner in kits.CORNERS]
-                except ComparatorError as error:
-                    tried.append((target, width, length, unit, "tables", [str(error)]))
-                    continue
-                if faults := [f"{each.corner}: {fault}" for each in found for fault in trim_faults(each)]:
-                    tried.append((target, width, length, unit, "tables", faults))
-                    continue
+    for width in MAGNITUDE_WIDTHS:
+        for length in AUX_LENGTHS_UM:
+            start = Trim(width, AUX_MIN_W_UM, length, **resistors)
+            unit = unit_width(tables, sizes, start, reference, target)
+            if unit is None:
+                tried.append((width, length, None, "tables",
+                              [f"tt: no unit {length:g} um long steps by {target:g} LSB between "
+                               f"{AUX_MIN_W_UM:g} um and {AUX_MAX_W_UM:g} um wide"]))
+                continue
+            trim = Trim(width, unit, length, **resistors)
+            try:
+                found = [predict_trim(kit, tables, sizes, trim, corner, reference, sigma[corner.name])
+                         for corner in kits.CORNERS]
+            except ComparatorError as error:
+                tried.append((width, length, unit, "tables", [str(error)]))
+                continue
+            if faults := [f"{each.corner}: {fault}" for each in found for fault in trim_faults(each)]:
+                tried.append((width, length, unit, "tables", faults))
+                continue
 
-                # Correct the width at tt until the simulated mean step is on target
-                name = f"trim_{target:g}_{width}_{length:g}"
-                for correction in range(WIDTH_CORRECTIONS + 1):
-                    loaded = capacitors(trim) if capacitors else predictions
-                    try:
-                        run = simulate_levels(kit, _join(sizes, trim), loaded, reference,
-                                              folder / f"{name}_{correction}", jobs, corners=(tt,))["tt"]
-                    except (ngspice.NgspiceError, TrimBenchError) as error:
-                        run = None
-                        failed = f"tt: the levels run failed: {error}"
-                        break
-                    simulated = mean_step(run["levels_lsb"])
-                    print(f"inuvar:   trim {width} bits, unit {trim.aux_w_um:g} um by {length:g} um: mean step "
-                          f"{simulated:.3f} LSB at tt against {target:g}", flush=True)
-                    if abs(simulated / target - 1) <= STEP_TOLERANCE:
-                        break
-                    wider = round(trim.aux_w_um * target / simulated, 2)
-                    if correction == WIDTH_CORRECTIONS or not AUX_MIN_W_UM <= wider <= AUX_MAX_W_UM:
-                        run = None
-                        failed = (f"tt: the mean step stays {simulated:.3f} LSB after {correction} corrections, and the "
-                                  f"next would take the unit to {wider:g} um wide")
-                        break
-                    trim = Trim(**{**asdict(trim), "aux_w_um": wider})
-                if run is None:
-                    tried.append((target, width, length, trim.aux_w_um, "simulation", [failed]))
-                    continue
-
-                # Every other corner, with the ladder on both libraries; the last run at tt had this width and these
-                # loads. A run that cannot measure a level turns the candidate down, as a failed check does.
+            # Correct the width at tt until the simulated mean step is on target
+            name = f"trim_{target:g}_{width}_{length:g}"
+            for correction in range(WIDTH_CORRECTIONS + 1):
                 loaded = capacitors(trim) if capacitors else predictions
-                others = [corner for corner in kits.CORNERS if corner.name != tt.name]
                 try:
-                    levels = {tt.name: run, **simulate_levels(kit, _join(sizes, trim), loaded, reference, folder / name,
-                                                              jobs, corners=others)}
+                    run = simulate_levels(kit, _join(sizes, trim), loaded, reference,
+                                          folder / f"{name}_{correction}", jobs, corners=(tt,))["tt"]
                 except (ngspice.NgspiceError, TrimBenchError) as error:
-                    tried.append((target, width, length, trim.aux_w_um, "simulation",
-                                  [f"the levels run failed: {error}"]))
-                    continue
-                checked = [predict_trim(kit, tables, sizes, trim, corner, reference, sigma[corner.name],
-                                        levels[corner.name]["levels_lsb"], levels[corner.name]["fine_lsb"])
-                           for corner in kits.CORNERS]
-                with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
-                    ladders = list(pool.map(lambda corner: kit_ladder(kit, trim, corner, folder / f"{name}_kit"),
-                                            kits.CORNERS))
-                for each, ladder in zip(checked, ladders):
-                    run = levels[each.corner]
-                    each.simulated_ladder = {"current_ua": run["static_ua"], "low_v": run["tap_low_v"],
-                                             "high_v": run["tap_high_v"]}
-                    each.kit_ladder = ladder
-                faults = [f"{each.corner}: {fault}" for each in checked for fault in trim_faults(each)]
-                tried.append((target, width, length, trim.aux_w_um, "simulation", faults))
-                if not faults:
-                    return trim, TrimChoice(found, checked, tried, target, None if target == COARSE_STEP_TARGET_LSB
-                                            else _limit(tried))
-        print(f"inuvar:   no trim steps by {target:g} LSB at tt; {_limit(tried, target)}", flush=True)
-    raise ComparatorError(f"no coarse step from {COARSE_STEP_TARGET_LSB:g} LSB down to {COARSE_STEP_FLOOR_LSB:g} LSB "
-                          f"at tt meets the trim's limits; at {COARSE_STEP_TARGET_LSB:g} LSB, {_limit(tried)}")
+                    run = None
+                    failed = f"tt: the levels run failed: {error}"
+                    break
+                simulated = mean_step(run["levels_lsb"])
+                print(f"inuvar:   trim {width} bits, unit {trim.aux_w_um:g} um by {length:g} um: mean step "
+                      f"{simulated:.3f} LSB at tt against {target:g}", flush=True)
+                if abs(simulated / target - 1) <= STEP_TOLERANCE:
+                    break
+                wider = round(trim.aux_w_um * target / simulated, 2)
+                if correction == WIDTH_CORRECTIONS or not AUX_MIN_W_UM <= wider <= AUX_MAX_W_UM:
+                    run = None
+                    failed = (f"tt: the mean step stays {simulated:.3f} LSB after {correction} corrections, and the "
+                              f"next would take the unit to {wider:g} um wide")
+                    break
+                trim = Trim(**{**asdict(trim), "aux_w_um": wider})
+            if run is None:
+                tried.append((width, length, trim.aux_w_um, "simulation at tt", [failed]))
+                continue
+
+            # Every other corner, with the ladder on both libraries; the last run at tt had this width and these
+            # loads. A run that cannot measure a level turns the candidate down, as a failed check does.
+            loaded = capacitors(trim) if capacitors else predictions
+            others = [corner for corner in kits.CORNERS if corner.name != tt.name]
+            try:
+                levels = {tt.name: run, **simulate_levels(kit, _join(sizes, trim), loaded, reference, folder / name,
+                                                          jobs, corners=others)}
+            except (ngspice.NgspiceError, TrimBenchError) as error:
+                tried.append((width, length, trim.aux_w_um, "simulation at tt",
+                              [f"the levels run failed: {error}"]))
+                continue
+            checked = [predict_trim(kit, tables, sizes, trim, corner, reference, sigma[corner.name],
+                                    levels[corner.name]["levels_lsb"], levels[corner.name]["fine_lsb"])
+                       for corner in kits.CORNERS]
+            with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
+                ladders = list(pool.map(lambda corner: kit_ladder(kit, trim, corner, folder / f"{name}_kit"),
+                                        kits.CORNERS))
+            for each, ladder in zip(checked, ladders):
+                run = levels[each.corner]
+                each.simulated_ladder = {"current_ua": run["static_ua"], "low_v": run["tap_low_v"],
+                                         "high_v": run["tap_high_v"]}
+                each.kit_ladder = ladder
+            faults = [f"{each.corner}: {fault}" for each in checked for fault in trim_faults(each)]
+            tried.append((width, length, trim.aux_w_um, "simulation", faults))
+            if not faults:
+                return trim, TrimChoice(found, checked, tried, target)
+    raise ComparatorError(f"no trim steps by the specification's {target:g} LSB coarse step at tt: {_nearest(tried)}")
 
 
-def _limit(tried, step=COARSE_STEP_TARGET_LSB):
-    """The fault that kept a step out, by default the specification's: the first fault of the last candidate that
-    was simulated at that step, else the first fault from the tables that is neither a coarse range too short for
-    its bits nor a unit that cannot give the step, else the first fault."""
-    rows = [(by, faults) for target, _, _, _, by, faults in tried if target == step and faults]
+def _nearest(tried):
+    """The check that limited the candidate nearest to passing, in words. A candidate simulated at every corner is
+    nearer than one that failed its simulation at tt, which is nearer than one turned down by the tables, and one
+    whose faults from the tables are only COMMON_FAULTS comes last. Among equals, the one with fewer faults is
+    nearer, and then the one tried first."""
+    def rank(row):
+        place, (_, _, _, by, faults) = row
+        common = by == "tables" and all(any(word in fault for word in COMMON_FAULTS) for fault in faults)
+        return (-1 if common else STAGES.index(by), -len(faults), -place)
+
+    rows = [row for row in enumerate(tried) if row[1][4]]
     if not rows:
-        return "no candidate was tried"
-    simulated = [faults[0] for by, faults in rows if by == "simulation"]
-    if simulated:
-        return simulated[-1]
-    telling = [fault for _, faults in rows for fault in faults if "coarse range" not in fault and "no unit" not in fault]
-    return telling[0] if telling else rows[0][1][0]
+        return f"none of the {len(tried)} candidates was turned down by a check"
+    _, (width, length, unit, by, faults) = max(rows, key=rank)
+    shape = f"{unit:g} um by {length:g} um" if unit is not None else f"{length:g} um long"
+    more = f", and {len(faults) - 1} more" if len(faults) > 1 else ""
+    bits = f"{width} magnitude bit{'' if width == 1 else 's'}"
+    return (f"of {len(tried)} candidates, the nearest, {bits} of units {shape}, judged by the "
+            f"{by}, failed {faults[0]}{more}")
 
 
 def size(kit, spec, tables, folder, simulate_levels, jobs=None):
@@ -594,11 +598,11 @@ def size(kit, spec, tables, folder, simulate_levels, jobs=None):
 
 
 def choice_json(choice):
-    return {"target_lsb": choice.target_lsb, "limited_by": choice.limited_by,
+    return {"target_lsb": choice.target_lsb,
             "predicted": [asdict(each) for each in choice.predicted],
             "simulated": [asdict(each) for each in choice.simulated],
-            "tried": [{"target_lsb": target, "magnitude_bits": width, "aux_l_um": length, "aux_w_um": unit,
-                       "by": by, "faults": faults} for target, width, length, unit, by, faults in choice.tried]}
+            "tried": [{"magnitude_bits": width, "aux_l_um": length, "aux_w_um": unit, "by": by, "faults": faults}
+                      for width, length, unit, by, faults in choice.tried]}
 
 
 def report(sizes, choice):
@@ -612,19 +616,13 @@ def report(sizes, choice):
              f"{LADDER_W_UM:g} um by {chosen.segment_l_um:g} um, {chosen.top_count} resistors of {LADDER_W_UM:g} um by "
              f"{chosen.top_l_um:g} um to VDD, {LADDER_W_UM:g} um by {chosen.bottom_l_um:g} um to VSS). Each body is "
              f"decoupled to VSS by a {DECAP_UM:g} um square MIM capacitor.", ""]
-    if choice.limited_by:
-        lines += [f"The coarse step is {choice.target_lsb:g} LSB at tt (simulated mean {mean_step(tt.levels_lsb):.2f} "
-                  f"LSB), below the specification's {COARSE_STEP_TARGET_LSB:g} LSB, because at "
-                  f"{COARSE_STEP_TARGET_LSB:g} LSB no candidate met every check. The first that failed was "
-                  f"{choice.limited_by}.", ""]
-    else:
-        lines += [f"The coarse step is the specification's {choice.target_lsb:g} LSB at tt (simulated mean "
-                  f"{mean_step(tt.levels_lsb):.2f} LSB).", ""]
+    lines += [f"The coarse step is the specification's {choice.target_lsb:g} LSB at tt (simulated mean "
+              f"{mean_step(tt.levels_lsb):.2f} LSB).", ""]
     lines += ["Candidates in the order tried:", "",
-              "| Step at tt (LSB) | Magnitude bits | W (um) | L (um) | Judged by | First fault |", "|---|---|---|---|---|---|"]
-    for target, width, length, unit, by, faults in choice.tried:
+              "| Magnitude bits | W (um) | L (um) | Judged by | First fault |", "|---|---|---|---|---|"]
+    for width, length, unit, by, faults in choice.tried:
         shown = f"{unit:g}" if unit is not None else "-"
-        lines.append(f"| {target:g} | {width} | {shown} | {length:g} | {by} | {faults[0] if faults else 'none, chosen'} |")
+        lines.append(f"| {width} | {shown} | {length:g} | {by} | {faults[0] if faults else 'none, chosen'} |")
     lines += ["", "Steps in the corner's LSB, predicted from the tables and simulated without mismatch. High is the "
                   f"largest coarse step at +{TRIM_SIGMAS:g} sigma of the auxiliary units' mismatch, and the range is "
                   f"taken at -{TRIM_SIGMAS:g} sigma. Search is the largest distance that the fine count covers, with "

@@ -1,6 +1,7 @@
 """Specification reader"""
 
 import difflib
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,13 +10,16 @@ import yaml
 from . import kit as kits
 
 RESOLUTIONS = (8, 10, 12)
+# The specification's limit on comparator noise, in LSB rms at every corner. An allowance above it is refused,
+# because no comparator sized to it could meet that limit.
+NOISE_LIMIT_LSB = 0.3
 FIELDS = {
     "kit": "name of the process kit under the PDK root",
     "resolution": "bits",
     "vref": "reference voltage in volts",
     "sample_rate": "conversions per second",
     "linearity_yield": "share of arrays that must meet the DNL and INL limits",
-    "comparator_noise_lsb": "comparator noise allowance in LSB rms",
+    "comparator_noise_lsb": "comparator noise allowance in LSB rms at every corner",
 }
 
 
@@ -106,6 +110,11 @@ def load(path):
         raise SpecError(f"field 'vref' = {vref} V is held fixed at every corner, since it is below the nominal supply "
                         f"of {kits.SUPPLY_NOMINAL} V, and lies above the lowest corner's supply of "
                         f"{kits.LOWEST_SUPPLY} V")
+    # Below zero or not a number is out of range; above the limit is named as such
+    noise = _number(data, "comparator_noise_lsb", 0.0, math.inf, low_open=True)
+    if noise > NOISE_LIMIT_LSB:
+        raise SpecError(f"field 'comparator_noise_lsb' = {noise} LSB is above the specification's limit of "
+                        f"{NOISE_LIMIT_LSB:g} LSB rms of comparator noise, which no comparator sized to it could meet")
     return Spec(
         path=path,
         kit=data["kit"],
@@ -113,5 +122,5 @@ def load(path):
         vref=float(vref),
         sample_rate=float(_number(data, "sample_rate", 1e3, 10e6)),
         linearity_yield=float(_number(data, "linearity_yield", 0.0, 1.0, low_open=True)),
-        comparator_noise_lsb=float(_number(data, "comparator_noise_lsb", 0.0, 0.5, low_open=True)),
+        comparator_noise_lsb=float(noise),
     )

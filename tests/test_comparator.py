@@ -222,6 +222,64 @@ class Sizing(unittest.TestCase):
             comparator.predict(self.kit, partial, self.sizes, kit.corner("ss_hot"), self.spec.reference, 2.0)
 
 
+# The integration capacitor step on gm/ID tables cropped to the points that it looks up, with the core of
+# specs/sar10.yaml and the input device's noise factors that inuvar size found for it, so that no simulation runs
+CROPPED = ROOT / "tests" / "cases" / "gmid" / "capacitor_step"
+CORE = {"input_fingers": 4, "tail_fingers": 5, "latch_n_fingers": 2, "latch_p_fingers": 2, "cap_fingers": 0}
+GAMMA = {"tt": 2.06, "ss_cold": 1.94, "ss_hot": 2.22, "ff_cold": 2.00, "ff_hot": 2.09}
+# The example specification, and VREF held at 1.3 V with 0.25 LSB, whose comparator the tt-only allowance sized
+# to 0.327 LSB at ff_hot
+ALLOWANCES = (ROOT / "specs" / "sar10.yaml", ROOT / "tests" / "cases" / "specs" / "vref_1v3.yaml")
+
+
+class CapacitorStep(unittest.TestCase):
+    """The step that chooses the integration capacitors holds the allowance at every corner, in its own LSB."""
+
+    @staticmethod
+    def play(tables):
+        """For each specification of ALLOWANCES: the allowance, the chosen fingers, their predictions, and the
+        predictions with one finger fewer."""
+        the_kit = kit.find()
+        found = {}
+        for path in ALLOWANCES:
+            spec = specs.load(path)
+            sizes = comparator.Sizes(**CORE)
+            chosen = comparator.integration_capacitors(the_kit, spec, tables, sizes, GAMMA)
+            fewer = replace(sizes, cap_fingers=sizes.cap_fingers - 1)
+            below = [comparator.predict(the_kit, tables, fewer, corner, spec.reference, GAMMA[corner.name])
+                     for corner in kit.CORNERS] if fewer.cap_fingers >= 0 else []
+            found[path.name] = (spec.comparator_noise_lsb, sizes.cap_fingers, chosen, below)
+        return found
+
+    @classmethod
+    def setUpClass(cls):
+        tables = {(device, corner.name): gmid.Table.load(gmid.table_path(CROPPED, device, corner.name))
+                  for device in gmid.DEVICE_KEYS for corner in kit.CORNERS}
+        cls.found = cls.play(tables)
+
+    def test_every_corner_within_allowance(self):
+        for name, (allowance, fingers, chosen, _) in self.found.items():
+            print(f"\ncomparator: {name}: {fingers} capacitor fingers for {allowance:g} LSB; noise "
+                  + ", ".join(f"{each.corner} {each.noise_lsb:.4f}" for each in chosen))
+            self.assertEqual(len(chosen), len(kit.CORNERS))
+            for each in chosen:
+                self.assertEqual(each.noise_target_lsb, allowance)
+                self.assertLessEqual(each.noise_lsb, allowance)
+
+    def test_one_finger_fewer_misses(self):
+        for name, (allowance, fingers, _, below) in self.found.items():
+            missed = [each.corner for each in below if each.noise_lsb > allowance]
+            print(f"\ncomparator: {name}: {fingers - 1} fingers miss {allowance:g} LSB at {', '.join(missed)}")
+            self.assertGreater(fingers, 0)
+            self.assertTrue(missed)
+
+    def test_binding_corner_is_not_tt(self):
+        # The tt-only allowance would have stopped at a finger count that meets tt alone
+        for name, (allowance, _, _, below) in self.found.items():
+            tt = next(each for each in below if each.corner == "tt")
+            self.assertLessEqual(tt.noise_lsb, allowance, name)
+
+
 class Bench(unittest.TestCase):
     """The comparator bench on a behavioural stand-in of the cell. It refuses a comparator that decides the wrong
     way, hangs or prints no figure, and reads the stand-in's noise, trip points and memory as the hand

@@ -197,9 +197,26 @@ class EightBits(unittest.TestCase):
             self.assertAlmostEqual(eight.offset_sigma_lsb * 4, ten.offset_sigma_lsb, delta=ten.offset_sigma_lsb * 1e-12)
             self.assertAlmostEqual(eight.lsb_mv, ten.lsb_mv * 4, places=12)
 
+    def test_sizer_stops_at_the_specification_step(self):
+        # The sizer with the tables' levels in place of the levels bench stops at 4 LSB and names its check
+        asked = []
+
+        def levels(*arguments, **options):
+            asked.append(options.get("corners"))
+            return levels_from_tables(self.tables)(*arguments, **options)
+
+        with self.assertRaises(comparator.ComparatorError) as caught:
+            offset_trim.size_trim(self.kit, self.tables, self.sizes, self.predictions, self.spec.reference,
+                                  self.folder / "stop", levels)
+        print(f"\nreference: 8 bits: {caught.exception}")
+        self.assertIn("no trim steps by the specification's 4 LSB coarse step at tt: of 20 candidates, the nearest",
+                      str(caught.exception))
+        self.assertIn("the search counts up to", str(caught.exception))
+        self.assertEqual(asked, [])
+
     # At 8 bits the ladder caps the tap step, so the fine reach is about 2.2 LSB, and at the specification's 4 LSB
     # the tables turn every candidate down because the fine search would count 3.3 LSB or more, past 1/1.25 of the
-    # reach. The sizer's smaller steps fail too, so inuvar size stops at 8 bits with no trim found.
+    # reach. The sizer tries no smaller step, so inuvar size stops at 8 bits with no trim found.
     @unittest.expectedFailure
     def test_first_trim_candidate_within_reach(self):
         sigma = {each.corner: each.offset_sigma_lsb for each in self.predictions}

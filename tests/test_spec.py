@@ -57,6 +57,23 @@ class SpecTest(unittest.TestCase):
     def test_yield_at_limit(self):
         self.assertEqual(spec.load(CASES / "yield_at_limit.yaml").linearity_yield, 1.0)
 
+    def test_noise_at_limit(self):
+        self.assertEqual(spec.load(CASES / "noise_at_limit.yaml").comparator_noise_lsb, 0.3)
+
+    def test_noise_just_past_limit(self):
+        self.refused("noise_just_high.yaml", "'comparator_noise_lsb' = 0.3001", "limit of 0.3 LSB")
+
+    def test_noise_garbled(self):
+        self.refused("noise_garbled.yaml", "'comparator_noise_lsb' must be a number", "'0.2 LSB'")
+
+    def test_noise_missing(self):
+        self.refused("noise_missing.yaml", "missing field 'comparator_noise_lsb'")
+
+    def test_example_noise(self):
+        # The example specification allows the SNDR budget's figure at the worst corner
+        self.assertEqual(spec.load(Path(__file__).resolve().parent.parent / "specs" / "sar10.yaml")
+                         .comparator_noise_lsb, 0.2)
+
     def test_resolution_out_of_range(self):
         self.refused("resolution_low.yaml", "'resolution' = 3")
 
@@ -131,6 +148,14 @@ class StopsBeforeWritingTest(unittest.TestCase):
         status, message, written = self.run_size(str(CASES / "yield_high.yaml"))
         self.assertEqual(status, 1)
         self.assertIn("linearity_yield", message)
+        self.assertEqual(written, [])
+
+    def test_noise_above_limit(self):
+        with mock.patch.object(ngspice, "run", side_effect=AssertionError("ngspice ran")) as runner:
+            status, message, written = self.run_size(str(CASES / "noise_high.yaml"))
+        self.assertEqual(status, 1)
+        self.assertIn("'comparator_noise_lsb' = 0.5 LSB is above the specification's limit of 0.3 LSB", message)
+        runner.assert_not_called()
         self.assertEqual(written, [])
 
     def test_made_up_kit(self):

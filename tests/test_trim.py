@@ -209,10 +209,8 @@ class TrimLimitTest(unittest.TestCase):
         data = json.loads(built(SIZED).read_text())["trim"]
         tt = next(each for each in data["simulated"] if each["corner"] == "tt")
         mean = offset_trim.mean_step(tt["levels_lsb"])
-        print(f"trim: coarse step aimed at {data['target_lsb']:g} LSB, mean {mean:.3f} LSB at tt, "
-              f"limited by {data['limited_by']}")
+        print(f"trim: coarse step aimed at {data['target_lsb']:g} LSB, mean {mean:.3f} LSB at tt")
         self.assertEqual(data["target_lsb"], offset_trim.COARSE_STEP_TARGET_LSB)
-        self.assertIsNone(data["limited_by"])
         self.assertAlmostEqual(mean / offset_trim.COARSE_STEP_TARGET_LSB, 1, delta=offset_trim.STEP_TOLERANCE)
 
     def test_chosen_meets_every_limit(self):
@@ -376,35 +374,59 @@ class TrimCell(unittest.TestCase):
         self.assertEqual(line, offset_trim.bench_instance(self.sizes.ports()))
 
 
-class LimitingFault(unittest.TestCase):
-    """The fault that the report names for a step that no candidate met."""
+class NearestCandidate(unittest.TestCase):
+    """The check that the sizer names when no candidate meets the specification's coarse step."""
 
-    RANGE = (4.0, 1, 1.0, 0.5, "tables", ["tt: coarse range 3.4 LSB at -3 sigma is short"])
-    NO_UNIT = (4.0, 2, 1.0, None, "tables", ["tt: no unit 1 um long steps by 4 LSB"])
-    STEP = (4.0, 2, 1.5, 0.7, "tables", ["ff_hot: a coarse step of 6.0 LSB at +3 sigma is not below 5 LSB"])
-    FIRST_RUN = (4.0, 2, 2.0, 0.9, "simulation", ["ss_cold: coarse range 5.1 LSB at -3 sigma is short"])
-    LAST_RUN = (4.0, 3, 1.0, 0.6, "simulation", ["ff_hot: the search counts up to 5.2 LSB of fine steps"])
+    RANGE = (1, 1.0, 0.5, "tables", ["tt: coarse range 3.4 LSB at -3 sigma is short"])
+    NO_UNIT = (2, 1.0, None, "tables", ["tt: no unit 1 um long steps by 4 LSB"])
+    STEP = (2, 1.5, 0.7, "tables", ["ff_hot: a coarse step of 6.0 LSB at +3 sigma is not below 5 LSB"])
+    TWO = (3, 1.5, 0.7, "tables", ["ff_hot: a coarse step of 6.1 LSB at +3 sigma is not below 5 LSB",
+                                   "ss_hot: a coarse step of 6.4 LSB at +3 sigma is not below 5 LSB"])
+    AT_TT = (2, 2.0, 0.9, "simulation at tt", ["tt: the mean step stays 2.1 LSB after 3 corrections"])
+    FIRST_RUN = (2, 3.0, 0.9, "simulation", ["ss_cold: coarse range 5.1 LSB at -3 sigma is short",
+                                             "ff_hot: the search counts up to 5.2 LSB of fine steps"])
+    LAST_RUN = (3, 1.0, 0.6, "simulation", ["ff_hot: the search counts up to 5.3 LSB of fine steps"])
 
-    def test_last_simulated_before_tables(self):
-        self.assertEqual(offset_trim._limit([self.STEP, self.FIRST_RUN, self.LAST_RUN]), self.LAST_RUN[5][0])
-        self.assertEqual(offset_trim._limit([self.LAST_RUN, self.STEP, self.FIRST_RUN]), self.FIRST_RUN[5][0])
+    def named(self, rows):
+        found = offset_trim._nearest(rows)
+        print(f"trim: {found}")
+        return found
 
-    def test_tables_past_range_and_unit(self):
+    def test_every_corner_before_tt_before_tables(self):
+        for order in ([self.STEP, self.AT_TT, self.FIRST_RUN], [self.FIRST_RUN, self.AT_TT, self.STEP]):
+            self.assertIn("failed ss_cold: coarse range 5.1 LSB", self.named(order))
+        for order in ([self.STEP, self.AT_TT], [self.AT_TT, self.STEP]):
+            self.assertIn("judged by the simulation at tt", self.named(order))
+
+    def test_fewer_faults_nearer(self):
+        for order in ([self.FIRST_RUN, self.LAST_RUN], [self.LAST_RUN, self.FIRST_RUN]):
+            self.assertIn("3 magnitude bits of units 0.6 um by 1 um", self.named(order))
+        for order in ([self.TWO, self.STEP], [self.STEP, self.TWO]):
+            self.assertIn("failed ff_hot: a coarse step of 6.0 LSB", self.named(order))
+
+    def test_first_tried_among_equals(self):
+        other = (3, 2.0, 0.8, "tables", ["ss_cold: the fine step of 0.52 LSB at +3 sigma is above 0.5 LSB"])
+        self.assertIn("6.0 LSB", self.named([self.STEP, other]))
+        self.assertIn("0.52 LSB", self.named([other, self.STEP]))
+
+    def test_range_and_unit_last(self):
         for order in ([self.RANGE, self.NO_UNIT, self.STEP], [self.STEP, self.NO_UNIT, self.RANGE]):
-            with self.subTest(first=order[0][5][0]):
-                self.assertEqual(offset_trim._limit(order), self.STEP[5][0])
+            self.assertIn("6.0 LSB", self.named(order))
+        self.assertIn("failed tt: coarse range 3.4 LSB", self.named([self.RANGE, self.NO_UNIT]))
+        self.assertIn("of 2 candidates", self.named([self.NO_UNIT, self.RANGE]))
+        self.assertIn("units 1 um long", self.named([self.NO_UNIT]))
 
-    def test_only_range(self):
-        self.assertEqual(offset_trim._limit([self.RANGE, self.NO_UNIT]), self.RANGE[5][0])
+    def test_more_faults_counted(self):
+        self.assertIn("and 1 more", self.named([self.TWO]))
 
-    def test_other_step_and_none(self):
-        self.assertEqual(offset_trim._limit([self.STEP], 3.75), "no candidate was tried")
-        self.assertEqual(offset_trim._limit([]), "no candidate was tried")
+    def test_none(self):
+        self.assertEqual(self.named([]), "none of the 0 candidates was turned down by a check")
 
 
 class StepChoice(unittest.TestCase):
-    """The sizer's fall-back below the specification's coarse step, with levels from the tables in place of the
-    levels bench and the card's ladder in place of the kit library's, so that only the choice is tested."""
+    """The sizer's choice at the specification's coarse step, and its stop when none passes, with levels from the
+    tables in place of the levels bench and the card's ladder in place of the kit library's, so that only the
+    choice is tested."""
 
     @classmethod
     def setUpClass(cls):
@@ -429,28 +451,35 @@ class StepChoice(unittest.TestCase):
         print(f"trim: with the tables' levels, {trim_.magnitude_bits} bits of {trim_.aux_w_um:g} um by "
               f"{trim_.aux_l_um:g} um at {choice.target_lsb:g} LSB")
         self.assertEqual(choice.target_lsb, offset_trim.COARSE_STEP_TARGET_LSB)
-        self.assertIsNone(choice.limited_by)
+        report = offset_trim.report(offset_trim.load_sizes({**asdict(self.sizes), "trim": asdict(trim_)}), choice)
+        self.assertIn("The coarse step is the specification's 4 LSB at tt", report)
 
-    def test_smaller_step_when_the_specification_fails(self):
+    def test_stops_at_the_specification_step(self):
         # A coarse step limit of 5 LSB keeps out 4 LSB at tt, whose step at ff_hot is 5.2 LSB to 5.6 LSB before
-        # mismatch, whatever the unit's length; two bits and two lengths keep the run short
+        # mismatch, whatever the unit's length; two bits and two lengths keep the run short. No smaller step is
+        # tried, so no levels run is asked for.
+        asked = []
+
+        def levels(*arguments, **options):
+            asked.append(options.get("corners"))
+            return self.levels(*arguments, **options)
+
         with mock.patch.object(offset_trim, "COARSE_STEP_LIMIT_LSB", 5.0), \
                 mock.patch.object(offset_trim, "MAGNITUDE_WIDTHS", (2,)), \
-                mock.patch.object(offset_trim, "AUX_LENGTHS_UM", (1.0, 3.0)):
-            trim_, choice = self.size("limited")
-        print(f"trim: with a coarse step limit of 5 LSB, {choice.target_lsb:g} LSB at tt, limited by "
-              f"{choice.limited_by}")
-        self.assertLess(choice.target_lsb, offset_trim.COARSE_STEP_TARGET_LSB)
-        self.assertIn("is not below 5 LSB", choice.limited_by)
-        report = offset_trim.report(offset_trim.load_sizes({**asdict(self.sizes), "trim": asdict(trim_)}), choice)
-        self.assertIn("below the specification's 4 LSB", report)
+                mock.patch.object(offset_trim, "AUX_LENGTHS_UM", (1.0, 3.0)), \
+                self.assertRaises(offset_trim.ComparatorError) as caught:
+            offset_trim.size_trim(self.kit, self.tables, self.sizes, self.predictions, self.reference,
+                                  self.folder / "limited", levels)
+        print(f"trim: with a coarse step limit of 5 LSB: {caught.exception}")
+        self.assertRegex(str(caught.exception), r"^no trim steps by the specification's 4 LSB coarse step at tt: "
+                                                r"of 2 candidates, the nearest, 2 magnitude bits .* is not below 5 LSB")
+        self.assertEqual(asked, [])
 
     @contextlib.contextmanager
     def one_candidate(self):
-        # Two bits, units 1 um long, and the specification's step alone
+        # Two bits and units 1 um long
         with mock.patch.object(offset_trim, "MAGNITUDE_WIDTHS", (2,)), \
-                mock.patch.object(offset_trim, "AUX_LENGTHS_UM", (1.0,)), \
-                mock.patch.object(offset_trim, "COARSE_STEP_FLOOR_LSB", offset_trim.COARSE_STEP_TARGET_LSB):
+                mock.patch.object(offset_trim, "AUX_LENGTHS_UM", (1.0,)):
             yield
 
     def test_failed_levels_run_turns_a_candidate_down(self):
@@ -477,12 +506,12 @@ class StepChoice(unittest.TestCase):
                                   self.folder / "shallow", shallow)
 
     def test_no_step_stops_the_sizer(self):
-        # One candidate a step keeps the run short
+        # One candidate keeps the run short
         with mock.patch.object(offset_trim, "COARSE_STEP_LIMIT_LSB", 0.5), \
                 mock.patch.object(offset_trim, "MAGNITUDE_WIDTHS", (2,)), \
                 mock.patch.object(offset_trim, "AUX_LENGTHS_UM", (1.0,)):
             with self.assertRaisesRegex(offset_trim.ComparatorError,
-                                        r"no coarse step from 4 LSB down to 1.5 LSB .* at 4 LSB, \w+: a coarse step"):
+                                        r"no trim steps by the specification's 4 LSB .* failed \w+: a coarse step"):
                 self.size("none")
 
 

@@ -1,0 +1,5 @@
+kit: sky130A
+resolution: 10
+vref: 1.8
+sample_rate: 1.0e6
+linearity_yield: 0.9
