@@ -606,7 +606,7 @@ search would count more than 1/1.25 of that reach. ``inuvar size tests/cases/spe
 two cores, stopped after 39 s with: no trim steps by the specification's 4 LSB coarse step at tt: of 20
 candidates, the nearest, 1 magnitude bit of units 0.97 um by 1.5 um, judged by the tables, failed tt: the search
 counts up to 3.11 LSB of fine steps, more than 1/1.25 of the fine reach of 2.20 LSB, and 3 more. With VREF held at
-1.2 V (``resolution_8_vref_1v2.yaml``) it stopped after 39 s as well, the nearest candidate being two bits of
+1.2 V (``resolution_8_vref_1v2.yaml``) it stopped after 40 s, the nearest candidate being two bits of
 1.66 µm by 3 µm units, whose search at ss_hot counts 2.58 LSB against a reach of 2.92 LSB. Before the sizer kept
 to 4 LSB it went on down to 1.5 LSB, where units 3 µm and 4 µm long, which the two-finger input pair cannot
 balance linearly, gave coarse levels that were not monotonic.
