@@ -11,7 +11,7 @@ from . import kit as kits
 
 RESOLUTIONS = (8, 10, 12)
 # The specification's limit on comparator noise, in LSB rms at every corner. An allowance above it is refused,
-# because no comparator sized to it could meet that limit.
+# because the sizer would take the comparator's predicted noise up to the allowance, past the limit.
 NOISE_LIMIT_LSB = 0.3
 FIELDS = {
     "kit": "name of the process kit under the PDK root",
@@ -114,7 +114,7 @@ def load(path):
     noise = _number(data, "comparator_noise_lsb", 0.0, math.inf, low_open=True)
     if noise > NOISE_LIMIT_LSB:
         raise SpecError(f"field 'comparator_noise_lsb' = {noise} LSB is above the specification's limit of "
-                        f"{NOISE_LIMIT_LSB:g} LSB rms of comparator noise, which no comparator sized to it could meet")
+                        f"{NOISE_LIMIT_LSB:g} LSB rms of comparator noise at every corner")
     return Spec(
         path=path,
         kit=data["kit"],
