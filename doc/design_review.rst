@@ -648,6 +648,17 @@ the core's benches. No requirement or limit was eased by any fix.
        levels run, and the choice of the nearest candidate with unequal candidates in both orders.
        ``tests/test_reference.py``: the 8-bit case stays a listed miss. ``plan:module:trim_at_8_bits`` gives the
        run's message and time.
+   * - —
+     - The sizer holds the predicted noise to the allowance, not the bench's figure. At ss_cold the bench reads
+       6.5 % and 8.5 % above the prediction (0.114 LSB against 0.107 LSB for ``specs/sar10.yaml``, 0.115 LSB against
+       0.106 LSB for VREF held at 1.3 V with 0.25 LSB), so a specification whose allowance binds at ss_cold
+       could be given a comparator whose simulated noise there lies a little above its allowance. In both runs
+       the binding corners were ss_hot and ff_hot, where the prediction is 4 % to 13 % above the bench, and
+       the row's 0.3 LSB was not approached. Found by reading the two sizing reports.
+     - low
+     - Not made. The report's comparator table puts the allowance beside the predicted and simulated noise of
+       every corner, so the gap shows; the row ``comparator_noise`` holds the simulated figure to 0.3 LSB.
+     - The sizing report; row ``comparator_noise``.
    * - 28
      - The CI budget leaves no room for the core's benches. The comparator's benches on its extracted netlist
        take most of the plan's 92 core-minutes, and one clock period of a transistor-level conversion costs

@@ -211,6 +211,19 @@ class Sizing(unittest.TestCase):
         weaker = replace(self.sizes, tail_fingers=self.sizes.tail_fingers - 1)
         self.assertFalse(comparator._tail_met(self.tables, weaker, weaker.tail_fingers))
 
+    def test_cropped_tables_agree(self):
+        # The cropped tables hold filler away from the points that the capacitor step read when they were written,
+        # so a step that reads other points must fail here rather than pass on filler
+        full = CapacitorStep.play(self.tables)
+        cropped = CapacitorStep.play(cropped_tables())
+        for name in full:
+            print(f"\ncomparator: {name}: {full[name][1]} fingers on the sweeps, {cropped[name][1]} on the cropped tables")
+            self.assertEqual(full[name][1], cropped[name][1])
+            for ours, theirs in zip(full[name][2] + full[name][3], cropped[name][2] + cropped[name][3]):
+                # A prediction without an allowance holds NaN there, which equals nothing
+                self.assertEqual(replace(ours, noise_target_lsb=0.0), replace(theirs, noise_target_lsb=0.0))
+                self.assertEqual(str(ours.noise_target_lsb), str(theirs.noise_target_lsb))
+
     def test_unreachable_allowance(self):
         tight = specs.Spec(**{**self.spec.__dict__, "comparator_noise_lsb": 0.01})
         with self.assertRaisesRegex(comparator.ComparatorError, "no integration capacitor"):
@@ -230,6 +243,11 @@ GAMMA = {"tt": 2.06, "ss_cold": 1.94, "ss_hot": 2.22, "ff_cold": 2.00, "ff_hot":
 # The example specification, and VREF held at 1.3 V with 0.25 LSB, whose comparator the tt-only allowance sized
 # to 0.327 LSB at ff_hot
 ALLOWANCES = (ROOT / "specs" / "sar10.yaml", ROOT / "tests" / "cases" / "specs" / "vref_1v3.yaml")
+
+
+def cropped_tables():
+    return {(device, corner.name): gmid.Table.load(gmid.table_path(CROPPED, device, corner.name))
+            for device in gmid.DEVICE_KEYS for corner in kit.CORNERS}
 
 
 class CapacitorStep(unittest.TestCase):
@@ -253,9 +271,7 @@ class CapacitorStep(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        tables = {(device, corner.name): gmid.Table.load(gmid.table_path(CROPPED, device, corner.name))
-                  for device in gmid.DEVICE_KEYS for corner in kit.CORNERS}
-        cls.found = cls.play(tables)
+        cls.found = cls.play(cropped_tables())
 
     def test_every_corner_within_allowance(self):
         for name, (allowance, fingers, chosen, _) in self.found.items():
