@@ -577,12 +577,13 @@ def _nearest(tried):
 
     rows = [row for row in enumerate(tried) if row[1][4]]
     if not rows:
-        return f"none of the {len(tried)} candidates was turned down by a check"
+        return "no candidate was turned down by a check" if tried else "no candidate was tried"
     _, (width, length, unit, by, faults) = max(rows, key=rank)
     shape = f"{unit:g} um by {length:g} um" if unit is not None else f"{length:g} um long"
     more = f", and {len(faults) - 1} more" if len(faults) > 1 else ""
     bits = f"{width} magnitude bit{'' if width == 1 else 's'}"
-    return (f"of {len(tried)} candidates, the nearest, {bits} of units {shape}, judged by the "
+    counted = f"{len(tried)} candidate{'' if len(tried) == 1 else 's'}"
+    return (f"of {counted}, the nearest, {bits} of units {shape}, judged by the "
             f"{by}, failed {faults[0]}{more}")
 
 

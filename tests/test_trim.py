@@ -417,10 +417,12 @@ class NearestCandidate(unittest.TestCase):
         self.assertIn("units 1 um long", self.named([self.NO_UNIT]))
 
     def test_more_faults_counted(self):
+        self.assertIn("of 1 candidate, the nearest", self.named([self.TWO]))
         self.assertIn("and 1 more", self.named([self.TWO]))
 
     def test_none(self):
-        self.assertEqual(self.named([]), "none of the 0 candidates was turned down by a check")
+        self.assertEqual(self.named([]), "no candidate was tried")
+        self.assertEqual(self.named([(2, 1.0, 0.6, "simulation", [])]), "no candidate was turned down by a check")
 
 
 class StepChoice(unittest.TestCase):
