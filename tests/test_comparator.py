@@ -454,28 +454,28 @@ class Bench(unittest.TestCase):
         print(f"\ncomparator: stand-in without memory reads {memory:.4f} LSB of memory")
         self.assertLessEqual(memory, MEMORY_RESOLUTION_LSB)
 
+    def planted(self, case, planted_lsb):
+        """The memory that the bench reads on the stand-in with planted_lsb of memory, and its transient count."""
+        result = self.outcome(case)
+        memory, = result.need("memory_lsb")
+        transients = result.text.count("No. of Data Rows")
+        print(f"\ncomparator: stand-in with {planted_lsb} LSB of memory planted reads {memory:.4f} LSB in {transients} "
+              f"transients")
+        self.assertLessEqual(abs(memory - planted_lsb), MEMORY_RESOLUTION_LSB)
+        return memory, transients
+
     def test_planted_memory(self):
         # The planted memory offsets the input by half its value, with the sign of the last decision. The second
         # history's trip point then lies past the quarter-LSB bracket that its search starts from, so the search
         # widens to the first history's bracket.
-        result = self.outcome("planted_memory")
-        memory, = result.need("memory_lsb")
-        transients = result.text.count("No. of Data Rows")
-        print(f"\ncomparator: stand-in with {PLANTED_LSB} LSB of memory planted reads {memory:.4f} LSB in {transients} "
-              f"transients")
+        memory, transients = self.planted("planted_memory", PLANTED_LSB)
         self.assertGreater(memory, MEMORY_LIMIT_LSB)
-        self.assertLessEqual(abs(memory - PLANTED_LSB), MEMORY_RESOLUTION_LSB)
         self.assertEqual(transients, WIDENED)
 
     def test_memory_inside_the_narrow_bracket(self):
         # A memory of 0.05 LSB keeps the second history's trip point inside the quarter-LSB bracket, which its
         # search needs no more than five transients to halve to the first search's grid
-        result = self.outcome("small_memory")
-        memory, = result.need("memory_lsb")
-        transients = result.text.count("No. of Data Rows")
-        print(f"\ncomparator: stand-in with {SMALL_LSB} LSB of memory planted reads {memory:.4f} LSB in {transients} "
-              f"transients")
-        self.assertLessEqual(abs(memory - SMALL_LSB), MEMORY_RESOLUTION_LSB)
+        _, transients = self.planted("small_memory", SMALL_LSB)
         self.assertEqual(transients, TRANSIENTS)
         self.assertEqual(self.outcome("nominal").text.count("No. of Data Rows"), TRANSIENTS)
 
