@@ -24,7 +24,7 @@ $(VENV)/bin/inuvar: pyproject.toml
 
 size: $(SIZED)/cdac_plan.json
 
-$(SIZED)/cdac_plan.json: $(SPEC) $(wildcard inuvar/*.py) benches/comparator.spice
+$(SIZED)/cdac_plan.json: $(SPEC) $(wildcard inuvar/*.py) benches/comparator.spice $(wildcard schematics/*.sch schematics/*.sym)
 	$(RUN) -m inuvar size $(SPEC)
 
 layout: $(GDS)/cdac.gds $(GDS)/comparator.gds

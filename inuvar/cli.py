@@ -8,7 +8,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import cdac, comparator, gmid, mismatch, offset_trim, schematic, spec as specs, trim
+from . import cdac, comparator, gmid, mismatch, offset_trim, schematic, spec as specs, switches, trim
 from . import kit as kits
 from . import ngspice
 
@@ -92,12 +92,27 @@ def _size(spec, kit, folder, final):
               f"{run['decision_ns']:.2f} simulated")
     print(f"inuvar: comparator bench in {time.monotonic() - benched:.1f} s")
 
+    # Size the switches, bootstraps and drivers, and draw their cells from the templates
+    sized = switches.size(kit, spec, tables, plan)
+    switch_predictions = switches.predict(kit, spec, tables, plan, sized)
+    switches.check(switch_predictions, spec.resolution)
+    controls = switches.control_loads_ff(tables, kits.corner(switches.SIZING_CORNER), sized)
+    switches.check_controls(controls)
+    for name, (ports, devices) in sized.cells().items():
+        parts = sized.top_switch_parts() if name == "top_switch" else ()
+        schematic.write_template(name, schematic.TEMPLATES / f"{name}.sch", ports, devices, folder, kit, parts)
+    switches.write(sized, switch_predictions, controls, reference, plan, folder)
+    worst = max(switch_predictions, key=lambda each: each.input_tau_ns)
+    print(f"inuvar: switches of {sized.input_w:g} um to the input, {sized.reference_w:g} um to VREF, "
+          f"{sized.ground_w:g} um to VSS and {sized.top_w:g} um to VCM; input tau {worst.input_tau_ns:.2f} ns at "
+          f"{worst.corner}")
+
     # Write the plan last, since make takes it as the sign that sizing finished
     cdac.write(plan, folder, prediction)
     report = folder / "report.md"
     report.write_text(cdac.report(spec, kit, fit, chosen, tried, plan, prediction)
                       + comparator.report(spec, sizes, predictions, simulated, gmid.threshold_report(tables))
-                      + offset_trim.report(sizes, choice))
+                      + offset_trim.report(sizes, choice) + switches.report(spec, sized, switch_predictions, controls))
 
     # Point the netlists and decks at the final folder, since they name the one they were written in
     for path in folder.rglob("*"):
@@ -146,6 +161,6 @@ def main(argv=None):
     try:
         return size(arguments)
     except (specs.SpecError, kits.KitError, mismatch.FitError, cdac.PlanError, ngspice.NgspiceError,
-            schematic.SchematicError, gmid.GmidError, comparator.ComparatorError) as error:
+            schematic.SchematicError, gmid.GmidError, comparator.ComparatorError, switches.SwitchError) as error:
         print(f"inuvar: error: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import gmid
+from . import cdac, gmid
 from . import kit as kits
 from .schematic import Device
 
@@ -49,6 +49,13 @@ CELL_PORTS = {
     "top_switch": ("TOP", "VCM", "TOPS", "VDD", "VSS"),
 }
 
+# The devices whose oxide the bench holds to the supply; the rest are logic gates
+SWITCH_DEVICES = {
+    "switch_cell": ("MIN", "MINP", "MREF", "MGND"),
+    "bootstrap": ("MT", "MTG", "MPT", "MP1", "MP2", "MB2", "MB1W", "MB1", "MG1", "MG2"),
+    "top_switch": ("MTOP",),
+}
+
 
 class SwitchError(Exception):
     pass
@@ -80,6 +87,8 @@ class Sizes:
         return [
             # Paths to the input, the reference and ground
             fet("MIN", "nfet", "BP", "BOOT", "VIN", "BODY", self.input_w, SWITCH_L_UM),
+            # A plate left above the input starts tracking through this one, before the boosted gate has risen
+            fet("MINP", "pfet", "BP", "HOLD", "VIN", "VDD", 2 * self.input_w, SWITCH_L_UM),
             fet("MREF", "pfet", "BP", "PG", "VREF", "VDD", self.reference_w, SWITCH_L_UM),
             fet("MGND", "nfet", "BP", "NG", "VSS", "VSS", self.ground_w, SWITCH_L_UM),
             # Enable
@@ -172,6 +181,7 @@ class Prediction:
     dac_tau_ns: float
     pace_tau_ns: float
     input_settle_ns: float
+    dac_step_63_ns: float
     dac_settle_ns: float
 
 
@@ -204,6 +214,33 @@ def gate_ff_um(tables, device, corner, vgs, l_um=SWITCH_L_UM):
     l_table = min(l_um, float(found.axes["l"][-1]))
     vgs = min(vgs, float(found.axes["vgs"][-1]))
     return found.value("cgg_w", l_table, vgs, float(found.axes["vds"][0])) * 1e15 * l_um / l_table
+
+
+def step_63_ns(tables, corner, device, w_um, vgs, swing, load_ff, vsb=0.0, l_um=SWITCH_L_UM):
+    """Time for a switch to take a load 63 % of a step of swing volts, from the table's current at each drain
+    voltage along the step, in ns."""
+    found = table(tables, device, corner)
+    floor = float(found.axes["vds"][0])
+    vsb_axis = found.axes["vsb"]
+    vsb = min(max(vsb, float(vsb_axis[0])), float(vsb_axis[-1]))
+    points = 200
+    total = 0.0
+    for index in range(points):
+        moved = 0.632 * swing * (index + 0.5) / points
+        vds = max(swing - moved, floor)
+        current = found.value("id_w", l_um, min(vgs, float(found.axes["vgs"][-1])), vds, vsb) * w_um
+        if not current > 0:
+            raise SwitchError(f"the {device} table gives no current at VDS {vds:.3f} V at {found.corner}")
+        total += load_ff * 1e-15 * 0.632 * swing / points / current
+    return total * 1e9
+
+
+def dac_settle_ns(tables, corner, device, w_um, vgs, swing, load_ff, resolution, vsb=0.0):
+    """Time for a DAC path to settle a full step to SETTLE_LSB: the table's large-signal time to 63 %, then the
+    deep-triode time constant for the rest."""
+    early = step_63_ns(tables, corner, device, w_um, vgs, swing, load_ff, vsb)
+    tail = on_resistance_um(tables, device, corner, vgs, vsb) / w_um * load_ff * 1e-6
+    return early + tail * math.log((1 - 0.632) * 2 ** resolution / SETTLE_LSB)
 
 
 def loads(kit, plan, corner):
@@ -286,11 +323,22 @@ def size(kit, spec, tables, plan):
     input_um = on_resistance_um(tables, "nfet", corner.name, boosted)
     input_w = _width(input_um, left / load["group_ff"], "input switch", where)
 
-    # Paths of the DAC
+    # Paths of the DAC, each widened until its large-signal step also settles in its share of the time
     reference_um = on_resistance_um(tables, "pfet", corner.name, vref, corner.vdd - vref)
     reference_w = _width(reference_um, design["dac"] / load["dac_ff"], "switch to VREF", where)
     ground_w = _width(on_resistance_um(tables, "nfet", corner.name, corner.vdd), design["dac"] / load["dac_ff"],
                       "switch to VSS", where)
+    widths = {}
+    for path, device, width, vgs, vsb in (("switch to VREF", "pfet", reference_w, vref, corner.vdd - vref),
+                                         ("switch to VSS", "nfet", ground_w, corner.vdd, 0.0)):
+        while dac_settle_ns(tables, corner, device, width, vgs, vref, load["dac_ff"] * 1e15, spec.resolution,
+                            vsb) > SETTLE_NS["dac"] * DESIGN_SHARE:
+            width = round(width * 1.05 + WIDTH_STEP_UM, 3)
+            if width > MAX_W_UM:
+                raise SwitchError(f"the {path} needs more than {MAX_W_UM:g} um to settle a step in "
+                                  f"{SETTLE_NS['dac'] * DESIGN_SHARE:g} ns at {where}")
+        widths[path] = width
+    reference_w, ground_w = widths["switch to VREF"], widths["switch to VSS"]
 
     # Inverter chains to the path gates
     input_ff_um = _inverter_input_ff_um(tables, corner.name)
@@ -332,6 +380,13 @@ def control_loads_ff(tables, corner, sizes):
     return found
 
 
+def check_controls(controls):
+    """Stop when a control input loads its driver with more than the limit."""
+    for name, load in controls.items():
+        if load > CONTROL_LOAD_LIMIT_FF:
+            raise SwitchError(f"input {name} loads its driver with {load:.1f} fF, more than {CONTROL_LOAD_LIMIT_FF:g} fF")
+
+
 def predict(kit, spec, tables, plan, sizes):
     """The loads, resistances and time constants of every path at every corner."""
     found = []
@@ -347,17 +402,26 @@ def predict(kit, spec, tables, plan, sizes):
         input_tau = (ohm["input_ohm"] * load["group_ff"] + ohm["top_ohm"] * load["top_ff"]) * 1e-6
         dac_tau = max(ohm["reference_ohm"], ohm["ground_ohm"]) * load["dac_ff"] * 1e-6
         steps = math.log(2 ** spec.resolution / SETTLE_LSB)
+        paths = (("pfet", sizes.reference_w, vref, corner.vdd - vref), ("nfet", sizes.ground_w, corner.vdd, 0.0))
+        early = max(step_63_ns(tables, corner, device, width, vgs, vref, load["dac_ff"], vsb)
+                    for device, width, vgs, vsb in paths)
+        settle = max(dac_settle_ns(tables, corner, device, width, vgs, vref, load["dac_ff"], spec.resolution, vsb)
+                     for device, width, vgs, vsb in paths)
         found.append(Prediction(corner.name, load["unit_ff"], load["group_ff"], load["dac_ff"], load["top_ff"], gate,
                                 boost, ohm["input_ohm"], ohm["top_ohm"], ohm["reference_ohm"], ohm["ground_ohm"],
                                 input_tau, dac_tau, ohm["pace_ohm"] * gate * capacitor / (gate + capacitor) * 1e-6,
-                                input_tau * steps, dac_tau * steps))
+                                input_tau * steps, early, settle))
     return found
 
 
 def check(predictions, resolution):
-    """Stop when a path misses its time constant at any corner, naming the path and the corner."""
+    """Stop when a path misses its time constant or a DAC step its time at any corner, naming the path and the
+    corner."""
     limits = tau_limits(resolution)
     for each in predictions:
+        if each.dac_settle_ns > SETTLE_NS["dac"]:
+            raise SwitchError(f"a DAC step settles in {each.dac_settle_ns:.1f} ns at {each.corner}, more than "
+                              f"{SETTLE_NS['dac']:g} ns")
         for path, tau in (("input", each.input_tau_ns), ("dac", each.dac_tau_ns)):
             if tau > limits[path]:
                 raise SwitchError(f"the {'input switches' if path == 'input' else 'DAC drivers'} settle with a time "
@@ -365,19 +429,22 @@ def check(predictions, resolution):
                                   f"that {SETTLE_NS[path]:g} ns allows")
 
 
-def write(sizes, predictions, controls, folder):
-    data = {"sizes": asdict(sizes), "predicted": [asdict(each) for each in predictions], "control_loads_ff": controls}
+def write(sizes, predictions, controls, reference, plan, folder):
+    data = {"reference": reference.to_json(), "unit_um": plan.unit_um, "sizes": asdict(sizes),
+            "predicted": [asdict(each) for each in predictions], "control_loads_ff": controls}
     (Path(folder) / "switches.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
-def read(folder):
-    """Sizes of the switches that inuvar size wrote in folder."""
-    path = Path(folder) / "switches.json"
+def read(path):
+    """Sizes, predictions, reference and array plan that inuvar size wrote in switches.json."""
+    path = Path(path)
     try:
         data = json.loads(path.read_text())
-        return Sizes(**data["sizes"]), [Prediction(**each) for each in data["predicted"]]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise SwitchError(f"cannot read the switches' sizes from {path}: {error}") from None
+        reference = kits.Reference(float(data["reference"]["vref"]), int(data["reference"]["resolution"]))
+        plan = cdac.plan(reference.resolution, float(data["unit_um"]))
+        return Sizes(**data["sizes"]), [Prediction(**each) for each in data["predicted"]], reference, plan
+    except (OSError, ValueError, KeyError, TypeError, cdac.PlanError) as error:
+        raise SwitchError(f"cannot read the switches' sizes from {path}: {type(error).__name__}: {error}") from None
 
 
 def report(spec, sizes, predictions, controls):
@@ -395,13 +462,42 @@ def report(spec, sizes, predictions, controls):
             lines.append(f"| {cell} | {device.name} | {kind} | {device.w_um:g} | {device.l_um:g} |")
     lines += ["", "| Corner | Unit (fF) | Group (fF) | DAC load (fF) | Top plate (fF) | Gate load (fF) | Boost | "
                   "Input (ohm) | Top (ohm) | VREF path (ohm) | VSS path (ohm) | Input tau (ns) | DAC tau (ns) | "
-                  "Pace tau (ns) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                  "Pace tau (ns) | DAC step to 63 % (ns) | DAC step settled (ns) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for each in predictions:
         lines.append(f"| {each.corner} | {each.unit_ff:.2f} | {each.group_ff:.0f} | {each.dac_ff:.0f} | {each.top_ff:.0f} | "
                      f"{each.gate_ff:.1f} | {each.boost:.3f} | {each.input_ohm:.0f} | {each.top_ohm:.0f} | "
                      f"{each.reference_ohm:.0f} | {each.ground_ohm:.0f} | {each.input_tau_ns:.2f} | "
-                     f"{each.dac_tau_ns:.2f} | {each.pace_tau_ns:.2f} |")
+                     f"{each.dac_tau_ns:.2f} | {each.pace_tau_ns:.2f} | {each.dac_step_63_ns:.2f} | "
+                     f"{each.dac_settle_ns:.1f} |")
     lines += ["", "Gate capacitance on each control input, against 10 fF:", "",
               "| Input | Load (fF) |", "|---|---|"]
     lines += [f"| {name} | {value:.2f} |" for name, value in controls.items()]
     return "\n".join(lines) + "\n"
+
+
+def array_wiring(text, plan, side="P"):
+    """{"group": fF, "top": fF} of an extracted array: every capacitor but the MIMs on the largest bottom-plate net
+    of 64 units and on one top plate, in the form ARRAY_WIRING_FF holds."""
+    largest = next((net for net in plan.nets if net.units == GROUP_UNITS), None)
+    if largest is None:
+        raise SwitchError(f"the plan has no net of {GROUP_UNITS} units to compare")
+    nets = {"group": cdac.net_name(side, largest.suffix).lower(), "top": f"top{side.lower()}"}
+    found = dict.fromkeys(nets, 0.0)
+    counted = 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("c"):
+            continue
+        try:
+            value = float(words[3].lower().removesuffix("f")) * (1e-15 if words[3].lower().endswith("f") else 1)
+        except ValueError:
+            raise SwitchError(f"the extracted array holds a capacitor that is not read: {line.strip()}") from None
+        counted += 1
+        for key, net in nets.items():
+            if net in (words[1].lower(), words[2].lower()):
+                found[key] += value * 1e15
+    if not counted or not all(found.values()):
+        raise SwitchError("the extracted array holds no wiring capacitance on the nets that the sizer uses")
+    found["top"] *= 2 ** 10 / sum(net.units for net in plan.nets)
+    return found

@@ -5,7 +5,7 @@ import re
 import unittest
 from pathlib import Path
 
-from inuvar import calibration, cdac, kit, signoff_samples
+from inuvar import calibration, cdac, kit, signoff_samples, switches
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZED = ROOT / "build" / "sar10"
@@ -122,3 +122,16 @@ class TrimSamples(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ArrayWiring(unittest.TestCase):
+    """The wiring that the switch sizer assumes against the array that sign-off has just extracted."""
+
+    def test_wiring_within_a_fifth(self):
+        netlist = ROOT / "build" / "signoff" / "adc_core" / "netlists" / "cdac.spice"
+        self.assertTrue(netlist.is_file(), f"no {netlist}; run make signoff")
+        plan = cdac.plan(10, json.loads((SIZED / "cdac_plan.json").read_text())["unit"]["w_um"])
+        found = switches.array_wiring(netlist.read_text(), plan)
+        for key, assumed in switches.ARRAY_WIRING_FF.items():
+            print(f"after signoff: {key} wiring {found[key]:.1f} fF extracted, {assumed:g} fF in the sizer")
+            self.assertLess(abs(found[key] / assumed - 1), 0.2)
