@@ -5,6 +5,7 @@ import numbers
 import os
 import re
 import subprocess
+import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -363,9 +364,44 @@ def cell_drawing(name, ports, devices):
     return "\n".join(lines) + "\n"
 
 
-def check_cell(name, ports, devices, text):
-    """Stop unless the netlist holds subcircuit name with these ports in order and exactly these devices."""
+def _parts(name, parts, devices):
+    """Refuse sub-cell instances that SPICE would not read as subcircuits or that clash with a device."""
+    found = []
+    taken = {f"x{device.name.lower()}" for device in devices}
+    for part in parts:
+        try:
+            instance, cell, nets = part
+        except (TypeError, ValueError):
+            raise SchematicError(f"cell {name}: part {part!r} is not (instance, cell, nets)") from None
+        nets = [nets] if isinstance(nets, str) else list(nets)
+        for word in (instance, cell, *nets):
+            if not isinstance(word, str) or not NAME.fullmatch(word):
+                raise SchematicError(f"cell {name}: '{word}' of part {instance} is not a plain SPICE name")
+        if not instance.lower().startswith("x"):
+            raise SchematicError(f"cell {name}: part {instance} must begin with X to be read as a subcircuit")
+        if cell.lower() == name.lower():
+            raise SchematicError(f"cell {name}: part {instance} is the cell itself")
+        if instance.lower() in taken:
+            raise SchematicError(f"cell {name}: part {instance} repeats an instance name")
+        taken.add(instance.lower())
+        found.append((instance, cell, tuple(nets)))
+    return found
+
+
+def subcircuit_names(text):
+    """Names of the subcircuits that a SPICE text defines, in order."""
+    return [line.split()[1] for line in text.splitlines()
+            if line.lower().startswith(".subckt ") and len(line.split()) > 1]
+
+
+def check_cell(name, ports, devices, text, parts=()):
+    """Stop unless the netlist holds subcircuit name with these ports in order and exactly these devices.
+
+    parts are sub-cell instances (instance, cell, nets in the cell's port order) that the subcircuit holds as
+    well, and the netlist must then define each such cell once, beside name and nothing else.
+    """
     ports, devices = _cell_inputs(name, ports, devices)
+    parts = _parts(name, parts, devices)
     if "IS MISSING" in text:
         line = next(line for line in text.splitlines() if "IS MISSING" in line)
         raise SchematicError(f"xschem found no symbol: {line.strip('* ')}")
@@ -378,6 +414,7 @@ def check_cell(name, ports, devices, text):
 
     # Pair instances by name
     wanted = {f"X{device.name}": device for device in devices}
+    wanted_parts = {instance: (cell, nets) for instance, cell, nets in parts}
     found = {}
     for line in lines:
         instance = line.split()[0]
@@ -386,8 +423,30 @@ def check_cell(name, ports, devices, text):
         found[instance] = line
     if missing := [instance for instance in wanted if instance not in found]:
         raise SchematicError(f"xschem's netlist lacks {len(missing)} of cell {name}'s devices, {missing[0]} first")
-    if extra := [instance for instance in found if instance not in wanted]:
+    if missing := [instance for instance in wanted_parts if instance not in found]:
+        raise SchematicError(f"xschem's netlist lacks part {missing[0]} of cell {name}")
+    if extra := [instance for instance in found if instance not in wanted and instance not in wanted_parts]:
         raise SchematicError(f"xschem's netlist holds {len(extra)} elements not in cell {name}: {found[extra[0]]}")
+
+    # Compare each part's nets and cell, and find the cell's own subcircuit once beside this one
+    for instance, (cell, nets) in wanted_parts.items():
+        line = " ".join([instance, *nets, cell])
+        if " ".join(found[instance].split()) != line:
+            raise SchematicError(f"xschem wrote '{found[instance]}', not '{line}'")
+        try:
+            cell_ports, _ = cdac.subcircuit(text, cell)
+        except cdac.PlanError:
+            raise SchematicError(f"xschem's netlist of {name} lacks the subcircuit {cell} of part {instance}") from None
+        if len(cell_ports) != len(nets):
+            raise SchematicError(f"xschem wrote subcircuit {cell} with {len(cell_ports)} ports, but part {instance} "
+                                 f"has {len(nets)} nets")
+    defined = [each.lower() for each in subcircuit_names(text)]
+    allowed = {name.lower()} | {cell.lower() for cell, _ in wanted_parts.values()}
+    if strays := [each for each in defined if each not in allowed]:
+        raise SchematicError(f"xschem's netlist of {name} defines subcircuit {strays[0]}, which is neither the cell "
+                             f"nor a listed part's cell")
+    if twice := [each for each in allowed if defined.count(each) > 1]:
+        raise SchematicError(f"xschem's netlist of {name} defines subcircuit {twice[0]} twice")
 
     # Compare nets and model as words, sizes as numbers
     for instance, device in wanted.items():
@@ -436,10 +495,16 @@ def write_cell(name, ports, devices, folder, kit):
     folder.mkdir(parents=True, exist_ok=True)
     schematic = folder / f"{name}.sch"
     schematic.write_text(cell_drawing(name, ports, devices))
-    path = folder / f"{name}.spice"
+    return _netlist_checked(name, schematic, kit, lambda text: check_cell(name, ports, devices, text))
+
+
+def _netlist_checked(name, schematic, kit, check):
+    """Netlist schematic to NAME.spice beside it in the simulation form, and move the netlist aside unless it
+    passes check."""
+    path = schematic.parent / f"{name}.spice"
     rejected = path.with_suffix(".rejected.spice")
     rejected.unlink(missing_ok=True)
-    log = folder / f"{name}.xschem.log"
+    log = schematic.parent / f"{name}.xschem.log"
 
     # Move aside a netlist from a run that failed, since xschem can write one and still exit with an error
     try:
@@ -455,8 +520,299 @@ def write_cell(name, ports, devices, folder, kit):
 
     # Move a netlist that fails the check aside, so that no later step reads it
     try:
-        check_cell(name, ports, devices, text)
+        check(text)
     except SchematicError as error:
         path.replace(rejected)
         raise SchematicError(f"{error}; the netlist is kept as {rejected}") from None
     return path
+
+
+# Drawn templates of transistor-level cells
+TEMPLATES = Path(__file__).resolve().parent.parent / "schematics"
+PORT_SYMBOLS = ("ipin.sym", "opin.sym", "iopin.sym")
+LABEL_SYMBOLS = ("lab_pin.sym", "lab_wire.sym")
+# Braced fields of each kind of xschem object, the last of which ends it
+OBJECT_FIELDS = {"v": 1, "G": 1, "K": 1, "V": 1, "S": 1, "E": 1, "F": 1, "T": 2, "C": 2, "N": 1, "L": 1, "B": 1,
+                 "P": 1, "A": 1}
+
+
+@dataclass
+class Placed:
+    symbol: str
+    name: str
+    attributes: dict
+    line: int
+    # Where the attribute field starts and ends in the file, inside its braces
+    field: tuple
+
+
+def _braced_end(text, start):
+    """Index just past the brace that closes the one at start, skipping escaped characters."""
+    index = start + 1
+    while index < len(text):
+        if text[index] == "\\":
+            index += 2
+        elif text[index] == "}":
+            return index + 1
+        else:
+            index += 1
+    return None
+
+
+def xschem_objects(text, path):
+    """(letter, line, words) of every object in an xschem file. A word is (text, start, end), and a braced
+    field's text and span leave out its braces."""
+    found, index = [], 0
+    while True:
+        while index < len(text) and text[index].isspace():
+            index += 1
+        if index >= len(text):
+            return found
+        line = text.count("\n", 0, index) + 1
+        letter = text[index]
+        if letter not in OBJECT_FIELDS:
+            raise SchematicError(f"{path} is garbled: line {line} begins with '{letter}', which is no xschem object")
+        index += 1
+        words, fields = [], 0
+        while fields < OBJECT_FIELDS[letter]:
+            while index < len(text) and text[index].isspace():
+                index += 1
+            if index >= len(text):
+                raise SchematicError(f"{path} is garbled: it ends inside the object on line {line}")
+            if text[index] == "{":
+                end = _braced_end(text, index)
+                if end is None:
+                    raise SchematicError(f"{path} is garbled: the brace opened on line {line} is never closed")
+                words.append((text[index + 1:end - 1], index + 1, end - 1))
+                fields += 1
+            else:
+                end = index
+                while end < len(text) and not text[end].isspace() and text[end] != "{":
+                    end += 1
+                words.append((text[index:end], index, end))
+            index = end
+        found.append((letter, line, words))
+
+
+def xschem_attributes(field, offset=0):
+    """{key: (value, start, end)} of the key=value pairs in an attribute field, a quoted value with its quotes
+    in the span."""
+    found, index = {}, 0
+    while index < len(field):
+        while index < len(field) and field[index].isspace():
+            index += 1
+        start = index
+        while index < len(field) and not field[index].isspace() and field[index] != "=":
+            index += 1
+        key = field[start:index]
+        if index >= len(field) or field[index] != "=":
+            continue
+        index += 1
+        value_start = index
+        if index < len(field) and field[index] == '"':
+            index += 1
+            while index < len(field) and field[index] != '"':
+                index += 2 if field[index] == "\\" else 1
+            index = min(index + 1, len(field))
+            value = field[value_start + 1:index - 1]
+        else:
+            while index < len(field) and not field[index].isspace():
+                index += 1
+            value = field[value_start:index]
+        found.setdefault(key, (value, value_start + offset, index + offset))
+    return found
+
+
+def _read_file(path, what):
+    if not path.is_file():
+        raise SchematicError(f"no {what} {path}")
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SchematicError(f"cannot read the {what} {path}: {error}") from None
+
+
+def _placed(text, path):
+    """Every instance of a sheet by name."""
+    found = {}
+    for letter, line, words in xschem_objects(text, path):
+        if letter != "C":
+            continue
+        if len(words) != 6:
+            raise SchematicError(f"{path} is garbled: the instance on line {line} has {len(words)} fields, not 6")
+        for word, _, _ in words[1:5]:
+            try:
+                float(word)
+            except ValueError:
+                raise SchematicError(f"{path} is garbled: '{word}' on line {line} is no coordinate") from None
+        field, start, end = words[5]
+        attributes = {key: value for key, (value, _, _) in xschem_attributes(field).items()}
+        name = attributes.get("name")
+        if not name:
+            raise SchematicError(f"{path}: the instance of {words[0][0]} on line {line} has no name")
+        if name in found:
+            raise SchematicError(f"{path}: instance {name} on line {line} repeats the one on line {found[name].line}")
+        found[name] = Placed(words[0][0], name, attributes, line, (start, end))
+    return found
+
+
+def symbol_pins(path):
+    """Pin names of an xschem symbol in the order of its netlist line."""
+    text = _read_file(path, "symbol")
+    pins = []
+    for letter, _, words in xschem_objects(text, path):
+        if letter == "B" and words[0][0] == "5":
+            name = xschem_attributes(words[-1][0]).get("name")
+            if name:
+                pins.append(name[0])
+    return pins
+
+
+def sized_sheet(text, path, devices):
+    """The sheet with every device's size attributes set from its Device, and nothing else changed."""
+    placed = _placed(text, path)
+    edits = []
+    for device in devices:
+        instance = placed[device.name]
+        field = text[instance.field[0]:instance.field[1]]
+        given = xschem_attributes(field, instance.field[0])
+        for attribute, size in CELL_SYMBOLS[device.kind].attributes.items():
+            value = number(getattr(device, size))
+            if attribute in given:
+                edits.append((given[attribute][1], given[attribute][2], value))
+            else:
+                edits.append((instance.field[1], instance.field[1], f" {attribute}={value}"))
+    for start, end, value in sorted(edits, reverse=True):
+        text = text[:start] + value + text[end:]
+    return text
+
+
+def _check_template(name, template, text, ports, devices, parts):
+    """Stop unless the sheet holds exactly the devices and parts, each on its own symbol, and the ports' pins."""
+    placed = _placed(text, template)
+    by_name = {device.name: device for device in devices}
+    part_cells = {instance: cell for instance, cell, _ in parts}
+    pins = []
+    for instance in placed.values():
+        symbol = Path(instance.symbol).name
+        if symbol in PORT_SYMBOLS + LABEL_SYMBOLS and (instance.name in by_name or instance.name in part_cells):
+            raise SchematicError(f"{template}: instance {instance.name} is a {symbol}, not a device or part")
+        if symbol in PORT_SYMBOLS:
+            pins.append((instance.attributes.get("lab", ""), instance.name))
+        elif symbol in LABEL_SYMBOLS:
+            continue
+        elif instance.name in by_name:
+            device = by_name[instance.name]
+            wanted = CELL_SYMBOLS[device.kind].path
+            if instance.symbol != wanted:
+                raise SchematicError(f"{template}: instance {instance.name} is a {instance.symbol}, but device "
+                                     f"{device.name} of {name} is a {device.kind} ({wanted})")
+            model = kits.DEVICES[device.kind].removeprefix("sky130_fd_pr__")
+            for key, value in (("model", model), ("spiceprefix", "X")):
+                if instance.attributes.get(key) != value:
+                    raise SchematicError(f"{template}: instance {instance.name} has {key}="
+                                         f"{instance.attributes.get(key, '')}, not {value}")
+        elif instance.name in part_cells:
+            if symbol != f"{part_cells[instance.name]}.sym":
+                raise SchematicError(f"{template}: instance {instance.name} is a {instance.symbol}, but part "
+                                     f"{instance.name} of {name} is a {part_cells[instance.name]}.sym")
+        else:
+            raise SchematicError(f"{template}: instance {instance.name} ({instance.symbol}) on line {instance.line} is "
+                                 f"neither a device of {name} nor a listed part")
+    if missing := [device.name for device in devices if device.name not in placed]:
+        raise SchematicError(f"{template} has no instance of {name}'s device {missing[0]}"
+                             + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    if missing := [instance for instance in part_cells if instance not in placed]:
+        raise SchematicError(f"{template} has no instance of {name}'s part {missing[0]}")
+
+    # Compare the port pins with the ports
+    labels = [label for label, _ in pins]
+    if strays := [(label, instance) for label, instance in pins if label not in ports]:
+        raise SchematicError(f"{template}: port pin {strays[0][1]} is {strays[0][0] or 'unnamed'}, which is no port "
+                             f"of {name} ({' '.join(ports)})")
+    if missing := [port for port in ports if port not in labels]:
+        raise SchematicError(f"{template} has no port pin for port {missing[0]} of {name}")
+    if twice := [label for label in ports if labels.count(label) > 1]:
+        raise SchematicError(f"{template} has {labels.count(twice[0])} port pins for port {twice[0]}")
+
+
+def _replace_file(path, text):
+    """Write text to path through a temporary file, so that path is never left half written."""
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w") as written:
+            written.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def _sheet_paths(text):
+    """{subcircuit: schematic that xschem netlisted it from}, from the sch_path comments."""
+    found, last = {}, None
+    for line in text.splitlines():
+        if line.startswith("** sch_path:"):
+            last = line.split(":", 1)[1].strip()
+        elif line.lower().startswith(".subckt ") and len(line.split()) > 1 and last:
+            found.setdefault(line.split()[1], last)
+    return found
+
+
+def _check_parts_sources(name, text, folder, parts):
+    """Stop unless each part's subcircuit came from the sized sheet in folder and matches its own netlist."""
+    paths = _sheet_paths(text)
+    for _, cell, _ in parts:
+        sheet = (folder / f"{cell}.sch").resolve()
+        if cell not in paths or Path(paths[cell]).resolve() != sheet:
+            raise SchematicError(f"xschem took subcircuit {cell} of {name} from {paths.get(cell, 'no sheet')}, "
+                                 f"not from {sheet}")
+        own = folder / f"{cell}.spice"
+        try:
+            same = cdac.subcircuit(text, cell) == cdac.subcircuit(_read_file(own, "netlist"), cell)
+        except cdac.PlanError as error:
+            raise SchematicError(f"cannot compare subcircuit {cell} of {name} with {own}: {error}") from None
+        if not same:
+            raise SchematicError(f"subcircuit {cell} in the netlist of {name} differs from {own}")
+
+
+def write_template(name, template, ports, devices, folder, kit, parts=()):
+    """Write folder/NAME.sch, the template sheet with the devices' sizes, and its netlist NAME.spice.
+
+    The template's own symbol, when it has one, is copied beside the sized sheet, so that a parent sheet in
+    the folder instantiates the sized cell, and an earlier copy is removed when it has none. Each part
+    (instance, cell, nets) must have been written to the folder first, since its instance resolves to the
+    sized sheet there.
+    """
+    ports, devices = _cell_inputs(name, ports, devices)
+    parts = _parts(name, parts, devices)
+    template, folder = Path(template), Path(folder)
+    text = _read_file(template, "template")
+    _check_template(name, template, text, ports, devices, parts)
+    if folder.resolve() == template.parent.resolve():
+        raise SchematicError(f"cannot write {name} into {folder}, which holds its template")
+
+    # Check the template's symbol and the parts' sized cells
+    symbol = template.with_suffix(".sym")
+    if symbol.exists() and (pins := symbol_pins(symbol)) != ports:
+        raise SchematicError(f"{symbol} has the pins {' '.join(pins)}, not the ports {' '.join(ports)}")
+    for instance, cell, _ in parts:
+        needed = (f"{cell}.sch", f"{cell}.sym", f"{cell}.spice")
+        if missing := [each for each in needed if not (folder / each).is_file()]:
+            raise SchematicError(f"part {instance} of {name} needs the sized cell {cell} in {folder}, which lacks "
+                                 f"{missing[0]}; write {cell} first")
+
+    # Write the sized sheet and its symbol
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = folder / f"{name}.sch"
+    _replace_file(schematic, sized_sheet(text, template, devices))
+    if symbol.exists():
+        _replace_file(folder / symbol.name, _read_file(symbol, "symbol"))
+    else:
+        (folder / symbol.name).unlink(missing_ok=True)
+
+    def check(netlisted):
+        check_cell(name, ports, devices, netlisted, parts)
+        _check_parts_sources(name, netlisted, folder, parts)
+
+    return _netlist_checked(name, schematic, kit, check)

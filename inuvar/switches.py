@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import gmid
 from . import kit as kits
+from . import schematic
 from .schematic import Device
 
 SIZING_CORNER = "ss_cold"
@@ -378,6 +379,22 @@ def read(folder):
         return Sizes(**data["sizes"]), [Prediction(**each) for each in data["predicted"]]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise SwitchError(f"cannot read the switches' sizes from {path}: {error}") from None
+
+
+def write_schematics(sizes, folder, kit, templates=schematic.TEMPLATES):
+    """Size the drawn sheets of the three cells into folder and netlist them, {cell: netlist path}.
+
+    The bootstrap goes first, because the top-plate switch's sheet instantiates the sized one. Its netlist
+    then holds subcircuit bootstrap as well, so a bench that includes it must not include bootstrap.spice.
+    """
+    cells = sizes.cells()
+    found = {}
+    for cell in ("bootstrap", "switch_cell", "top_switch"):
+        ports, devices = cells[cell]
+        parts = sizes.top_switch_parts() if cell == "top_switch" else ()
+        found[cell] = schematic.write_template(cell, Path(templates) / f"{cell}.sch", ports, devices, folder, kit,
+                                               parts)
+    return found
 
 
 def report(spec, sizes, predictions, controls):
