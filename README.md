@@ -44,6 +44,7 @@ Every figure that the tool prints in LSB is in 2·VREF/2^N of the specification,
 | `inuvar/` | the sizing tool |
 | `specs/` | specifications |
 | `layout/` | Magic Tcl for the device cells, klayout.db scripts for placement and wiring |
+| `schematics/` | xschem sheets and symbols of the switch cells, and the script that draws them |
 | `benches/` | benches that signoff runs |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, their cases and the planted faults |
