@@ -245,11 +245,78 @@ transistor-level code and the behavioural loop's code for the same weights.
 Switches
 --------
 
-The boosted gates of the input switches and the top-plate switches rise no faster than the bottom plates that
-they drive, so a gate never leads its plate by more than VDD, even when the previous conversion left a plate at
-the far rail. The switches are sized to settle with that ramp. The ``adc`` bench prints
-``oxide_stress_ratio``, the peak voltage across any switch's gate oxide over the corner's VDD, from the start
-of sampling to the end of conversion.
+Each of the 22 bottom-plate nets of a side has a switch cell with three paths to its plate ``BP``: the input
+switch ``MIN`` to VIN, an nfet whose gate is the side's boosted net ``BOOT``; ``MREF``, a pfet to VREF; and
+``MGND``, an nfet to VSS. A NAND and a NOR make the two driver gates from the net's bit ``D`` and ``HOLD``, each
+through two inverters, so the bit's input loads its driver with 5.3 fF. ``HOLD`` comes from the side's
+bootstrap. It is low while sampling and rises only after the boosted gate has fallen, so the input path and the
+driver paths never conduct together. A pfet ``MINP`` with its gate on ``HOLD`` also joins the plate to VIN
+while sampling. A plate that the last conversion left above the input has its input switch off until the
+boosted gate has risen past the input, and without ``MINP`` its neighbours' moves carried the plate of bit 2 to
+2.06 V at ss_cold.
+
+One bootstrap a side drives the gates of all 22 input switches. Its capacitor ``CB`` is charged to VDD between
+samples. While ``SAMPLE`` is high, ``MTG`` puts its top plate on ``BOOT`` and ``MB2`` takes its bottom plate
+``BODY`` to VIN, so ``BOOT`` sits at VIN plus the boost, about 0.9 VDD after the gates have shared the charge.
+``BODY`` is also the body of every input switch. It follows the input while sampling and is held at VSS
+during conversion, so no input switch sees more than the boost from gate to body. ``MB2`` is a long device (L = 15 µm) that paces the
+bottom plate three times slower than a group of 64 units settles, so the gates rise no faster than the plates
+follow. The gates are pulled down through the cascode ``MG1``, whose gate is at VDD, and ``MG2``.
+
+Two delays of ``SAMPLE`` order the bootstrap's edges. Each delay inverter drives a gate capacitor, because a
+long-channel inverter driven by a sharp edge kicked its own output about 0.3 V past the rails.
+
+.. list-table:: Sequence of the bootstrap
+   :header-rows: 1
+
+   * - Edge
+     - At once
+     - After the first delay
+     - After the second delay
+   * - ``SAMPLE`` rises
+     - ``HOLD`` falls; ``MTG`` charges ``BOOT`` from ``CB``
+     - ``MB1`` releases ``BODY``, which ``MB2`` takes to VIN
+     -
+   * - ``SAMPLE`` falls
+     - ``MB1W`` starts to pull ``BODY`` down, and ``BOOT`` follows through ``MTG``
+     - ``MG2`` pulls ``BOOT`` to VSS and ``MB1`` holds ``BODY`` at VSS
+     - ``HOLD`` rises and the drivers take the code
+
+The top-plate switch ``MTOP`` joins its side's top plate to VCM. Its gate and body come from a bootstrap of
+its own, the same cell with VIN on VCM and ``SAMPLE`` on ``TOPS``. Every control input of the three cells loads
+its driver with at most 5.3 fF, against the plan's 10 fF.
+
+The sizer sizes each path at ss_cold with the high cap corner, from the gm/ID tables and the array's loads, to
+half of the time constant that the timing allows. The other half is left for the wiring of the switch row and
+for the paced rise of the gates. The loads are the MIMs at the corner's cap and the wiring of the array's
+extraction, 320 fF on a net of 64 units and 2260 fF on a top plate, which ``tests/after_signoff.py`` compares
+with each sign-off's extraction within a fifth.
+
+.. list-table:: Sizing of the paths
+   :header-rows: 1
+
+   * - Path
+     - Rule at ss_cold, high cap
+     - Width (µm)
+   * - top-plate switch
+     - on-resistance times the top plate (13.8 pF) within a quarter of 6.84 ns
+     - 9.2
+   * - input switch
+     - on-resistance times a group of 64 units (1.04 pF) within what the top switch leaves of 6.84 ns
+     - 0.42
+   * - switch to VREF, switch to VSS
+     - on-resistance times the group against the rest of the side within 1.74 ns, and a full step settled to
+       1/4 LSB within 14.5 ns, from the table's current along the step and then the triode time constant
+     - 3.55, 0.73
+   * - bootstrap capacitor
+     - boost of 0.9 over the largest gate load (66 fF) at the low cap corner
+     - 18.2 × 18.2
+
+A size above 50 µm, or a pacing device longer than 16 µm, stops the sizer with the path and the corner. The
+sizing report lists every device and, at each corner, the loads, the resistances and the predicted time
+constants. The predicted step of one driver at tt is held by ``tests/test_switches.py`` to a simulation of the
+sized cell within 20 %. In the last run it read 1.95 ns against 1.91 ns to 63 % for the path to VREF, and
+3.23 ns against 3.37 ns for the path to VSS.
 
 The switch cell, the bootstrap and the top-plate switch are drawn as xschem sheets in ``schematics/``, each with
 a symbol whose pins follow the cell's ports. The sheets and symbols are generated by ``schematics/draw.py``,

@@ -13,7 +13,8 @@ comparison of the sizer's choice with the specification's description. The seven
 tool on a specification with VREF held at 1.2 V and on one of 8 bits, and the last five from the comparator's
 layout and the runs of its extraction. Cases 26, 27, 28 and 36 keep the numbers of the plan's later reviews: the
 noise allowance and the trim's coarse step, found by specifications tried as a new user would, the CI budget and
-the core's benches. No requirement or limit was eased by any fix.
+the core's benches. The five rows after case 36 came from the design of the switches and the runs of their
+sampling bench. No requirement or limit was eased by any fix.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +33,9 @@ the core's benches. No requirement or limit was eased by any fix.
      - One bootstrap circuit a side holds the gates of that side's input NMOS switches at VIN plus nearly VDD,
        and the top-plate switch gets its own boosted gate at VCM plus nearly VDD. The switches are sized at
        ss_cold with the high cap corner.
-     - The ``adc`` bench at every corner and a sampling-settling bench at ss_cold. Not built yet:
-       ``plan:cell:switches``, ``plan:bench:sampling_settling``, ``adc_core:spec:sndr``.
+     - The ``sampling`` bench at every corner, on the switches' schematic netlists and the extracted array
+       (rows ``input_settling``, ``dac_settling`` and ``hold_error``). Not built yet: the switches' layouts
+       (``plan:cell:switches``) and the ``adc`` bench (``adc_core:spec:sndr``).
    * - 2
      - The centroid rule cannot be met by single-unit bits. The centre of the 32 × 32 grid is a corner shared
        by four cells, so bit 0 and C00 lie at least 0.71 pitch from it, against 0.25 pitch, and the layout
@@ -130,7 +132,8 @@ the core's benches. No requirement or limit was eased by any fix.
      - The MSB trial gets half a period to settle like every other bit. The start edge is the sample instant
        and restarts the oscillator (see case 16), and SAMPLE falls 2 ns after it with code 512 on the bottom
        plates.
-     - Rows ``msb_settling`` and ``conversion_codes``. Not built yet: ``adc_core:spec:msb_settling``.
+     - Row ``msb_settling``, from the ``sampling`` bench until the ``adc`` bench exists, and row
+       ``conversion_codes``. Not built yet: ``adc_core:spec:conversion_codes``.
    * - 12
      - No row checked the codes of a transistor-level conversion. Weak drivers leave a 256 LSB step 7.7 LSB
        short at ss_cold, so an input at code 764 returns 768, and every row still passes because only the
@@ -152,8 +155,11 @@ the core's benches. No requirement or limit was eased by any fix.
      - The input switches' gates led their plates by nearly twice the supply. At 1.98 V a plate left at VSS
        faces a gate boosted to about 3.9 V for several time constants as sampling starts.
      - high
-     - A boosted gate rises no faster than the plates it drives, so it never leads them by more than VDD.
-     - Row ``oxide_stress``, at most 1.0 at every corner. Not built yet: ``adc_core:spec:oxide_stress``.
+     - A boosted gate rises no faster than the plates it drives, so it never leads them by more than VDD. The
+       bootstrap's bottom plate, which is also the input switches' body, is paced by a long device, and the
+       boosted gate follows it.
+     - Row ``oxide_stress``, from the ``sampling`` bench. The boosted gates no longer set the figure, but the
+       row is missed by the case of the held plates below, so ``adc_core:spec:oxide_stress`` stays open.
    * - 15
      - Sign-off's models carry no temperature coefficient on res_xhigh_po. The kit's combined library writes
        the body as an expression in its own voltage, and ngspice drops tc1 and tc2 on such a resistor. The
@@ -682,3 +688,47 @@ the core's benches. No requirement or limit was eased by any fix.
        extracted core is not made yet.
      - The benches not built yet in CI time; ``plan:bench:adc`` and ``plan:bench:power`` in ``signoff/pending``.
 
+   * - —
+     - Plates held at VREF are kicked above VDD whenever the top plate of their side steps up, and plates held
+       at VSS below it when it steps down. With VREF equal to VDD, the input switch, the driver to VSS and the
+       driver to VREF of a held plate then see more than VDD across their gate oxide. The ``sampling`` bench
+       reads 1.14 to 1.19 of VDD at the five corners on plain netlists of the same cells, the worst after the second trial of a rejected MSB, where a quarter of the side's
+       units step at once.
+     - medium
+     - Not made, because no driver holds a plate at its rail while the same array steps it through the top
+       plate. The kick is set by the ratio of the holding driver's time constant to the stepping one's, and
+       every plate has the same driver. Three attempts at ss_cold gave 1.140 with the sized drivers, 1.133
+       with both drivers twice as wide, and 1.394 and 1.578 with the last inverter before each driver gate
+       1 µm and 3 µm long, which slows the stepping drivers (runs of the sampling bench on plain netlists of
+       the same cells, outside CI).
+     - Row ``oxide_stress``; ``adc_core:spec:oxide_stress`` in ``signoff/pending``.
+   * - —
+     - Plates left above the input floated at the start of tracking. Their input switch stays off until the
+       boosted gate passes the input, and the neighbouring plates, rising from VSS, carried the plate of bit 2
+       to 2.06 V at ss_cold.
+     - high
+     - A pfet from each plate to VIN, with its gate on ``HOLD``, conducts from the start of tracking.
+     - The ``sampling`` bench's held levels, whose oxide figure showed the case.
+   * - —
+     - The bootstrap's bottom plate fell to −0.65 V as sampling started, because the gates took their charge
+       from a capacitor whose bottom plate had just been released, and the device that starts the gate switch
+       saw 2.27 V. When sampling ended, the bottom plate fell faster than the gates, which led it by up to 1.36
+       times VDD.
+     - high
+     - The bottom plate is held at VSS for a first delay after ``SAMPLE`` rises. When ``SAMPLE`` falls, a weak
+       device releases it first and the gates follow it down, and the gate pulldown and the strong hold act
+       only after the first delay.
+     - The ``sampling`` bench's oxide figure over the bootstrap's devices.
+   * - —
+     - A long-channel delay inverter driven by a sharp edge kicked its output about 0.3 V past the rails, so
+       the next gate saw 1.20 times VDD.
+     - low
+     - The delays are minimum-length inverters, each driving a gate capacitor.
+     - The ``sampling`` bench's line for the logic gates, which the row leaves out.
+   * - —
+     - The sampling bench's first draft jumped from the last trial to the final code in one step and tried
+       code 768 after a rejected MSB, which no conversion does. The held plates rose by 0.29 V and the top plate
+       reached 1.99 V at ss_cold.
+     - low
+     - Each conversion of the bench walks the trials that a successive approximation of its input takes.
+     - ``tests/test_sampling.py``: the trials of codes 1023, 51 and 0.

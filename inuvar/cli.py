@@ -98,9 +98,7 @@ def _size(spec, kit, folder, final):
     switches.check(switch_predictions, spec.resolution)
     controls = switches.control_loads_ff(tables, kits.corner(switches.SIZING_CORNER), sized)
     switches.check_controls(controls)
-    for name, (ports, devices) in sized.cells().items():
-        parts = sized.top_switch_parts() if name == "top_switch" else ()
-        schematic.write_template(name, schematic.TEMPLATES / f"{name}.sch", ports, devices, folder, kit, parts)
+    switches.write_schematics(sized, folder, kit)
     switches.write(sized, switch_predictions, controls, reference, plan, folder)
     worst = max(switch_predictions, key=lambda each: each.input_tau_ns)
     print(f"inuvar: switches of {sized.input_w:g} um to the input, {sized.reference_w:g} um to VREF, "
@@ -112,7 +110,8 @@ def _size(spec, kit, folder, final):
     report = folder / "report.md"
     report.write_text(cdac.report(spec, kit, fit, chosen, tried, plan, prediction)
                       + comparator.report(spec, sizes, predictions, simulated, gmid.threshold_report(tables))
-                      + offset_trim.report(sizes, choice) + switches.report(spec, sized, switch_predictions, controls))
+                      + offset_trim.report(sizes, choice) + switches.report(spec, sized, switch_predictions, controls,
+                                                    switches.body_beyond_tables(spec, tables)))
 
     # Point the netlists and decks at the final folder, since they name the one they were written in
     for path in folder.rglob("*"):

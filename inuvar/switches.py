@@ -37,8 +37,9 @@ WIDTH_STEP_UM = 0.01
 FANOUT = 4.0
 CONTROL_LOAD_LIMIT_FF = 10.0
 # Delay of the bootstrap's sequencing: the boosted gate falls before the plates are driven, and the bottom plate
-# is held at VSS until the gate has taken its charge
-DELAY_L_UM = 1.0
+# is held at VSS until the gate has taken its charge. Each delay inverter drives a gate capacitor, because a
+# long-channel inverter driven by a sharp edge kicks its output about 0.3 V past the rails.
+DELAY_CAP_UM = (2.0, 4.0)
 LOGIC = {"nfet": 0.42, "pfet": 0.84}
 # Wiring of the array from its extraction (cell cdac, parasitics c): every capacitance on one bottom-plate net of
 # 64 units but its MIMs, and on one top plate. tests/after_signoff.py compares them with each sign-off's extraction.
@@ -151,8 +152,10 @@ class Sizes:
                     fet(f"{name}N2", "nfet", out, second, "VSS", "VSS", LOGIC["nfet"])]
 
         found += inverter("MS", "SB", "S") + inverter("MSI", "SI", "SB")
-        found += inverter("MD1", "D1", "SI", DELAY_L_UM) + inverter("MD2", "SD1", "D1", DELAY_L_UM)
-        found += inverter("MD3", "D3", "SD1", DELAY_L_UM) + inverter("MD4", "SD2", "D3", DELAY_L_UM)
+        found += inverter("MD1", "D1", "SI") + inverter("MD2", "SD1", "D1")
+        found += inverter("MD3", "D3", "SD1") + inverter("MD4", "SD2", "D3")
+        found += [fet(f"MC{index}", "nfet", "VSS", node, "VSS", "VSS", *DELAY_CAP_UM)
+                  for index, node in enumerate(("D1", "SD1", "D3", "SD2"), 1)]
         found += inverter("MBG", "BG", "SD1")
         found += nor("MGG", "GG", "SI", "SD1") + nor("MH", "HOLD", "SI", "SD2")
         return found
@@ -464,7 +467,15 @@ def write_schematics(sizes, folder, kit, templates=schematic.TEMPLATES):
     return found
 
 
-def report(spec, sizes, predictions, controls):
+def body_beyond_tables(spec, tables):
+    """The largest body bias of the switch to VREF over the pfet tables' range, in V, or None within it."""
+    corner = max(kits.CORNERS, key=lambda each: each.vdd - spec.reference.volts(each))
+    bias = corner.vdd - spec.reference.volts(corner)
+    reach = float(table(tables, "pfet", corner).axes["vsb"][-1])
+    return (bias, corner.name, reach) if bias > reach + 1e-9 else None
+
+
+def report(spec, sizes, predictions, controls, beyond=None):
     limits = tau_limits(spec.resolution)
     lines = ["", "## Switches and drivers", "",
              f"Each of the {sizes.groups} bottom-plate nets of a side has a switch cell, and each side has a bootstrap "
@@ -487,6 +498,10 @@ def report(spec, sizes, predictions, controls):
                      f"{each.reference_ohm:.0f} | {each.ground_ohm:.0f} | {each.input_tau_ns:.2f} | "
                      f"{each.dac_tau_ns:.2f} | {each.pace_tau_ns:.2f} | {each.dac_step_63_ns:.2f} | "
                      f"{each.dac_settle_ns:.1f} |")
+    if beyond:
+        lines += ["", f"The switch to VREF has its body {beyond[0]:.2f} V above its source at {beyond[1]}, beyond the "
+                      f"pfet tables' {beyond[2]:g} V, so its resistance is read at {beyond[2]:g} V and is "
+                      f"predicted low."]
     lines += ["", "Gate capacitance on each control input, against 10 fF:", "",
               "| Input | Load (fF) |", "|---|---|"]
     lines += [f"| {name} | {value:.2f} |" for name, value in controls.items()]

@@ -193,7 +193,39 @@ N 1300 780 1300 830 {lab=VSS}
 N 1220 830 1300 830 {lab=VSS}
 N 980 700 1080 700 {lab=D3}
 N 1080 700 1160 700 {lab=D3}
-N 1220 700 1280 700 {lab=SD2}
+N 1220 700 1320 700 {lab=SD2}
+N 600 700 600 1020 {lab=D1}
+N 600 1020 640 1020 {lab=D1}
+N 680 1050 680 1070 {lab=VSS}
+N 680 1070 680 1090 {lab=VSS}
+N 680 1020 760 1020 {lab=VSS}
+N 760 1020 760 1070 {lab=VSS}
+N 680 1070 760 1070 {lab=VSS}
+N 680 990 720 990 {lab=VSS}
+N 840 700 840 1020 {lab=SD1}
+N 840 1020 880 1020 {lab=SD1}
+N 920 1050 920 1070 {lab=VSS}
+N 920 1070 920 1090 {lab=VSS}
+N 920 1020 1000 1020 {lab=VSS}
+N 1000 1020 1000 1070 {lab=VSS}
+N 920 1070 1000 1070 {lab=VSS}
+N 920 990 960 990 {lab=VSS}
+N 1080 700 1080 1020 {lab=D3}
+N 1080 1020 1120 1020 {lab=D3}
+N 1160 1050 1160 1070 {lab=VSS}
+N 1160 1070 1160 1090 {lab=VSS}
+N 1160 1020 1240 1020 {lab=VSS}
+N 1240 1020 1240 1070 {lab=VSS}
+N 1160 1070 1240 1070 {lab=VSS}
+N 1160 990 1200 990 {lab=VSS}
+N 1320 700 1320 1020 {lab=SD2}
+N 1320 1020 1360 1020 {lab=SD2}
+N 1400 1050 1400 1070 {lab=VSS}
+N 1400 1070 1400 1090 {lab=VSS}
+N 1400 1020 1480 1020 {lab=VSS}
+N 1480 1020 1480 1070 {lab=VSS}
+N 1400 1070 1480 1070 {lab=VSS}
+N 1400 990 1440 990 {lab=VSS}
 N 1480 620 1500 620 {lab=SD1}
 N 1480 620 1480 700 {lab=SD1}
 N 1480 700 1480 780 {lab=SD1}
@@ -336,38 +368,50 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 620 0 0 {name=MD4P L=0.15 W=1 nf=1 mult=1 mo
 C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=MD4N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 550 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 850 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 700 0 1 {name=l36 sig_type=std_logic lab=SD2}
+C {lab_pin.sym} 1320 700 0 1 {name=l36 sig_type=std_logic lab=SD2}
+C {sky130_fd_pr/nfet_01v8.sym} 660 1020 0 0 {name=MC1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 1090 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 990 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1020 0 0 {name=MC2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1090 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 990 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 1020 0 0 {name=MC3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 1090 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 990 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1020 0 0 {name=MC4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 1090 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1440 990 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 620 0 0 {name=MBGP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 780 0 0 {name=MBGN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1540 550 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1540 850 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 700 0 0 {name=l39 sig_type=std_logic lab=SD1}
-C {lab_pin.sym} 1600 700 0 1 {name=l40 sig_type=std_logic lab=BG}
+C {lab_pin.sym} 1540 550 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 850 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 700 0 0 {name=l47 sig_type=std_logic lab=SD1}
+C {lab_pin.sym} 1600 700 0 1 {name=l48 sig_type=std_logic lab=BG}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 500 0 0 {name=MGGP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 620 0 0 {name=MGGP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 780 0 0 {name=MGGN2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 780 0 0 {name=MGGN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 560 0 1 {name=l41 sig_type=std_logic lab=MGGX}
-C {lab_pin.sym} 1860 430 0 0 {name=l42 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1860 850 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2140 850 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1940 620 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1760 500 0 0 {name=l46 sig_type=std_logic lab=SI}
-C {lab_pin.sym} 2040 780 0 0 {name=l47 sig_type=std_logic lab=SI}
-C {lab_pin.sym} 1740 700 0 0 {name=l48 sig_type=std_logic lab=SD1}
-C {lab_pin.sym} 2200 700 0 1 {name=l49 sig_type=std_logic lab=GG}
+C {lab_pin.sym} 1900 560 0 1 {name=l49 sig_type=std_logic lab=MGGX}
+C {lab_pin.sym} 1860 430 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 850 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2140 850 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1940 620 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1760 500 0 0 {name=l54 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 2040 780 0 0 {name=l55 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 1740 700 0 0 {name=l56 sig_type=std_logic lab=SD1}
+C {lab_pin.sym} 2200 700 0 1 {name=l57 sig_type=std_logic lab=GG}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 500 0 0 {name=MHP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 620 0 0 {name=MHP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 780 0 0 {name=MHN2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2680 780 0 0 {name=MHN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2460 560 0 1 {name=l50 sig_type=std_logic lab=MHX}
-C {lab_pin.sym} 2420 430 0 0 {name=l51 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 850 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2700 850 0 0 {name=l53 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2500 620 0 1 {name=l54 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 500 0 0 {name=l55 sig_type=std_logic lab=SI}
-C {lab_pin.sym} 2600 780 0 0 {name=l56 sig_type=std_logic lab=SI}
-C {lab_pin.sym} 2300 700 0 0 {name=l57 sig_type=std_logic lab=SD2}
+C {lab_pin.sym} 2460 560 0 1 {name=l58 sig_type=std_logic lab=MHX}
+C {lab_pin.sym} 2420 430 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 850 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2700 850 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2500 620 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 500 0 0 {name=l63 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 2600 780 0 0 {name=l64 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 2300 700 0 0 {name=l65 sig_type=std_logic lab=SD2}
 C {opin.sym} 2820 700 0 0 {name=p5 lab=HOLD}
 C {iopin.sym} -400 -420 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p7 lab=VSS}

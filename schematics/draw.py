@@ -415,6 +415,11 @@ def switch_cell():
     sheet.port((1480, 60), "BODY")
     sheet.wire(sheet.pin("MIN", "S"), (1320, 160), (1480, 160))
     sheet.port((1480, 160), "VIN")
+    sheet.device("MINP", 1300, 300)
+    sheet.wire(sheet.pin("MINP", "S"), (1320, 160))
+    sheet.stub_label(sheet.pin("MINP", "D"), "BP")
+    sheet.gate_label("MINP")
+    sheet.body_label("MINP")
 
     # Supplies
     sheet.port((-440, -560), "VDD")
@@ -495,7 +500,15 @@ def bootstrap():
         given = chain_out
         if index < 5:
             sheet.wire_label((chain_out[0] + 100, row), net)
-    sheet.stub_label(given, "SD2", run=60)
+    sheet.stub_label(given, "SD2", run=100)
+
+    # Gate capacitors on the delay nodes
+    for index, name in enumerate(("MC1", "MC2", "MC3", "MC4"), 2):
+        x = 240 * index
+        sheet.device(name, x + 180, row + 320)
+        sheet.wire((x + 120, row), (x + 120, row + 320), sheet.pin(name, "G"))
+        sheet.supply(name)
+        sheet.stub_label(sheet.pin(name, "D"), "VSS")
     bias_in, bias_out = sheet.inverter("MBG", 1520, row)
     sheet.wire((1420, row), bias_in)
     sheet.label((1420, row), "SD1")

@@ -178,6 +178,10 @@ N 1180 60 1280 60 {lab=BOOT}
 N 1320 60 1480 60 {lab=BODY}
 N 1320 90 1320 160 {lab=VIN}
 N 1320 160 1480 160 {lab=VIN}
+N 1320 160 1320 270 {lab=VIN}
+N 1320 330 1360 330 {lab=BP}
+N 1220 300 1280 300 {lab=HOLD}
+N 1320 300 1400 300 {lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=MAP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=MAN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MAN2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -239,5 +243,9 @@ C {iopin.sym} 1480 0 0 0 {name=p1 lab=BP}
 C {ipin.sym} 1180 60 0 0 {name=p3 lab=BOOT}
 C {ipin.sym} 1480 60 0 1 {name=p4 lab=BODY}
 C {iopin.sym} 1480 160 0 0 {name=p2 lab=VIN}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=MINP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 330 0 1 {name=l34 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 1220 300 0 0 {name=l35 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1400 300 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {iopin.sym} -440 -560 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -440 -520 0 0 {name=p9 lab=VSS}

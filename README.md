@@ -22,7 +22,7 @@ make signoff    # runs signoff on every configuration, then compares the predict
 build/venv/bin/inuvar size specs/sar10.yaml --pdk-root $PDK_ROOT
 ```
 
-Results go to `build/sar10/`: the reference and resolution that every bench includes (`reference.spice`), the array plan (`cdac_plan.json`), the DAC schematic (`cdac.sch`) and its netlist (`cdac.spice`), the gm/ID tables (`gmid/`), the comparator's schematic (`comparator.sch`), netlist (`comparator.spice`) and figures (`comparator.json`), and a short report (`report.md`). The tool draws the schematics with the kit's xschem symbols and has xschem write the netlists, which LVS and the benches read. It runs the comparator bench (`benches/comparator.spice`) on the schematic at every corner, without the bench's memory case, which `signoff run` adds, and puts the predicted and simulated noise and decision time side by side in the report, with the worst corner of each. It aims the comparator's coarse trim step at the specification's 4 LSB at tt, chooses the coarse code and the fine ladder from the tables, simulates the chosen trim's steps without mismatch at every corner, checks the ladder's current on the kit's own ngspice library as well, and reports all of it. The simulations run side by side, one ngspice process a core. Sizing takes about two and a half minutes held to two cores and four and a half on one, most of it in the gm/ID sweeps and these simulations, and the tables take about 300 MB. The layout is written to `build/gds/`: the array (`cdac.gds`) and the comparator with its trim (`comparator.gds`), whose device cells Magic draws from the sized netlist before klayout.db places and wires them. Every Monte Carlo runs once, inside `signoff run`. `make signoff` then runs `make compare`, which reads the samples that sign-off has just measured: the 40 samples of the extracted array, whose sigma of DNL and INL it compares with the prediction and adds to the report, and the 30 trimmed samples of the extracted comparator at tt, which it compares with the predicted offset and replays in the trim model (`build/sar10/montecarlo.json` and `build/sar10/trim_montecarlo.json`, checked by `tests/after_signoff.py`). A sample that is missing, or that did not print a figure that the comparison needs, stops it. It also writes `build/sar10/comparator_extracted.md`, which puts the comparator's schematic figures beside those of its extracted layout, with the worst corner of each. A missing, misspelled or out-of-range field, or a noise allowance above the specification's 0.3 LSB, stops the tool with a message that names the field, a resolution that the array plan cannot hold stops it before any simulation runs, and a wrong PDK root stops it with the path that was tried. Nothing is written in any of these cases. The tool works in a hidden folder beside `build/sar10/` and moves it into place only when the whole run has passed. A failed ngspice or xschem run, or a netlist that does not hold every unit of the plan on its nets or every device of the comparator, therefore stops the tool with nothing partial written and the earlier results as they were. The message quotes the last lines of the failed tool's log, because the folder that held it is removed.
+Results go to `build/sar10/`: the reference and resolution that every bench includes (`reference.spice`), the array plan (`cdac_plan.json`), the DAC schematic (`cdac.sch`) and its netlist (`cdac.spice`), the gm/ID tables (`gmid/`), the comparator's schematic (`comparator.sch`), netlist (`comparator.spice`) and figures (`comparator.json`), and a short report (`report.md`). The tool draws the schematics with the kit's xschem symbols and has xschem write the netlists, which LVS and the benches read. It runs the comparator bench (`benches/comparator.spice`) on the schematic at every corner, without the bench's memory case, which `signoff run` adds, and puts the predicted and simulated noise and decision time side by side in the report, with the worst corner of each. It aims the comparator's coarse trim step at the specification's 4 LSB at tt, chooses the coarse code and the fine ladder from the tables, simulates the chosen trim's steps without mismatch at every corner, checks the ladder's current on the kit's own ngspice library as well, and reports all of it. It then sizes the switches, bootstraps and DAC drivers at ss_cold from the same tables and the array's loads, reports each device and the predicted time constants at every corner (`switches.json` and the report), and copies the drawn sheets of `schematics/` into `build/sar10/` with the sizes written in (`switch_cell.sch`, `bootstrap.sch` and `top_switch.sch`), which xschem netlists. A path that no width up to 50 um can drive in its time stops the tool with the path and the corner. The simulations run side by side, one ngspice process a core. Sizing takes about two and a half minutes held to two cores and four and a half on one, most of it in the gm/ID sweeps and these simulations, and the tables take about 300 MB. The layout is written to `build/gds/`: the array (`cdac.gds`) and the comparator with its trim (`comparator.gds`), whose device cells Magic draws from the sized netlist before klayout.db places and wires them. Every Monte Carlo runs once, inside `signoff run`. `make signoff` then runs `make compare`, which reads the samples that sign-off has just measured: the 40 samples of the extracted array, whose sigma of DNL and INL it compares with the prediction and adds to the report, and the 30 trimmed samples of the extracted comparator at tt, which it compares with the predicted offset and replays in the trim model (`build/sar10/montecarlo.json` and `build/sar10/trim_montecarlo.json`, checked by `tests/after_signoff.py`). A sample that is missing, or that did not print a figure that the comparison needs, stops it. It also writes `build/sar10/comparator_extracted.md`, which puts the comparator's schematic figures beside those of its extracted layout, with the worst corner of each. A missing, misspelled or out-of-range field, or a noise allowance above the specification's 0.3 LSB, stops the tool with a message that names the field, a resolution that the array plan cannot hold stops it before any simulation runs, and a wrong PDK root stops it with the path that was tried. Nothing is written in any of these cases. The tool works in a hidden folder beside `build/sar10/` and moves it into place only when the whole run has passed. A failed ngspice or xschem run, or a netlist that does not hold every unit of the plan on its nets or every device of the comparator, therefore stops the tool with nothing partial written and the earlier results as they were. The message quotes the last lines of the failed tool's log, because the folder that held it is removed.
 
 ## Specification
 
