@@ -22,6 +22,8 @@ def main():
     parser.add_argument("--corner", help="corner outside signoff (default tt)")
     parser.add_argument("--vdd", type=float, help="supply outside signoff, in place of the corner's")
     parser.add_argument("--temp", type=float, help="temperature outside signoff, in place of the corner's")
+    parser.add_argument("--max-step", type=float, help="largest time step in ns, for a comparison with the "
+                                                       "uncapped run outside signoff")
     parser.add_argument("--sized", default=str(SIZED), help="the sizer's results, with switches.json and the cells' "
                                                             "netlists")
     arguments = parser.parse_args()
@@ -54,8 +56,12 @@ def main():
 
     # One transient of every conversion, then the readings
     result, switch, logic, values = sampling.run(header.resolve(), netlist.resolve(), [path.resolve() for path in cells],
-                                                 plan, sizes, reference.resolution, vdd, vref, folder / "run")
+                                                 plan, sizes, reference.resolution, vdd, vref, folder / "run",
+                                                 arguments.max_step)
     print(f"sampling bench: top-plate gain {result['gain']:.4f} of the ideal DAC step")
+    lead = result["lead"]
+    print(f"sampling bench: largest lead of a boosted gate over its plates and input while sampling "
+          f"{lead[0] * vdd:.3f} V ({lead[0]:.3f} of VDD), over {lead[1]} at {lead[2] * 1e9:.1f} ns")
     print(f"sampling bench: largest oxide voltage of a switch {switch[0] * vdd:.3f} V, {switch[1]} gate to "
           f"{switch[2]} at {switch[3] * 1e9:.1f} ns")
     print(f"sampling bench: largest oxide voltage of a logic gate {logic[0] * vdd:.3f} V ({logic[0]:.3f} of VDD), "

@@ -1,7 +1,5 @@
 """Sampling bench of the switches and the array"""
 
-import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -30,7 +28,6 @@ HOLD_LEVELS = tuple(round(-0.9 + 0.225 * index, 3) for index in range(9))
 # Gain of the top plates to a DAC step, against the ideal, outside which the array or the reading is broken
 GAIN_RANGE = (0.5, 1.05)
 FIGURES = ("settling_lsb", "dac_settling_lsb", "msb_settling_lsb", "oxide_stress_ratio", "hold_error_lsb")
-INSTANCE = re.compile(r"^(x\S+)\s", re.IGNORECASE)
 
 
 class SamplingError(Exception):
@@ -148,8 +145,12 @@ def instance_name(side, suffix):
     return f"xsw{side.lower()}{suffix.lower()}"
 
 
-def deck(header, array_netlist, cell_netlists, plan, resolution, raw_name, saved):
-    """The bench's ngspice deck: one transient of every cycle, and the nodes of every switch written raw."""
+def deck(header, array_netlist, cell_netlists, plan, resolution, raw_name, saved, max_step_ns=None):
+    """The bench's ngspice deck: one transient of every cycle, and the nodes of every switch written raw.
+
+    The transient takes the stop time as its largest step unless max_step_ns is given, because ngspice would
+    otherwise take the smaller of the time step and a fiftieth of the span.
+    """
     line = timeline(resolution)
     lines = ["* Sampling bench of the switches and the extracted array",
              f'.include "{header}"', f'.include "{array_netlist}"',
@@ -187,7 +188,7 @@ def deck(header, array_netlist, cell_netlists, plan, resolution, raw_name, saved
     # The previous conversion left the top plates at VCM
     lines += [".ic v(topp)={vcm} v(topn)={vcm}",
               ".control", "set num_threads=1", "option rshunt=1e12",
-              f"tran {EDGE_NS}n {line.stop_ns:.4f}n 0 {line.stop_ns:.4f}n",
+              f"tran {EDGE_NS}n {line.stop_ns:.4f}n 0 {max_step_ns or line.stop_ns:.4f}n",
               "set filetype=binary",
               f"write {raw_name} time v(topp) v(topn) {' '.join(f'v({node})' for node in saved)}",
               ".endc", ".end", ""]
@@ -230,8 +231,7 @@ def devices(plan, sizes):
 
 
 def saved_nodes(found):
-    nodes = sorted({node for device in found for node in device[2:6] if node != "0"})
-    return nodes
+    return sorted({node for device in found for node in device[2:6] if node != "0"} | {"holdp", "holdn"})
 
 
 def oxide(vectors, found, vdd, start_s):
@@ -262,6 +262,28 @@ def oxide(vectors, found, vdd, start_s):
     if worst[True] is None:
         raise SamplingError("the bench holds no switch")
     return worst[True], worst[False]
+
+
+def gate_lead(vectors, plan, vdd, start_s):
+    """Largest lead of a side's boosted gate over its plates and its input while it is high, over vdd, with the
+    node and the time. This is the stress that the bootstrap's pacing bounds."""
+    time = vectors["time"]
+    worst = None
+    for side in ("p", "n"):
+        needed = [f"v(boot{side})", f"v(hold{side})", f"v(vin{side})"]
+        needed += [f"v({cdac.net_name(side.upper(), net.suffix).lower()})" for net in plan.nets]
+        if missing := [name for name in needed if name not in vectors]:
+            raise SamplingError(f"the run wrote no vector {missing[0]}")
+        sampling = (vectors[f"v(hold{side})"] < vdd / 2) & (time >= start_s)
+        if not sampling.any():
+            raise SamplingError(f"the {side.upper()} side never sampled after {start_s * 1e9:.1f} ns")
+        for name in needed[2:]:
+            lead = vectors[f"v(boot{side})"][sampling] - vectors[name][sampling]
+            index = int(np.argmax(lead))
+            entry = (float(lead[index]) / vdd, name[2:-1], float(time[sampling][index]))
+            if worst is None or entry[0] > worst[0]:
+                worst = entry
+    return worst
 
 
 def _value(vectors, node, time_s):
@@ -310,11 +332,12 @@ def figures(values, vref, resolution):
             "gain": gain}
 
 
-def run(header, array_netlist, cell_netlists, plan, sizes, resolution, vdd, vref, folder):
+def run(header, array_netlist, cell_netlists, plan, sizes, resolution, vdd, vref, folder, max_step_ns=None):
     """Run the bench once and return its figures and the worst oxide entries."""
     folder = Path(folder)
     found = devices(plan, sizes)
-    text, line = deck(header, array_netlist, cell_netlists, plan, resolution, "sampling.raw", saved_nodes(found))
+    text, line = deck(header, array_netlist, cell_netlists, plan, resolution, "sampling.raw", saved_nodes(found),
+                      max_step_ns)
     ngspice.run(text, folder, seed=None)
     try:
         vectors = gmid.read_raw(folder / "sampling.raw")
@@ -325,4 +348,5 @@ def run(header, array_netlist, cell_netlists, plan, sizes, resolution, vdd, vref
     first = min(time for kind, time, level in line.events if kind == "sample" and level == 1)
     switch, logic = oxide(vectors, found, vdd, first * 1e-9)
     result["oxide_stress_ratio"] = switch[0]
+    result["lead"] = gate_lead(vectors, plan, vdd, first * 1e-9)
     return result, switch, logic, values

@@ -2,11 +2,10 @@
 
 import json
 import math
-import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import cdac, gmid
+from . import cdac
 from . import kit as kits
 from . import schematic
 from .schematic import Device
@@ -24,8 +23,7 @@ TOP_SHARE = 0.25
 # The boosted gate is VDD times this over its input, after the gate load has shared the bootstrap's charge
 BOOST = 0.9
 # The bootstrap's bottom plate rises this many times slower than a bottom-plate group settles, so the boosted
-# gates never lead the plates that they drive by more than VDD. Runs at ss_cold and ff_cold with a ratio of 3.7
-# kept the lead below the steady gate-source voltage.
+# gates never lead the plates that they drive by more than VDD. The sampling bench prints the largest lead.
 PACE = 3.0
 SWITCH_L_UM = 0.15
 LOGIC_L_UM = 0.15
@@ -290,13 +288,13 @@ def _mim_side(kit, capacitance_ff):
     return max(kits.MIM_MIN_UM, math.ceil(side * 10 - 1e-9) / 10)
 
 
-def _gate_load_ff(tables, corner, sizes_or_widths, vgs):
-    """Capacitance on one bootstrap's gate net: the switches it drives and its own devices on that net."""
-    switches, pace_l = sizes_or_widths
+def _gate_load_ff(tables, corner, switch_w_um, pace_l, vgs):
+    """Capacitance on one bootstrap's gate net: the switches it drives, of switch_w_um in all, and its own devices
+    on that net."""
     unit = gate_ff_um(tables, "nfet", corner, vgs)
     own = (gate_ff_um(tables, "nfet", corner, vgs, pace_l) + unit) * MIN_W_UM
     own += gate_ff_um(tables, "pfet", corner, kits.corner(corner).vdd) * (1.0 + MIN_W_UM)
-    return switches * unit + own
+    return switch_w_um * unit + own
 
 
 def _resistances(tables, corner, vref, sizes):
@@ -355,8 +353,8 @@ def size(kit, spec, tables, plan):
     pace_l = None
     for step in range(1, int(MAX_PACE_L_UM / 0.5) + 1):
         length = step * 0.5
-        gate = max(_gate_load_ff(tables, corner.name, (groups * input_w, length), boosted),
-                   _gate_load_ff(tables, corner.name, (top_w, length), boosted))
+        gate = max(_gate_load_ff(tables, corner.name, groups * input_w, length, boosted),
+                   _gate_load_ff(tables, corner.name, top_w, length, boosted))
         capacitor = gate * BOOST / (1 - BOOST)
         series = gate * capacitor / (gate + capacitor) * 1e-15
         if on_resistance_um(tables, "nfet", corner.name, boosted, 0.0, length) / MIN_W_UM * series >= PACE * branch:
@@ -399,8 +397,8 @@ def predict(kit, spec, tables, plan, sizes):
         load = loads(kit, plan, corner)
         ohm = _resistances(tables, corner, vref, sizes)
         boosted = BOOST * corner.vdd
-        gate = max(_gate_load_ff(tables, corner.name, (sizes.groups * sizes.input_w, sizes.pace_l), boosted),
-                   _gate_load_ff(tables, corner.name, (sizes.top_w, sizes.pace_l), boosted))
+        gate = max(_gate_load_ff(tables, corner.name, sizes.groups * sizes.input_w, sizes.pace_l, boosted),
+                   _gate_load_ff(tables, corner.name, sizes.top_w, sizes.pace_l, boosted))
         capacitor = kits.mim_capacitance(kit, sizes.boot_cap_um, sizes.boot_cap_um, corner.passives) * 1e15
         boost = capacitor / (capacitor + gate)
         input_tau = (ohm["input_ohm"] * load["group_ff"] + ohm["top_ohm"] * load["top_ff"]) * 1e-6

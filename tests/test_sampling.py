@@ -4,7 +4,7 @@ import unittest
 
 import numpy as np
 
-from inuvar import sampling
+from inuvar import cdac, sampling
 
 VREF = 1.8
 LSB = 2 * VREF / 1024
@@ -115,6 +115,49 @@ class Oxide(unittest.TestCase):
             sampling.oxide(vectors, [("xa.xm1", "nfet", "d", "g", "s", "0", True)], 1.8, 1e-6)
         with self.assertRaisesRegex(sampling.SamplingError, "no switch"):
             sampling.oxide(vectors, [("xa.xm1", "nfet", "d", "g", "s", "0", False)], 1.8, 0.0)
+
+
+class GateLead(unittest.TestCase):
+    def vectors(self, leads):
+        """Boosted gates at 2.5 V while HOLD is low in the middle of the run, every plate and input at 1.0 V but
+        the plates given, which sit lower by their lead over 1.5 V."""
+        plan = cdac.plan(10, 2.0)
+        time = np.linspace(0, 10e-9, 11)
+        hold = np.array([1.8] * 3 + [0.0] * 5 + [1.8] * 3)
+        vectors = {"time": time}
+        for side in ("p", "n"):
+            vectors[f"v(boot{side})"] = np.where(hold < 0.9, 2.5, 0.0)
+            vectors[f"v(hold{side})"] = hold
+            vectors[f"v(vin{side})"] = np.full(11, 1.0)
+            for net in plan.nets:
+                vectors[f"v({cdac.net_name(side.upper(), net.suffix).lower()})"] = np.full(11, 1.0)
+        for node, lead in leads.items():
+            vectors[f"v({node})"] = np.where(hold < 0.9, 2.5 - lead, 0.0)
+        return plan, vectors
+
+    def test_worst_plate_in_either_order(self):
+        print("sampling: the gate's lead takes the worst plate of either side, in either order")
+        for leads in ({"bp9_0": 1.9, "bn5": 1.7}, {"bp9_0": 1.7, "bn5": 1.9}):
+            plan, vectors = self.vectors(leads)
+            found = sampling.gate_lead(vectors, plan, 1.8, 0.0)
+            self.assertAlmostEqual(found[0], 1.9 / 1.8)
+            self.assertEqual(found[1], max(leads, key=leads.get))
+
+    def test_lead_outside_sampling_does_not_count(self):
+        print("sampling: a plate far below the gate while HOLD is high does not count")
+        plan, vectors = self.vectors({})
+        vectors["v(bp3)"] = np.array([-3.0] * 3 + [1.0] * 8)
+        self.assertAlmostEqual(sampling.gate_lead(vectors, plan, 1.8, 0.0)[0], 1.5 / 1.8)
+
+    def test_missing_node_or_no_sampling_fails(self):
+        print("sampling: a missing plate or a run that never samples fails")
+        plan, vectors = self.vectors({})
+        del vectors["v(bn0)"]
+        with self.assertRaisesRegex(sampling.SamplingError, r"no vector v\(bn0\)"):
+            sampling.gate_lead(vectors, plan, 1.8, 0.0)
+        plan, vectors = self.vectors({})
+        with self.assertRaisesRegex(sampling.SamplingError, "never sampled"):
+            sampling.gate_lead(vectors, plan, 1.8, 9e-9)
 
 
 class Timing(unittest.TestCase):

@@ -1,6 +1,5 @@
 """Switch sizer tests"""
 
-import dataclasses
 import json
 import tempfile
 import unittest
