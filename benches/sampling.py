@@ -22,8 +22,8 @@ def main():
     parser.add_argument("--corner", help="corner outside signoff (default tt)")
     parser.add_argument("--vdd", type=float, help="supply outside signoff, in place of the corner's")
     parser.add_argument("--temp", type=float, help="temperature outside signoff, in place of the corner's")
-    parser.add_argument("--max-step", type=float, help="largest time step in ns, for a comparison with the "
-                                                       "uncapped run outside signoff")
+    parser.add_argument("--max-step", type=float, help="largest time step in ns, in place of the bench's 1 ns, for "
+                                                       "a comparison run outside signoff")
     parser.add_argument("--sized", default=str(SIZED), help="the sizer's results, with switches.json and the cells' "
                                                             "netlists")
     arguments = parser.parse_args()

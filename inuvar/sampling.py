@@ -14,6 +14,10 @@ TRACK_NS = 113.8
 SAMPLE_DELAY_NS = 2.0
 STEP_READ_NS = 29.0
 EDGE_NS = 0.1
+# Largest time step. Without a cap the solver's points lie nanoseconds apart on the settling plates, and at tt
+# the held levels read 0.021 LSB off a run with a cap of 0.2 ns, where this cap reads within 0.006 LSB on every
+# figure at about the same cost.
+MAX_STEP_NS = 1.0
 # Gaps of the bench's own sequence: TOPS closes before SAMPLE rises, the code is set while the drivers are off,
 # and each settled value is read just before the next change
 TOPS_LEAD_NS = 3.0
@@ -146,11 +150,8 @@ def instance_name(side, suffix):
 
 
 def deck(header, array_netlist, cell_netlists, plan, resolution, raw_name, saved, max_step_ns=None):
-    """The bench's ngspice deck: one transient of every cycle, and the nodes of every switch written raw.
-
-    The transient takes the stop time as its largest step unless max_step_ns is given, because ngspice would
-    otherwise take the smaller of the time step and a fiftieth of the span.
-    """
+    """The bench's ngspice deck: one transient of every cycle, and the nodes of every switch written raw, with a
+    largest step of MAX_STEP_NS unless max_step_ns is given."""
     line = timeline(resolution)
     lines = ["* Sampling bench of the switches and the extracted array",
              f'.include "{header}"', f'.include "{array_netlist}"',
@@ -188,7 +189,7 @@ def deck(header, array_netlist, cell_netlists, plan, resolution, raw_name, saved
     # The previous conversion left the top plates at VCM
     lines += [".ic v(topp)={vcm} v(topn)={vcm}",
               ".control", "set num_threads=1", "option rshunt=1e12",
-              f"tran {EDGE_NS}n {line.stop_ns:.4f}n 0 {max_step_ns or line.stop_ns:.4f}n",
+              f"tran {EDGE_NS}n {line.stop_ns:.4f}n 0 {max_step_ns or MAX_STEP_NS:.4f}n",
               "set filetype=binary",
               f"write {raw_name} time v(topp) v(topn) {' '.join(f'v({node})' for node in saved)}",
               ".endc", ".end", ""]
