@@ -21,8 +21,9 @@ simulations side by side, one ngspice process a core.
 Steps
 -----
 
-The figures below were measured at commit 67bf0ca and again at 2d41c1a, which adds one reader of printed
-figures that two scripts share, tests, documents and a scratch deck. Each run was held to cores 0 and 1 of an
+The figures below were measured at commit 67bf0ca, again at 2d41c1a, which adds one reader of printed
+figures that two scripts share, tests, documents and a scratch deck, and at eb8b586, which adds the switches'
+sizing and sheets, their unit tests and the ``sampling`` bench at five corners. Each run was held to cores 0 and 1 of an
 8-core machine with nothing else running, and both were green. The column of e564624 is the record before the
 Monte Carlos moved into sign-off. The same benches took about a third longer in the first run than in the
 second (the comparator bench 264 s a corner against 175 s), so the machine's own speed varies that much, and the
@@ -35,30 +36,38 @@ ledger below takes the slower run.
      - e564624, wall (s)
      - 67bf0ca, wall (s), core-minutes
      - 2d41c1a, wall (s), core-minutes
+     - eb8b586, wall (s), core-minutes
    * - ``make``: sizing, schematics, both layouts and the array's checks
      - 313
      - 232, 6.6
      - 166, 4.8
-   * - ``make test``: unit tests in two processes (418 at 67bf0ca and 422 at 2d41c1a), one expected failure
+     - 173, 4.9
+   * - ``make test``: unit tests in two processes (418 at 67bf0ca, 422 at 2d41c1a, 482 at eb8b586), one
+       expected failure
      - 1042
      - 96, 2.8
      - 54, 1.6
-   * - ``signoff run signoff/adc_core.toml``, six planted faults included
+     - 71, 2.0
+   * - ``signoff run signoff/adc_core.toml``, its planted faults included (six, and seven at eb8b586)
      - 2471
      - 1886, 62.1
      - 1464, 48.0
+     - 1941, 62.1
    * - ``make compare``: the comparisons with sign-off's samples and the comparator's figures
      - 2
+     - 1, 0.02
      - 1, 0.02
      - 1, 0.02
    * - ``signoff run signoff/osc.toml``
      -
      - 1, 0
      - 1, 0
+     - 1, 0
    * - whole CI
      - 3828
      - 2215, 71.5
      - 1686, 54.4
+     - 2187, 68.9
 
 In the sign-off runs, DRC took 24 s and 11 s, LVS 8 s and 3 s, extraction 8 s and 3 s, and the six faults 35 s
 and 39 s. The rows took 1851 s and 1425 s, in which each bench's runs, one core each, added up to these
@@ -138,6 +147,10 @@ The unit tests' slowest modules, each run alone and held to the same two cores:
      - 1.3
      - the planted layout faults on copies
 
+At eb8b586 the sign-off run took 14 s of DRC, 5 s of LVS, 5 s of extraction, 38 s for the seven faults and
+1902 s for the rows. The ``sampling`` bench's five runs took 159 s (tt), 150 s (ss_cold), 143 s (ss_hot), 189 s
+(ff_cold) and 138 s (ff_hot) of one core each, 13.0 core-minutes, and the other benches ran as before.
+
 The modules took 99 s of processor time one at a time, at 67bf0ca. In CI's two processes they took 165 s and
 93 s, because each process shares the two cores with the other and with its own runs side by side.
 
@@ -156,52 +169,70 @@ that the first release will need, with the benches not built yet priced below. E
    * - Line
      - Plan
      - 67bf0ca
+     - eb8b586
      - First release
    * - build
      - 8
      - 6.6
+     - 4.9
      - 6.6
    * - unit tests
      - 4
      - 2.8
+     - 2.0
      - 2.8
    * - sign-off of adc_core: DRC, LVS, extraction, faults and the ``cdac`` bench
      - 10
      - 2.3
+     - 1.7
      - 2.3, and the core's own DRC, LVS and extraction, not priced
    * - sign-off of adc_core: the comparator's and the trim's benches
      - 35
      - 59.8
+     - 47.4
      - 59.8 on today's comparator
    * - sign-off of adc_core: the core's ``sampling``, ``adc`` and ``power`` benches
      - 25
      -
-     - 40.3
+     - 13.0, the ``sampling`` bench alone
+     - 51.0
    * - ``osc``
      - 8
+     -
      -
      - 1.4, or 15 with a largest step of 50 ps
    * - comparisons after sign-off
      - 2
      - 0.02
      - 0.02
+     - 0.02
    * - whole CI
      - 92
      - 71.5
-     - 113
+     - 68.9
+     - 124
 
-Today's CI fits the hour, at 71.5 core-minutes and 2215 s in the slower run. The first release does not fit the plan's 92
-core-minutes. Two lines are over:
+The column of eb8b586 splits that sign-off run's 62.1 core-minutes into the ``sampling`` bench's measured 13.0,
+62 s of DRC, LVS, extraction and faults with the ``cdac`` bench's 0.7 of 2d41c1a, and the rest, which is the
+comparator's and the trim's benches.
+
+Today's CI fits the hour, at 68.9 core-minutes and 2187 s at eb8b586. The first release does not fit the plan's
+92 core-minutes. Two lines are over:
 
 * the comparator's and the trim's benches, by 24.8 core-minutes, because the extracted comparator carries
   1.68 pF of wiring and one device a finger (design review, wiring of the comparator);
-* the core's benches, by 15.3 core-minutes, nearly all of it in the ``power`` bench, whose four conversions a
-  corner need the 50 ps largest step and cost 31 core-minutes alone, more than the 25 of the three benches.
+* the core's benches, by 26.0 core-minutes. The ``power`` bench, whose four conversions a corner need the 50 ps
+  largest step, is priced at 31 core-minutes alone, more than the 25 of the three benches. The ``sampling``
+  bench, priced at 2.3 with ideal switches, takes 13.0 on the switches' 1,114 transistors: about 29 ms a time
+  point (150 s over 5,132 points at ss_cold), where the array and its sources took 0.25 ms. By the rule below,
+  the same transistors multiply the cost of a time point of the ``adc`` and ``power`` benches by about 5.8.
 
-At today's rate of two cores, 113 core-minutes would be about 57 minutes of CI, which leaves no room for the
-machine's noise. ``plan:ci:core_minutes`` in ``signoff/pending`` keeps the gap in view. The compact comparator is
-the planned fix of the first line. It must take its two benches to the plan's 35 core-minutes and cut the cost of
-a clock period of the ``power`` bench, which is spent almost wholly in the comparator.
+At today's rate of two cores, 124 core-minutes would be about 62 minutes of CI, over the hour.
+``plan:ci:core_minutes`` in ``signoff/pending`` keeps the gap in view. The compact comparator is the planned fix
+of the first line. It must take its two benches to the plan's 35 core-minutes and cut the cost of a clock period
+of the ``power`` bench, which is spent almost wholly in the comparator. The core's benches need the switches'
+cost a time point cut as well, for example by running the groups of a bit as one cell where their plates move
+together.
 
 Benches not built yet
 ---------------------
@@ -270,9 +301,6 @@ before it drops the cap. That holds with ideal switches only.
      - at each of five corners, one full conversion cycle, 128 compressed cycles and the last sample held for
        875 ns, uncapped
      - 7 (6 to 8), or 120 with the cap
-   * - ``sampling``
-     - one transient at ss_cold of a full cycle and four tracking windows with the MSB read
-     - 2.3 with the cap, 0.3 without
    * - ``osc``
      - no circuit yet; about 40 transistors, 10 µs a corner (start-up, 16 codes of six periods, a restart) at
        five corners

@@ -258,10 +258,10 @@ boosted gate has risen past the input, and without ``MINP`` its neighbours' move
 One bootstrap a side drives the gates of all 22 input switches. Its capacitor ``CB`` is charged to VDD between
 samples. While ``SAMPLE`` is high, ``MTG`` puts its top plate on ``BOOT`` and ``MB2`` takes its bottom plate
 ``BODY`` to VIN, so ``BOOT`` sits at VIN plus the boost, about 0.9 VDD after the gates have shared the charge.
-``BODY`` is also the body of every input switch. It follows the input while sampling and is held at VSS
-during conversion, so no input switch sees more than the boost from gate to body. ``MB2`` is a long device (L = 15 µm) that paces the
-bottom plate three times slower than a group of 64 units settles, so the gates rise no faster than the plates
-follow. The gates are pulled down through the cascode ``MG1``, whose gate is at VDD, and ``MG2``.
+``BODY`` is also the body of every input switch. It follows the input while sampling and is held at VSS during
+conversion, so no input switch sees more than the boost from gate to body. ``MB2`` is a long device (L = 15 µm) that
+paces the bottom plate three times slower than a group of 64 units settles, so the gates rise no faster than the
+plates follow. The gates are pulled down through the cascode ``MG1``, whose gate is at VDD, and ``MG2``.
 
 Two delays of ``SAMPLE`` order the bootstrap's edges. Each delay inverter drives a gate capacitor, because a
 long-channel inverter driven by a sharp edge kicked its own output about 0.3 V past the rails.
@@ -332,6 +332,168 @@ top-plate switch's sheet uses the sized copy beside it. ``top_switch.spice`` the
 as well as ``top_switch``. A bench that uses the top-plate switch includes ``top_switch.spice`` alone, and its
 input switches' bootstrap takes the same subcircuit, because adding ``bootstrap.spice`` would define
 ``bootstrap`` twice.
+
+Sampling bench
+~~~~~~~~~~~~~~
+
+``benches/sampling.py`` is the command bench ``sampling``. At each corner it runs one transient of the extracted
+array (cell ``cdac``) with the switches' schematic netlists: a switch cell on each of the 44 bottom-plate nets, a
+bootstrap a side and a top-plate switch a side, all whole, with ideal sources for the input, ``SAMPLE``, ``TOPS``
+and the code. Each conversion of the transient follows the conversion timing: ``TOPS`` closes at the end of the last
+conversion, ``SAMPLE`` rises 3 ns later, and after 113.8 ns of tracking ``TOPS`` opens and ``SAMPLE`` falls 2 ns
+after it with code 512. The second trial follows 150 ns after ``SAMPLE`` falls, where the held levels are read after
+100 ns instead, and the remaining trials of a successive approximation of the input lead to the input's own code, 20
+ns apart. The top plates' difference is read half a period of 12.95 MHz after the start edge, 29 ns after the second
+trial's code changes, and just before each change, where it has settled.
+
+.. list-table:: Conversions of the sampling bench
+   :header-rows: 1
+
+   * - Conversion
+     - Input, of full scale
+     - Plates at the start
+     - Read
+   * - ``up``
+     - +1
+     - code 0: the P plates at VSS face VINP at VDD, the N plates at VREF face VINN at VSS
+     - the MSB trial, the step to code 768 after a kept MSB
+   * - ``up_settled``
+     - +1
+     - code 1023, already at the input
+     - the settled value of code 512
+   * - ``down``
+     - −1
+     - code 1023, the reverse of ``up``
+     - the MSB trial, the step to code 256 after a rejected MSB
+   * - ``down_settled``
+     - −1
+     - code 0, already at the input
+     - the settled value of code 512
+   * - ``hold`` at nine levels
+     - −0.9 to +0.9 in steps of 0.225
+     - the code of the level before
+     - the settled value of code 512
+
+The bench reduces the readings to its figures in LSB of the input, each top-plate difference divided by the gain
+of the top plates, which it takes from the two quarter-scale steps against VREF/2. A step that moves the top
+plates by less than half its ideal size, or held values that do not follow the input, stop the bench.
+
+.. list-table:: Figures of the sampling bench
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - What it is
+   * - ``settling_lsb``
+     - ``input_settling``
+     - the larger difference of ``up`` and ``down`` from their settled conversions, at code 512
+   * - ``dac_settling_lsb``
+     - ``dac_settling``
+     - the largest error of the MSB trials and of the second trials 29 ns after their code changed
+   * - ``msb_settling_lsb``
+     - ``msb_settling``
+     - the MSB trials' error alone, until the ``adc`` bench exists
+   * - ``hold_error_lsb``
+     - ``hold_error``
+     - the largest difference of the nine held values from their straight line
+   * - ``oxide_stress_ratio``
+     - ``oxide_stress``
+     - the largest gate-to-source, gate-to-drain or gate-to-body voltage of a switch over VDD, from the first
+       rise of ``SAMPLE`` to the end: the three paths of each switch cell, the top-plate switches and the
+       bootstraps' devices but their logic gates, whose largest figure the bench prints on its own line
+
+The figures below are from runs of the bench at each corner outside CI at dfe1db0, on the xschem netlists of the
+sized cells and the array's extraction that ``signoff extract`` writes, the same netlists that sign-off gives the
+bench. Every row but ``oxide_stress`` is met at every corner with a margin of at least five times, and the
+largest figure, 0.044 LSB of hold error at ff_hot, is the only one well above what the solver sets.
+
+.. list-table:: Sampling bench at each corner, outside CI at dfe1db0
+   :header-rows: 1
+
+   * - Corner
+     - ``settling_lsb``
+     - ``dac_settling_lsb``
+     - ``msb_settling_lsb``
+     - ``hold_error_lsb``
+     - ``oxide_stress_ratio``
+     - Lead of the gates
+   * - tt
+     - 0.004
+     - 0.005
+     - 0.002
+     - 0.008
+     - 1.177
+     - 0.963
+   * - ss_cold
+     - 0.002
+     - 0.004
+     - 0.001
+     - 0.005
+     - 1.140
+     - 0.963
+   * - ss_hot
+     - 0.007
+     - 0.006
+     - 0.002
+     - 0.008
+     - 1.176
+     - 0.952
+   * - ff_cold
+     - 0.008
+     - 0.007
+     - 0.001
+     - 0.008
+     - 1.183
+     - 0.960
+   * - ff_hot
+     - 0.002
+     - 0.008
+     - 0.008
+     - 0.044
+     - 1.187
+     - 0.928
+   * - limit
+     - 0.25
+     - 0.25
+     - 0.25
+     - 0.25
+     - 1.0
+     -
+
+The ``oxide_stress`` row is missed at every corner by the plates that are held while the top plate of their side
+steps. A plate held at VREF, which equals VDD, is kicked above VDD when the top plate rises, and one held at VSS
+below it when the top plate falls, until its driver brings it back. The worst case is the second trial after a
+rejected MSB, where a quarter of the side's units step at once. At ff_hot the plate of the N side's group 7_1
+reached 2.35 V 1339 ns into the run, across the oxide of its driver to VREF, whose gate is at VSS. The kick is set
+by the ratio of the holding driver's time constant to the time in which the top plate steps, and both come from the
+same driver, so a wider driver does not reduce it. Three attempts were run at ss_cold and ff_hot outside CI at
+dfe1db0, with ``benches/sampling.py --sized`` on cells written from the same templates with other
+sizes. They gave 1.140 and 1.187 with the sized drivers, 1.133 and 1.180 with both drivers twice as wide, and 1.394
+and 1.333 or 1.578 and 1.383 with the last inverter before each driver gate 1 µm or 3 µm long, which slows the
+stepping drivers. The boosted gates no longer set the figure: the plates' bounce does. The bench prints the largest
+lead of a boosted gate over its plates and its input while ``HOLD`` is low, which the pacing of the bootstrap
+bounds. It is the last column of the table, in VDD, each at the first sample over the N side's terminating unit. The
+bench also prints the largest figure of the logic gates on a line of its own, 1.126 to 1.163 of VDD in the same
+runs, from the kicks of the inverters before the driver gates.
+
+The bench was also run once outside CI at ff, 1.62 V and 125 °C, the fast and hot crossing at low supply, with
+the command below at dfe1db0. It read 0.0001 LSB of settling, 0.005 LSB of DAC settling, 0.018 LSB of hold error,
+a lead of the gates of 0.953 and an oxide ratio of 1.172, from the same kick of group 7_1, in 252 s of one core
+on a shared machine.
+
+.. code-block:: sh
+
+   signoff extract signoff/adc_core.toml cdac
+   PYTHONPATH=. python3 benches/sampling.py --corner ff_hot --vdd 1.62 --temp 125 --netlist build/extracted/cdac.spice
+
+The transient takes 1 ns as its largest step. Without a cap the solver's points lay nanoseconds apart on the
+settling plates. In runs at tt outside CI at d52530e, against a cap of 0.2 ns, the uncapped run read 0.021 LSB
+more hold error, 0.010 LSB more DAC settling and 0.003 LSB more input settling, and a cap of 1 ns read within
+0.006 LSB of it on every figure. The four figures in LSB of the 0.2 ns run were 0.0001, 0.0005, 0.0001 and
+0.0022, so the figures of the 1 ns cap are set by the solver. All five oxide figures agreed within 0.0003. One
+corner took 204 s of one core with the cap of 1 ns, 331 s with 0.5 ns, 648 s with 0.2 ns and 198 s without a
+cap, in runs that shared the machine. The transient holds the 1,114 transistors of the switches, the array and
+its wiring.
 
 Comparator
 ----------

@@ -673,9 +673,11 @@ sampling bench. No requirement or limit was eased by any fix.
      - high
      - A core-minute ledger for the whole first release, with the benches not built yet priced from one
        transistor-level conversion and one compressed cycle of the ``adc`` bench, timed on the extracted
-       comparator and array with ideal switches. The first release is priced at 113 core-minutes against 92: the
-       comparator's and trim's benches take 59.8 against 35, and the core's benches 40.3 against 25, 31 of it in
-       the ``power`` bench. Not made: the compact comparator, which must bring its benches to 35.
+       comparator and array with ideal switches. The first release was priced at 113 core-minutes against 92, and
+       at 124 once the ``sampling`` bench was measured at 13.0 core-minutes on the switches' schematics (CI at
+       eb8b586): the comparator's and trim's benches take 59.8 against 35, and the core's benches 51.0 against
+       25, 31 of it priced for the ``power`` bench. Not made: the compact comparator, which must bring its
+       benches to 35, and a cheaper time point for the switches.
      - The ledger of CI time; ``plan:ci:core_minutes`` in ``signoff/pending``.
    * - 36
      - The core's benches would need about twelve times their CI budget at the 50 ps largest step that the
@@ -692,15 +694,15 @@ sampling bench. No requirement or limit was eased by any fix.
      - Plates held at VREF are kicked above VDD whenever the top plate of their side steps up, and plates held
        at VSS below it when it steps down. With VREF equal to VDD, the input switch, the driver to VSS and the
        driver to VREF of a held plate then see more than VDD across their gate oxide. The ``sampling`` bench
-       reads 1.14 to 1.19 of VDD at the five corners on plain netlists of the same cells, the worst after the second trial of a rejected MSB, where a quarter of the side's
-       units step at once.
+       reads 1.140 to 1.187 of VDD at the five corners (CI at eb8b586), the worst after the second trial of a
+       rejected MSB, where a quarter of the side's units step at once.
      - medium
      - Not made, because no driver holds a plate at its rail while the same array steps it through the top
        plate. The kick is set by the ratio of the holding driver's time constant to the stepping one's, and
-       every plate has the same driver. Three attempts at ss_cold gave 1.140 with the sized drivers, 1.133
-       with both drivers twice as wide, and 1.394 and 1.578 with the last inverter before each driver gate
-       1 µm and 3 µm long, which slows the stepping drivers (runs of the sampling bench on plain netlists of
-       the same cells, outside CI).
+       every plate has the same driver. Three attempts at ss_cold and ff_hot gave 1.140 and 1.187 with the
+       sized drivers, 1.133 and 1.180 with both drivers twice as wide, and 1.394 and 1.333 or 1.578 and 1.383
+       with the last inverter before each driver gate 1 µm or 3 µm long, which slows the stepping drivers
+       (the sampling bench outside CI at dfe1db0, design description, Sampling bench).
      - Row ``oxide_stress``; ``adc_core:spec:oxide_stress`` in ``signoff/pending``.
    * - —
      - Plates left above the input floated at the start of tracking. Their input switch stays off until the
