@@ -23,7 +23,8 @@ Steps
 
 The figures below were measured at commit 67bf0ca, again at 2d41c1a, which adds one reader of printed
 figures that two scripts share, tests, documents and a scratch deck, and at eb8b586, which adds the switches'
-sizing and sheets, their unit tests and the ``sampling`` bench at five corners. Each run was held to cores 0 and 1 of an
+sizing and sheets, their unit tests and the ``sampling`` bench at five corners, and at f8764d5, whose
+``sampling`` bench takes a largest step of 1 ns. Each run was held to cores 0 and 1 of an
 8-core machine with nothing else running, and both were green. The column of e564624 is the record before the
 Monte Carlos moved into sign-off. The same benches took about a third longer in the first run than in the
 second (the comparator bench 264 s a corner against 175 s), so the machine's own speed varies that much, and the
@@ -37,37 +38,44 @@ ledger below takes the slower run.
      - 67bf0ca, wall (s), core-minutes
      - 2d41c1a, wall (s), core-minutes
      - eb8b586, wall (s), core-minutes
+     - f8764d5, wall (s), core-minutes
    * - ``make``: sizing, schematics, both layouts and the array's checks
      - 313
      - 232, 6.6
      - 166, 4.8
      - 173, 4.9
+     - 240, 6.6
    * - ``make test``: unit tests in two processes (418 at 67bf0ca, 422 at 2d41c1a, 482 at eb8b586), one
        expected failure
      - 1042
      - 96, 2.8
      - 54, 1.6
      - 71, 2.0
+     - 71, 2.0
    * - ``signoff run signoff/adc_core.toml``, its planted faults included (six, and seven at eb8b586)
      - 2471
      - 1886, 62.1
      - 1464, 48.0
      - 1941, 62.1
+     - 2734, 87.3
    * - ``make compare``: the comparisons with sign-off's samples and the comparator's figures
      - 2
      - 1, 0.02
      - 1, 0.02
      - 1, 0.02
+     - 2, 0.02
    * - ``signoff run signoff/osc.toml``
      -
      - 1, 0
      - 1, 0
      - 1, 0
+     - 0, 0.01
    * - whole CI
      - 3828
      - 2215, 71.5
      - 1686, 54.4
      - 2187, 68.9
+     - 3047, 95.9
 
 In the sign-off runs, DRC took 24 s and 11 s, LVS 8 s and 3 s, extraction 8 s and 3 s, and the six faults 35 s
 and 39 s. The rows took 1851 s and 1425 s, in which each bench's runs, one core each, added up to these
@@ -149,7 +157,9 @@ The unit tests' slowest modules, each run alone and held to the same two cores:
 
 At eb8b586 the sign-off run took 14 s of DRC, 5 s of LVS, 5 s of extraction, 38 s for the seven faults and
 1902 s for the rows. The ``sampling`` bench's five runs took 159 s (tt), 150 s (ss_cold), 143 s (ss_hot), 189 s
-(ff_cold) and 138 s (ff_hot) of one core each, 13.0 core-minutes, and the other benches ran as before.
+(ff_cold) and 138 s (ff_hot) of one core each, 13.0 core-minutes, and the other benches ran as before. At
+f8764d5, with the 1 ns step, they took 300 s, 379 s, 322 s, 395 s and 327 s, 28.7 core-minutes, and the run's
+``make`` took 240 s against 173 s, so the machine ran about a third slower than at eb8b586.
 
 The modules took 99 s of processor time one at a time, at 67bf0ca. In CI's two processes they took 165 s and
 93 s, because each process shares the two cores with the other and with its own runs side by side.
@@ -170,34 +180,41 @@ that the first release will need, with the benches not built yet priced below. E
      - Plan
      - 67bf0ca
      - eb8b586
+     - f8764d5
      - First release
    * - build
      - 8
      - 6.6
      - 4.9
      - 6.6
+     - 6.6
    * - unit tests
      - 4
      - 2.8
+     - 2.0
      - 2.0
      - 2.8
    * - sign-off of adc_core: DRC, LVS, extraction, faults and the ``cdac`` bench
      - 10
      - 2.3
      - 1.7
+     - 1.8
      - 2.3, and the core's own DRC, LVS and extraction, not priced
    * - sign-off of adc_core: the comparator's and the trim's benches
      - 35
      - 59.8
      - 47.4
+     - 56.8
      - 59.8 on today's comparator
    * - sign-off of adc_core: the core's ``sampling``, ``adc`` and ``power`` benches
      - 25
      -
-     - 13.0, the ``sampling`` bench alone
-     - 51.0
+     - 13.0, the ``sampling`` bench alone, uncapped
+     - 28.7, the ``sampling`` bench alone
+     - 66.7
    * - ``osc``
      - 8
+     -
      -
      -
      - 1.4, or 15 with a largest step of 50 ps
@@ -206,28 +223,32 @@ that the first release will need, with the benches not built yet priced below. E
      - 0.02
      - 0.02
      - 0.02
+     - 0.02
    * - whole CI
      - 92
      - 71.5
      - 68.9
-     - 124
+     - 95.9
+     - 140
 
-The column of eb8b586 splits that sign-off run's 62.1 core-minutes into the ``sampling`` bench's measured 13.0,
-62 s of DRC, LVS, extraction and faults with the ``cdac`` bench's 0.7 of 2d41c1a, and the rest, which is the
-comparator's and the trim's benches.
+The columns of eb8b586 and f8764d5 split each sign-off run's core-minutes (62.1 and 87.3) into the ``sampling``
+bench's measured figure, the wall time of DRC, LVS, extraction and faults (62 s and 67 s) with the ``cdac``
+bench's 0.7 of 2d41c1a, and the rest, which is the comparator's and the trim's benches.
 
-Today's CI fits the hour, at 68.9 core-minutes and 2187 s at eb8b586. The first release does not fit the plan's
-92 core-minutes. Two lines are over:
+Today's CI fits the hour, at 95.9 core-minutes and 3047 s at f8764d5, on a machine that ran about a third slower
+than at eb8b586 (68.9 core-minutes and 2187 s, with the ``sampling`` bench uncapped). The first release does not
+fit the plan's 92 core-minutes. Two lines are over:
 
 * the comparator's and the trim's benches, by 24.8 core-minutes, because the extracted comparator carries
   1.68 pF of wiring and one device a finger (design review, wiring of the comparator);
-* the core's benches, by 26.0 core-minutes. The ``power`` bench, whose four conversions a corner need the 50 ps
+* the core's benches, by 41.7 core-minutes. The ``power`` bench, whose four conversions a corner need the 50 ps
   largest step, is priced at 31 core-minutes alone, more than the 25 of the three benches. The ``sampling``
-  bench, priced at 2.3 with ideal switches, takes 13.0 on the switches' 1,114 transistors: about 29 ms a time
-  point (150 s over 5,132 points at ss_cold), where the array and its sources took 0.25 ms. By the rule below,
-  the same transistors multiply the cost of a time point of the ``adc`` and ``power`` benches by about 5.8.
+  bench, priced at 2.3 with ideal switches, takes 28.7 on the switches' 1,114 transistors with its 1 ns step:
+  about 40 ms a time point (379 s over 9,407 points at ss_cold), where the array and its sources took 0.25 ms. By
+  the rule below, the same transistors multiply the cost of a time point of the ``adc`` and ``power`` benches by
+  about 5.8.
 
-At today's rate of two cores, 124 core-minutes would be about 62 minutes of CI, over the hour.
+At the rate of two cores, 140 core-minutes would be about 70 minutes of CI, over the hour.
 ``plan:ci:core_minutes`` in ``signoff/pending`` keeps the gap in view. The compact comparator is the planned fix
 of the first line. It must take its two benches to the plan's 35 core-minutes and cut the cost of a clock period
 of the ``power`` bench, which is spent almost wholly in the comparator. The core's benches need the switches'

@@ -404,10 +404,11 @@ plates by less than half its ideal size, or held values that do not follow the i
 
 The figures below are from runs of the bench at each corner outside CI at dfe1db0, on the xschem netlists of the
 sized cells and the array's extraction that ``signoff extract`` writes, the same netlists that sign-off gives the
-bench. Every row but ``oxide_stress`` is met at every corner with a margin of at least five times, and the
-largest figure, 0.044 LSB of hold error at ff_hot, is the only one well above what the solver sets.
+bench. The sign-off run of CI at f8764d5 printed the same figures to every digit. Every row but ``oxide_stress`` is
+met at every corner with a margin of at least five times, and the largest figure, 0.044 LSB of hold error at ff_hot,
+is the only one well above what the solver sets.
 
-.. list-table:: Sampling bench at each corner, outside CI at dfe1db0
+.. list-table:: Sampling bench at each corner, outside CI at dfe1db0 and in CI at f8764d5
    :header-rows: 1
 
    * - Corner
@@ -487,13 +488,14 @@ on a shared machine.
    PYTHONPATH=. python3 benches/sampling.py --corner ff_hot --vdd 1.62 --temp 125 --netlist build/extracted/cdac.spice
 
 The transient takes 1 ns as its largest step. Without a cap the solver's points lay nanoseconds apart on the
-settling plates. In runs at tt outside CI at d52530e, against a cap of 0.2 ns, the uncapped run read 0.021 LSB
-more hold error, 0.010 LSB more DAC settling and 0.003 LSB more input settling, and a cap of 1 ns read within
-0.006 LSB of it on every figure. The four figures in LSB of the 0.2 ns run were 0.0001, 0.0005, 0.0001 and
-0.0022, so the figures of the 1 ns cap are set by the solver. All five oxide figures agreed within 0.0003. One
-corner took 204 s of one core with the cap of 1 ns, 331 s with 0.5 ns, 648 s with 0.2 ns and 198 s without a
-cap, in runs that shared the machine. The transient holds the 1,114 transistors of the switches, the array and
-its wiring.
+settling plates. In runs at tt outside CI at d52530e (dfe1db0 for the 2 ns cap), against a cap of 0.2 ns, the
+uncapped run read 0.021 LSB more hold error, 0.010 LSB more DAC settling and 0.003 LSB more input settling, and a
+cap of 1 ns read within 0.006 LSB of it on every figure. A cap of 2 ns read 0.015 LSB more DAC settling. The four
+figures in LSB of the 0.2 ns run were 0.0001, 0.0005, 0.0001 and 0.0022, so the figures of the 1 ns cap are set by
+the solver. All oxide figures agreed within 0.0003. The cap takes the transient from 5,100 to 5,500 time points to
+9,300 to 9,900, and in CI at f8764d5 a corner took 300 s to 395 s of one core, 28.7 core-minutes for the five, where
+the uncapped bench had taken 13.0 at eb8b586. At tt alone a run took 221 s with the 2 ns cap, and 648 s with the 0.2
+ns cap on a shared machine. The transient holds the 1,114 transistors of the switches, the array and its wiring.
 
 Comparator
 ----------

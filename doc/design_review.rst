@@ -674,9 +674,9 @@ sampling bench. No requirement or limit was eased by any fix.
      - A core-minute ledger for the whole first release, with the benches not built yet priced from one
        transistor-level conversion and one compressed cycle of the ``adc`` bench, timed on the extracted
        comparator and array with ideal switches. The first release was priced at 113 core-minutes against 92, and
-       at 124 once the ``sampling`` bench was measured at 13.0 core-minutes on the switches' schematics (CI at
-       eb8b586): the comparator's and trim's benches take 59.8 against 35, and the core's benches 51.0 against
-       25, 31 of it priced for the ``power`` bench. Not made: the compact comparator, which must bring its
+       at 140 once the ``sampling`` bench was measured at 28.7 core-minutes on the switches' schematics with its
+       1 ns step (CI at f8764d5): the comparator's and trim's benches take 59.8 against 35, and the core's
+       benches 66.7 against 25, 31 of it priced for the ``power`` bench. Not made: the compact comparator, which must bring its
        benches to 35, and a cheaper time point for the switches.
      - The ledger of CI time; ``plan:ci:core_minutes`` in ``signoff/pending``.
    * - 36

@@ -16,7 +16,7 @@ STEP_READ_NS = 29.0
 EDGE_NS = 0.1
 # Largest time step. Without a cap the solver's points lie nanoseconds apart on the settling plates, and at tt
 # the held levels read 0.021 LSB off a run with a cap of 0.2 ns, where this cap reads within 0.006 LSB on every
-# figure at about the same cost.
+# figure for nearly twice the time points.
 MAX_STEP_NS = 1.0
 # Gaps of the bench's own sequence: TOPS closes before SAMPLE rises, the code is set while the drivers are off,
 # and each settled value is read just before the next change
