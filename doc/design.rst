@@ -237,6 +237,14 @@ allowed clock (12.0 MHz). The input path must settle to 1/4 LSB with a time cons
 ss_cold with the high cap corner. No clock edge sets the sample instant, because a free-running clock would move
 it by up to a period from sample to sample.
 
+The bootstraps charge their capacitors ``CB`` only while their control is low (``SAMPLE`` for the input
+switches, ``TOPS`` for the top-plate switches). A core that has held ``SAMPLE`` and ``TOPS`` high since power-up
+therefore takes its first sample with every bootstrap capacitor uncharged, and its first conversion can be
+wrong. Discard that conversion, or hold ``SAMPLE`` and ``TOPS`` low together after power-up until the capacitors
+have charged, and then let the plates track before the first start. Holding ``SAMPLE`` low alone is not
+enough, because the top-plate switches stay off while ``TOPS`` is high on an uncharged capacitor, and the top
+plates float.
+
 The ``adc`` bench prints ``msb_settling_lsb``, the difference between the top plates' differential voltage at
 the MSB decision and its settled value. The ``power`` bench also converts inputs just below codes 256, 512 and
 768, which it leaves out of its power average, and prints ``code_error_lsb``, the largest difference between a
@@ -506,9 +514,10 @@ pair discharges P and Q at rates set by INP and INN. Once P and Q have fallen fa
 conducts and X and Y follow, and the cross-coupled PMOS pair then regenerates the difference to the rails. An
 inverter on each latch output drives OUTP or OUTN. VALID is the exclusive or of the two outputs, made from three
 NANDs and a buffer on each output, so it rises only once one output is high and the other low. Two inverters
-buffer CLK inside the cell, which keeps the load on the clock's driver below 2 fF. Each input device has its
-own body terminal, because the pair sits in an isolated p-well inside a deep n-well for the body trim. The trim's
-ladder drives both bodies (see Comparator trim), and the ``comparator`` bench holds every trim code at zero, which
+buffer CLK inside the cell. The clock's driver sees 1.8 fF on the schematic and 12.9 fF on the extracted cell
+(see Extracted figures), and you must size it for the extracted load. Each input device has its own body
+terminal, because the pair sits in an isolated p-well inside a deep n-well for the body trim. The trim's ladder
+drives both bodies (see Comparator trim), and the ``comparator`` bench holds every trim code at zero, which
 puts both on the ladder's middle tap at 0.1 V. The logic and
 the reset switches use L = 0.18 µm, since a 0.15 µm pfet leaks about 0.4 µA for every 2 µm of width at ff_hot.
 

@@ -346,9 +346,9 @@ sampling bench. No requirement or limit was eased by any fix.
        core, and the output stage leaked about 1.1 µA at ff_hot, so the comparator took 7.6 pJ a conversion
        against the budget's 6 pJ.
      - low
-     - Two inverters buffer the clock inside the cell, which loads its driver with 1.6 fF to 2.0 fF, and the
-       logic takes L = 0.18 µm. Eleven decisions take 6.5 pJ at ff_hot, still above the 6 pJ budget, most of it
-       in the integration capacitors, while the power row keeps its margin.
+     - Two inverters buffer the clock inside the cell, which loads its driver with 1.6 fF to 2.0 fF on the
+       schematic, and the logic takes L = 0.18 µm. Eleven decisions take 6.5 pJ at ff_hot, still above the 6 pJ
+       budget, most of it in the integration capacitors, while the power row keeps its margin.
      - The ``comparator`` bench's ``clock_ff`` and ``energy_pj``; the ``power`` bench, not built yet
        (``plan:bench:power``).
    * - —
@@ -734,3 +734,9 @@ sampling bench. No requirement or limit was eased by any fix.
      - low
      - Each conversion of the bench walks the trials that a successive approximation of its input takes.
      - ``tests/test_sampling.py``: the trials of codes 1023, 51 and 0.
+   * - —
+     - With ``SAMPLE`` and ``TOPS`` high since power-up, the first sample is taken with every bootstrap
+       capacitor uncharged, and the first conversion can be wrong.
+     - medium
+     - The start-up rule in the design description, Conversion timing.
+     - No bench starts from power-up.
